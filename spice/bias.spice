@@ -1,0 +1,61 @@
+.subckt bias IREF TAILN TAILP VTOP VCP VBOT VCN VREFN VREFP VDDA VSSA
+
+* REFERENCE DIODE
+* Unit NMOS w=10u l=2u at 10 uA: gm/ID near 9, 1 uA/um, VGS 0.78 V at tt.
+XMREF NREF IREF VSSA VSSA sg13_hv_nmos w=10u l=2u
+XMREFC IREF VBCN NREF VSSA sg13_hv_nmos w=10u l=2u
+* The cascode gate sits a unit VGS over 0.65 V, so the reference diode works at VDS near 0.6 V like the tails.
+XMBC VBCN VBCN NBC VSSA sg13_hv_nmos w=10u l=2u
+XRBC NBC VSSA VSSA rppd w=1u l=250u
+XPBC VBCN TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
+
+* TAILN filter
+* The pin carries the bench's source noise, so we filter it before the tails and mirrors (100 ns).
+XRF IREF TAILN VSSA rppd w=1u l=190u
+XCF TAILN VSSA cap_cmim w=36u l=36u
+
+* PMOS UNIT LINE
+* Unit PMOS w=30u l=2u at 10 uA: gm/ID near 8, VSG about 0.95 V.
+XN1 TAILP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
+XPD TAILP TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
+
+* TOP SOURCE GATE
+* 0.9 V of degeneration at 10 uA, the top sources carry 11.5 times this at 1/11.5 of the resistance.
+XRTOP VDDA STOP VSSA rppd w=1u l=347u
+XPTOP VTOP VTOP STOP VDDA sg13_hv_pmos w=20u l=1u
+XN2 VTOP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
+
+* PMOS CASCODE GATE
+* 1.15 V below VDDA puts the top folding nodes 0.25 V under the top sources' degeneration.
+XRCP VDDA SCP VSSA rppd w=1u l=443u
+XPCP VCP VCP SCP VDDA sg13_hv_pmos w=16.7u l=0.5u
+XN3 VCP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
+
+* BOTTOM SINK GATE
+XP3 VBOT TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
+XNBOT VBOT VBOT SBOT VSSA sg13_hv_nmos w=6u l=1u
+XRBOT SBOT VSSA VSSA rppd w=1u l=347u
+
+* NMOS CASCODE GATE
+XP2 VCN TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
+XNCN VCN VCN SCN VSSA sg13_hv_nmos w=5u l=0.5u
+XRCN SCN VSSA VSSA rppd w=1u l=443u
+
+* N SWITCH REFERENCE
+* Replica tail unit fed 9 uA against its 10 uA saturation current, so it sits just inside triode at the
+* tail's compliance; a switch unit diode on top adds the switch's VGS.
+XP4 VREFN TAILP VDDA VDDA sg13_hv_pmos w=27u l=2u
+XNSR VREFN VREFN NTR VSSA sg13_hv_nmos w=15u l=0.5u
+XNTR NTR TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
+
+* P SWITCH REFERENCE
+XN4 VREFP TAILN VSSA VSSA sg13_hv_nmos w=9u l=2u
+XPSR VREFP VREFP PTR PTR sg13_hv_pmos w=36u l=0.5u
+XPTR PTR TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
+
+* WIRE LOADS
+XC1 TAILN VSSA cparasitic c=50f
+XC2 TAILP VSSA cparasitic c=50f
+XC3 VTOP VSSA cparasitic c=30f
+XC4 VBOT VSSA cparasitic c=30f
+.ends bias

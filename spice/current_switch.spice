@@ -1,0 +1,60 @@
+.subckt current_switch NCS PCS VREFN VREFP TRACKTOP TRACKBOT VDDA VSSA
+
+* N SWITCH
+* Eleven units of the bias replica diode, weak inversion at 110 uA (gm/ID near 17).
+XMSN NSWITCH VREFN NCS VSSA sg13_hv_nmos w=165u l=0.5u ng=11
+
+* PMOS ONE TO THREE
+* Units of Ib/5 (22 uA, gm/ID near 8): five in the diode, fifteen add 3 Ib to the p tail, one drives the bottom tracking.
+XMPD1 NSWITCH NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPD2 NSWITCH NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPD3 NSWITCH NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPD4 NSWITCH NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPD5 NSWITCH NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO1 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO2 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO3 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO4 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO5 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO6 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO7 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO8 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO9 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO10 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO11 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO12 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO13 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO14 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO15 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPT TRACKBOT NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+
+* P SWITCH
+XMSP PSWITCH VREFP PCS PCS sg13_hv_pmos w=396u l=0.5u ng=11
+
+* NMOS ONE TO THREE
+XMND1 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMND2 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMND3 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMND4 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMND5 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO1 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO2 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO3 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO4 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO5 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO6 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO7 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO8 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO9 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO10 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO11 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO12 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO13 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO14 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO15 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNT TRACKTOP PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+
+* WIRE LOADS
+XC1 NSWITCH VSSA cparasitic c=50f
+XC2 PSWITCH VSSA cparasitic c=50f
+.ends current_switch

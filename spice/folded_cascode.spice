@@ -1,0 +1,55 @@
+.subckt folded_cascode FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN FIRSTP FIRSTN VTOP VCP VCN VBOT CMCTL TRACKTOP TRACKBOT VDDA VSSA
+
+* TOP SOURCES
+* 115 uA each (I0 + Ib/2), 11.5 times the bias diode with 0.9 V across 7.8 kOhm, 307 um2 each.
+XRTP VDDA STP VSSA rppd w=3.2u l=96u
+XRTN VDDA STN VSSA rppd w=3.2u l=96u
+XMTP FOLDTOPP VTOP STP VDDA sg13_hv_pmos w=230u l=1u ng=10
+XMTN FOLDTOPN VTOP STN VDDA sg13_hv_pmos w=230u l=1u ng=10
+
+* TOP TRACKING
+* Ten times the 22 uA leg of the NMOS 1:3 mirror, so 2 Ib joins each top node near VDDA.
+XRTRD VDDA STRD VSSA rppd w=1u l=158u
+XMTRD TRACKTOP TRACKTOP STRD VDDA sg13_hv_pmos w=24u l=0.5u ng=2
+* Output resistors are ten diode widths of the same length, so the ratio holds without contact error.
+XRTRP VDDA STRP VSSA rppd w=10u l=158u
+XRTRN VDDA STRN VSSA rppd w=10u l=158u
+XMTRP FOLDTOPP TRACKTOP STRP VDDA sg13_hv_pmos w=240u l=0.5u ng=20
+XMTRN FOLDTOPN TRACKTOP STRN VDDA sg13_hv_pmos w=240u l=0.5u ng=20
+
+* PMOS CASCODES
+* 60 uA at mid range, 115 uA at the rails, gm/ID near 11 at l=0.5u.
+XMCPP FIRSTP VCP FOLDTOPP VDDA sg13_hv_pmos w=100u l=0.5u ng=10
+XMCPN FIRSTN VCP FOLDTOPN VDDA sg13_hv_pmos w=100u l=0.5u ng=10
+
+* NMOS CASCODES
+XMCNP FIRSTP VCN FOLDBOTP VSSA sg13_hv_nmos w=30u l=0.5u ng=6
+XMCNN FIRSTN VCN FOLDBOTN VSSA sg13_hv_nmos w=30u l=0.5u ng=6
+
+* BOTTOM SINKS
+* Fixed 85 uA with 0.9 V of degeneration; loop 1 adds 30 +-30 uA to cover the tracking chain's mismatch.
+XMBP FOLDBOTP VBOT SBP VSSA sg13_hv_nmos w=51u l=1u ng=6
+XMBN FOLDBOTN VBOT SBN VSSA sg13_hv_nmos w=51u l=1u ng=6
+XRBP SBP VSSA VSSA rppd w=3u l=122u
+XRBN SBN VSSA VSSA rppd w=3u l=122u
+XMCMP FOLDBOTP CMCTL SCMP VSSA sg13_hv_nmos w=18u l=1u ng=3
+XMCMN FOLDBOTN CMCTL SCMN VSSA sg13_hv_nmos w=18u l=1u ng=3
+XRCMP SCMP VSSA VSSA rppd w=2u l=77u
+XRCMN SCMN VSSA VSSA rppd w=2u l=77u
+
+* BOTTOM TRACKING
+XMTBD TRACKBOT TRACKBOT STBD VSSA sg13_hv_nmos w=5.6u l=0.5u
+XRTBD STBD VSSA VSSA rppd w=1u l=158u
+XMTBP FOLDBOTP TRACKBOT STBP VSSA sg13_hv_nmos w=56u l=0.5u ng=10
+XMTBN FOLDBOTN TRACKBOT STBN VSSA sg13_hv_nmos w=56u l=0.5u ng=10
+XRTBP STBP VSSA VSSA rppd w=10u l=158u
+XRTBN STBN VSSA VSSA rppd w=10u l=158u
+
+* WIRE LOADS
+XC1 FOLDTOPP VSSA cparasitic c=30f
+XC2 FOLDTOPN VSSA cparasitic c=30f
+XC3 FOLDBOTP VSSA cparasitic c=30f
+XC4 FOLDBOTN VSSA cparasitic c=30f
+XC5 FIRSTP VSSA cparasitic c=30f
+XC6 FIRSTN VSSA cparasitic c=30f
+.ends folded_cascode
