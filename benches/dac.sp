@@ -1,0 +1,79 @@
+Mintrel trim steps: output offset over the 63 codes, inputs shorted at VDDA/2
+.include spice/mintrel.spice
+
+* SUPPLY AND REFERENCE
+VDD VDDA 0 {vdd}
+IREF VDDA IREF 10u
+RREF VDDA IREF 10meg
+CREF VDDA IREF 1p
+
+* SHORTED INPUTS
+VMID MID 0 {vdd/2}
+RSP MID INP 50
+RSN MID INN 50
+
+* LOADS
+XLP OUTP 0 cap_cmim w=36.5u l=36.5u
+XLN OUTN 0 cap_cmim w=36.5u l=36.5u
+
+* TRIM PINS
+* Sign and magnitude bits of one signed code, each driven through 1 kOhm.
+.param code=0
+VT5 D5 0 {code < 0 ? vdd : 0}
+VT4 D4 0 {vdd*(floor(abs(code)/16)-2*floor(abs(code)/32))}
+VT3 D3 0 {vdd*(floor(abs(code)/8)-2*floor(abs(code)/16))}
+VT2 D2 0 {vdd*(floor(abs(code)/4)-2*floor(abs(code)/8))}
+VT1 D1 0 {vdd*(floor(abs(code)/2)-2*floor(abs(code)/4))}
+VT0 D0 0 {vdd*(abs(code)-2*floor(abs(code)/2))}
+RT5 D5 TRIM5 1k
+RT4 D4 TRIM4 1k
+RT3 D3 TRIM3 1k
+RT2 D2 TRIM2 1k
+RT1 D1 TRIM1 1k
+RT0 D0 TRIM0 1k
+
+XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
+.options method=gear reltol=1e-4
+
+.control
+let steps = 0
+let previous = 0
+let step_max = 0
+let step_min = 1
+let failed = 0
+let code = -31
+while code <= 31
+  alterparam code = $&code
+  reset
+  op
+  let offset = (v(outp) - v(outn)) / 2
+  let vocm = (v(outp) + v(outn)) / 2
+  set offset = "$&offset"
+  set vocm = "$&vocm"
+  let supply_now = v(vdda)
+  set supply = "$&supply_now"
+  setplot const
+  if abs($vocm - $supply / 2) > 0.025
+    let failed = 1
+    echo "code $&code: output common mode $vocm"
+  end
+  if code > -31
+    let step = $offset - previous
+    if abs(step) > step_max
+      let step_max = abs(step)
+    end
+    if step < step_min
+      let step_min = step
+    end
+  end
+  let previous = $offset
+  let code = code + 1
+end
+let step_max_mv = step_max * 1000
+let step_min_mv = step_min * 1000
+echo "step_min_mv = $&step_min_mv"
+if failed = 0
+  echo "step_max_mv = $&step_max_mv"
+end
+.endc
+.end

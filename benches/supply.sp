@@ -1,0 +1,67 @@
+Mintrel supply current: settled idle current less the network current, three source common modes
+.include spice/mintrel.spice
+
+* SUPPLY AND REFERENCE
+VDD SUPPLY 0 pwl(0 0 10u {vdd})
+VPIN SUPPLY VDDA 0
+IREF SUPPLY IREF pwl(0 0 10u 10u)
+RREF SUPPLY IREF 10meg
+CREF SUPPLY IREF 1p
+
+* SOURCE
+.param cmshare=0.5
+VCMS CM 0 pwl(0 0 10u {cmshare*vdd})
+VSP SP CM 0
+VSN SN CM 0
+RSP SP INP 50
+RSN SN INN 50
+
+* LOADS
+XLP OUTP 0 cap_cmim w=36.5u l=36.5u
+XLN OUTN 0 cap_cmim w=36.5u l=36.5u
+
+* TRIM CODE ZERO
+VT5 TRIM5 0 0
+VT4 TRIM4 0 0
+VT3 TRIM3 0 0
+VT2 TRIM2 0 0
+VT1 TRIM1 0 0
+VT0 TRIM0 0 0
+
+XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
+.options method=gear reltol=1e-4
+.save i(vpin) i(vsp) i(vsn) v(outp) v(outn) v(vdda)
+
+.control
+let worst = 0
+let failed = 0
+foreach share 0 0.5 1
+  alterparam cmshare = $share
+  reset
+  tran 20n 40u uic
+  meas tran supply avg v(vdda) from=35u to=39.9u
+  meas tran total avg i(vpin) from=35u to=39.9u
+  meas tran network_p avg i(vsp) from=35u to=39.9u
+  meas tran network_n avg i(vsn) from=35u to=39.9u
+  meas tran vocm_p avg v(outp) from=35u to=39.9u
+  meas tran vocm_n avg v(outn) from=35u to=39.9u
+
+  * Current leaving the source pins is what the outputs source into the network from VDDA.
+  let sourced = network_p + network_n
+  if sourced < 0
+    let sourced = 0
+  end
+  let idle_ma = (total - sourced) * 1000
+  echo "source_cm_share = $share idd_ma_run = $&idle_ma network_ua = $&sourced"
+  if abs((vocm_p + vocm_n) / 2 - supply / 2) > 0.1
+    let failed = 1
+  end
+  if idle_ma > worst
+    let worst = idle_ma
+  end
+end
+if failed = 0
+  echo "idd_ma = $&worst"
+end
+.endc
+.end

@@ -1,0 +1,65 @@
+Mintrel distortion: 2 Vpp differential output at 100 kHz, three source common modes
+.include spice/mintrel.spice
+
+* SUPPLY AND REFERENCE
+VDD VDDA 0 {vdd}
+IREF VDDA IREF 10u
+RREF VDDA IREF 10meg
+CREF VDDA IREF 1p
+
+* SOURCE
+* 0.5125 V peak differential at the sources gives 0.5 V at the pins and 1 V peak at the output.
+.param cmshare=0.5
+VCMS CM 0 {cmshare*vdd}
+VSP SP CM sin(0 0.25625 100k)
+VSN SN CM sin(0 -0.25625 100k)
+RSP SP INP 50 noisy=0
+RSN SN INN 50 noisy=0
+
+* LOADS
+XLP OUTP 0 cap_cmim w=36.5u l=36.5u
+XLN OUTN 0 cap_cmim w=36.5u l=36.5u
+
+* TRIM CODE ZERO
+VT5 TRIM5 0 0
+VT4 TRIM4 0 0
+VT3 TRIM3 0 0
+VT2 TRIM2 0 0
+VT1 TRIM1 0 0
+VT0 TRIM0 0 0
+
+XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.firstp)={vdd/2} v(xdut.firstn)={vdd/2}
+.nodeset v(xdut.xcmfb.vrep)={vdd/2} v(xdut.vpl)={vdd-1.4} v(xdut.cmctl)=1.2
+.options method=gear reltol=1e-5
+.save v(outp) v(outn)
+
+.control
+let worst = -1000
+foreach share 0 0.5 1
+  alterparam cmshare = $share
+  reset
+  tran 4n 30u 10u 4n
+
+  * harmonics 1 to 9 over the last two periods
+  linearize v(outp) v(outn)
+  let vout = v(outp) - v(outn)
+  let phase = 2 * pi * 100k * time
+  let fundamental = sqrt(mean(vout * cos(phase))^2 + mean(vout * sin(phase))^2)
+  let harmonic_power = 0
+  let order = 2
+  while order <= 9
+    let harmonic = sqrt(mean(vout * cos(order * phase))^2 + mean(vout * sin(order * phase))^2)
+    let harmonic_power = harmonic_power + harmonic^2
+    let order = order + 1
+  end
+  let thd_run = 10 * log10(harmonic_power) - 20 * log10(fundamental)
+  let amplitude = 2 * fundamental
+  echo "source_cm_share = $share thd_db_run = $&thd_run amplitude_v = $&amplitude"
+  if thd_run > worst
+    let worst = thd_run
+  end
+end
+echo "thd_db = $&worst"
+.endc
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the requirements and the plan.
+The table keeps each failing case they showed, its severity, the fix now in the design, and the
+bench or test that covers it. Cases 17 and 18 came from a second reading of the plan. A case
+marked open is on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Folding nodes unbalanced at the rails: with the n pair at 4 Ib the top node is 50 uA short per
+       side, so the common-mode loop saturates and the outputs rail.
+     - breaks function
+     - Tracking sources of 2 Ib per side, so both cascode branches carry I0 + x Ib/2 everywhere.
+       Loop 1 covers the rest.
+     - function bench at 0, VDDA/2 and VDDA, which prints the four branch currents
+   * - 2
+     - A common-mode break at the summing nodes leaves the CMFB loop closed and never crosses 0 dB.
+     - binding row judged wrongly
+     - Each CMFB loop is broken at its error amplifier output with the differential loop closed.
+       No crossing prints no figure.
+     - loop bench, pm_cm
+   * - 3
+     - Summing-node pole (gate load against Rin parallel Rf) missed by a one-sided break.
+     - pm_diff passed falsely
+     - Double injection at the summing nodes with the gate load in place, Cf across each Rf.
+     - loop bench, pm_diff
+   * - 4
+     - Class-A driver starved by the network's DC current at the rails.
+     - settling, pm_diff and THD at the rails
+     - Loop 2 moves the output loads by the network current, loop 1 holds the first-stage outputs
+       at the driver replica.
+     - function bench driver currents, loop and settle benches at the rails
+   * - 5
+     - Loaded unity-gain frequency below 30 MHz at ss_3v0_105c.
+     - breaks ugb and ugb_spread
+     - gm_in near 0.66 mS, Cc 2.0 pF, output pole above 2.5 times the UGB.
+     - loop bench at every corner
+   * - 6
+     - Noise over 25 nV/rtHz at the rails with load gm of 1.6 gm_in and thin resistors.
+     - breaks noise
+     - 400 um2 input devices, degenerated loads, rppd units 4 um wide.
+     - noise bench at three common modes
+   * - 7
+     - No headroom for both pairs at ss_3v0_m40c, and the two switches form a positive loop.
+     - breaks function, latch risk
+     - Single long-L tails, p pair bulk on its source, replica switch references, 9 x y below 0.5.
+     - loop bench prints the switch loop gain at every step, startup final-state check
+   * - 8
+     - Slewing limited to 40 uA by the cascode branch.
+     - settling margin
+     - I0 = 60 uA, Cc 2 pF.
+     - settle bench, both directions, three common modes
+   * - 9
+     - Start-up and function judged against the wrong reference (latched state, gain at the source).
+     - false pass and false fail
+     - Final-state checks, gain from the pin voltages.
+     - startup and function benches
+   * - 10
+     - Trim search accepts stale, failed or implausible readings.
+     - headline row met on paper
+     - Every reading tagged with the code the circuit saw, its output common mode and status.
+       Stale, repeated, fallback and out-of-range readings raise.
+     - tests/test_trim.py, trim bench
+   * - 11
+     - CI time dominated by command benches.
+     - CI time
+     - Trim by operating points in one ngspice session per sample, fixed tmax in settle and thd.
+     - CI wall time in the README
+   * - 12
+     - Post-trim drift near the stretch limit.
+     - stretch row only
+     - Small pre-trim offset from 400 um2 pairs.
+     - trim bench, drift_uv_per_c
+   * - 13
+     - Load noise too high at the rails with the first-stage outputs at the driver's VGS.
+     - breaks noise
+     - A source follower per side, so each stack keeps about 1 V of degeneration. Rin and Rf at
+       2 and 4 kOhm.
+     - noise bench
+   * - 14
+     - The model misses the degeneration resistors' mismatch.
+     - breaks model_offset
+     - Degeneration resistors at 300 um2 or more. The model is not built yet.
+     - open, model bench
+   * - 15
+     - Switch loop regenerates at ss_3v0_m40c with strong-inversion switches.
+     - breaks function at ss_3v0_m40c
+     - Weak-inversion switches and tails of at most 0.2 V.
+     - loop bench switch loop gain, open at the corners
+   * - 16
+     - Switch-reference replicas cost 220 uA.
+     - supply margin
+     - Replicas at one eleventh of the tail current.
+     - supply bench
+   * - 17
+     - A common-mode rise in a switch transition pulls current from the first stage through the
+       switch and the 1:3 mirror before the lagging tracking source cancels it, so both outputs
+       can oscillate together. Transients ran only at 0, VDDA/2 and VDDA.
+     - breaks function in the transitions
+     - Held. The function bench at source common mode 2.1 to 2.6 V shows the gain falling to 1.92
+       and the output common mode 30 to 70 mV off. A faster tracking path and a pulse transient in
+       each transition are still to be built.
+     - open, listed on signoff/pending
+   * - 18
+     - Mismatch in the tracking chain can exhaust loop 1 at the rails, while every mismatch row
+       runs at VDDA/2.
+     - breaks output_cm and driver current at the rails
+     - Held. Even without mismatch the first cut railed its outputs at source common mode VDDA,
+       because its tracking legs, a fifth of the diode width in other fingers, missed their ratio
+       by more than the 10 uA of loop 1. The legs are now unit devices and loop 1 covers +-30 uA.
+       The seeded operating points at 0 and VDDA are still to be run.
+     - open, listed on signoff/pending

@@ -1,0 +1,491 @@
+import math
+import os
+import queue
+import re
+import statistics
+import subprocess
+import sys
+import threading
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CODE_LIMIT = 31
+SEARCH_TEMPERATURE = 27.0
+COLD = -40.0
+HOT = 105.0
+
+COMMON_MODE_LIMIT = 0.025  # V from vdd/2
+SATURATION = 0.25  # V of |OUTP-OUTN|, far beyond any trimmable offset
+SUPPLY_TOLERANCE = 0.001  # V
+LEVEL_SHARE = 0.1  # of vdd, summed over the six trim pins
+AGREEMENT_MV = 0.010  # fresh run against the search at the chosen code
+
+TARGET_ERROR_MV = 0.030
+FEWEST_AVERAGED = 4
+MOST_AVERAGED = 64
+
+READING_TIMEOUT = 600.0  # s for one operating point
+NEEDED = ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+# ERRORS
+
+class TrimError(RuntimeError):
+    pass
+
+
+class SimulationError(TrimError):
+    pass
+
+
+class MissingReading(TrimError):
+    pass
+
+
+class GarbledReading(TrimError):
+    pass
+
+
+class StaleReading(TrimError):
+    pass
+
+
+class RepeatedReading(TrimError):
+    pass
+
+
+class WrongCode(TrimError):
+    pass
+
+
+class OperatingPointError(TrimError):
+    pass
+
+
+class OutOfRange(TrimError):
+    pass
+
+
+class NoisyReading(TrimError):
+    pass
+
+
+# READINGS
+
+@dataclass(frozen=True)
+class Reading:
+    sequence: int
+    plot: str
+    code: int  # as decoded from the trim pin voltages
+    difference: float  # OUTP-OUTN, V
+    common_mode: float  # V
+    supply: float  # V
+    level: float  # summed distance of the trim pins from their rails, V
+    status: str = "ok"  # ok, fallback or failed
+    temperature: float | None = None
+
+    @property
+    def offset_mv(self):
+        return self.difference / 2 * 1e3
+
+
+class Guard:
+    """Raises on any reading that can't be trusted, in the order that names the root cause."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.sequences = set()
+        self.plots = set()
+
+    def check(self, reading, code):
+        if reading is None:
+            raise MissingReading(f"no reading at code {code}")
+        if reading.status != "ok":
+            raise OperatingPointError(f"reading {reading.sequence} at code {code}: operating point {reading.status}")
+        numbers = (reading.difference, reading.common_mode, reading.supply, reading.level)
+        if not all(isinstance(number, (int, float)) and math.isfinite(number) for number in numbers):
+            raise GarbledReading(f"reading {reading.sequence} at code {code} holds {numbers}")
+        if reading.sequence in self.sequences:
+            raise RepeatedReading(f"reading {reading.sequence} was delivered twice")
+        if reading.plot in self.plots:
+            raise StaleReading(f"reading {reading.sequence} at code {code} comes from plot {reading.plot}, "
+                               "which an earlier point made")
+        self.sequences.add(reading.sequence)
+        self.plots.add(reading.plot)
+        if reading.code != code:
+            raise WrongCode(f"reading {reading.sequence}: the circuit saw code {reading.code}, not {code}")
+        if abs(reading.supply - self.vdd) > SUPPLY_TOLERANCE:
+            raise OutOfRange(f"reading {reading.sequence}: VDDA is {reading.supply:.4f} V, not {self.vdd} V")
+        if reading.level > LEVEL_SHARE * self.vdd:
+            raise OutOfRange(f"reading {reading.sequence}: trim pins sit {reading.level:.3f} V off their rails")
+        if abs(reading.common_mode - self.vdd / 2) > COMMON_MODE_LIMIT:
+            raise OutOfRange(f"reading {reading.sequence} at code {code}: output common mode "
+                             f"{reading.common_mode:.4f} V, more than {COMMON_MODE_LIMIT * 1e3:.0f} mV from vdd/2")
+        if abs(reading.difference) > SATURATION:
+            raise OutOfRange(f"reading {reading.sequence} at code {code}: OUTP-OUTN = {reading.difference:.4f} V, "
+                             "the amplifier is saturated")
+        return reading
+
+
+# SEARCH
+
+@dataclass
+class Trim:
+    code: int
+    offset_mv: float  # residual, from a fresh reading
+    untrimmed_mv: float
+    in_range: bool  # False when code +-31 still leaves the offset on its starting side
+    offsets: dict = field(default_factory=dict)  # code: mean offset in mV seen by the search
+    readings: int = 0
+
+
+def _crossed(offset, start):
+    return offset == 0 or (offset > 0) != (start > 0)
+
+
+def _standard_error(values):
+    return statistics.stdev(values) / math.sqrt(len(values))
+
+
+def search(measure, vdd, fresh=None, averaging=False, target_error_mv=TARGET_ERROR_MV, most_readings=MOST_AVERAGED):
+    """The code of least |offset|, from measure(code) -> Reading, and its residual from fresh(code)."""
+    taken = 0
+    offsets = {}
+    searching, confirming = Guard(vdd), Guard(vdd)
+
+    def take(source, guard, code):
+        nonlocal taken
+        values = []
+        for _ in range(most_readings if averaging else 1):
+            values.append(guard.check(source(code), code).offset_mv)
+            taken += 1
+            if not averaging or len(values) >= FEWEST_AVERAGED and _standard_error(values) < target_error_mv:
+                break
+        else:
+            raise NoisyReading(f"code {code}: standard error still {_standard_error(values) * 1e3:.0f} uV "
+                               f"after {most_readings} readings")
+        return statistics.fmean(values)
+
+    def offset(code):
+        if code not in offsets:
+            offsets[code] = take(measure, searching, code)
+        return offsets[code]
+
+    # SIGN
+    start = offset(0)
+    side = -1 if start > 0 else 1
+
+    # MAGNITUDE
+    magnitude = 0
+    for bit in (16, 8, 4, 2, 1):
+        if not _crossed(offset(side * (magnitude + bit)), start):
+            magnitude += bit
+
+    # NEIGHBOURS
+    centre = side * magnitude
+    candidates = [code for code in (centre - 1, centre, centre + 1) if abs(code) <= CODE_LIMIT]
+    code = min(candidates, key=lambda candidate: (abs(offset(candidate)), abs(candidate)))
+
+    in_range = any(_crossed(value, start) for value in offsets.values())
+    residual = take(fresh, confirming, code) if fresh else take(measure, searching, code)
+    return Trim(code, residual, start, in_range, dict(offsets), taken)
+
+
+def temperature_figures(residual_mv, cold_mv, hot_mv):
+    """offset_temp_mv and drift_uv_per_c from signed offsets at 27, -40 and 105 C."""
+    drift = max(abs(cold_mv - residual_mv) / (SEARCH_TEMPERATURE - COLD),
+                abs(hot_mv - residual_mv) / (HOT - SEARCH_TEMPERATURE))
+    return max(abs(cold_mv), abs(hot_mv)), drift * 1e3
+
+
+# NGSPICE OUTPUT
+
+_VALUE = re.compile(r"^(trim_\w+) = (\S+)\s*$")
+_TAG = re.compile(r"^trim_reading (\S+) (\S+)\s*$")
+_TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)")
+_FALLBACK = re.compile(r"Transient op started")
+_FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|DC solution failed|"
+                     r"[Tt]imestep too small|no such command|is not a valid|Undefined parameter|Unable to open|"
+                     r"Could not find|[Tt]oo (few|many) parameters|[Uu]nknown subckt")
+_FIELDS = ("trim_seen", "trim_diff", "trim_cm", "trim_supply", "trim_level")
+
+
+def problems(text):
+    return [line.strip() for line in text.splitlines() if _FAILED.search(line)]
+
+
+def _number(name, text, sequence):
+    try:
+        value = float(text)
+    except ValueError:
+        raise GarbledReading(f"reading {sequence}: {name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise GarbledReading(f"reading {sequence}: {name} = {text}")
+    return value
+
+
+def parse_reading(text, sequence, temperature=SEARCH_TEMPERATURE):
+    """The reading that ngspice printed for request number sequence."""
+    lines = text.splitlines()
+    tags = [match for match in map(_TAG.match, lines) if match]
+    if not tags:
+        raise MissingReading(f"reading {sequence}: no reading was printed")
+    if len(tags) > 1:
+        raise RepeatedReading(f"reading {sequence}: {len(tags)} readings were printed for one point")
+    if tags[0][1] != str(sequence):
+        raise StaleReading(f"reading {sequence}: the printed reading is tagged {tags[0][1]}")
+
+    status = "failed" if problems(text) else "fallback" if any(map(_FALLBACK.search, lines)) else "ok"
+    values = {}
+    for match in filter(None, map(_VALUE.match, lines)):
+        if match[1] in values:
+            raise RepeatedReading(f"reading {sequence}: {match[1]} was printed twice")
+        values[match[1]] = match[2]
+    missing = [name for name in _FIELDS if name not in values]
+    if missing and status != "ok":
+        raise OperatingPointError(f"reading {sequence}: operating point {status}: {'; '.join(problems(text)[:2])}")
+    if missing:
+        raise MissingReading(f"reading {sequence}: {', '.join(missing)} not printed")
+    numbers = {name: _number(name, values[name], sequence) for name in _FIELDS}
+    if numbers["trim_seen"] != round(numbers["trim_seen"]) or abs(numbers["trim_seen"]) > CODE_LIMIT:
+        raise GarbledReading(f"reading {sequence}: decoded code {values['trim_seen']}")
+
+    temperatures = [match for match in map(_TEMPERATURE.match, lines) if match]
+    if len(temperatures) != 1:
+        raise MissingReading(f"reading {sequence}: {len(temperatures)} analyses reported for one point")
+    analysed = _number("TEMP", temperatures[0][1], sequence)
+    if analysed != temperature:
+        raise OutOfRange(f"reading {sequence} was analysed at {analysed:g} C, not {temperature:g} C")
+    return Reading(sequence, tags[0][2], int(round(numbers["trim_seen"])), numbers["trim_diff"], numbers["trim_cm"],
+                   numbers["trim_supply"], numbers["trim_level"], status, analysed)
+
+
+# BENCH DECK
+
+def _bit(index):
+    return f"{{vdd*(floor(abs(trim_code)/{2 ** index})-2*floor(abs(trim_code)/{2 ** (index + 1)}))}}"
+
+
+MACRO_OPTIONS = [".options method=gear reltol=1e-4"]
+
+
+def write_deck(path, header, netlist, top, guesses=()):
+    lines = [
+        "* mintrel production trim bench",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{top}"',
+        ".param trim_code=0",
+        "",
+        "xdut inp inn outp outn iref trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 mintrel",
+        *guesses,
+        "",
+        "* SUPPLY AND SHORTED INPUTS",
+        "vsupply vdda 0 {vdd}",
+        "vmid mid 0 {vdd/2}",
+        "rsourcep mid inp 50",
+        "rsourcen mid inn 50",
+        "",
+        "* REFERENCE CURRENT",
+        "iref vdda iref 10u",
+        "rref vdda iref 10meg",
+        "cref vdda iref 1p",
+        "",
+        "* SAMPLING CAPACITORS",
+        "xloadp outp 0 cap_cmim w=36.5u l=36.5u",
+        "xloadn outn 0 cap_cmim w=36.5u l=36.5u",
+        "",
+        "* TRIM PINS",
+        "vtrim5 drive5 0 {trim_code < 0 ? vdd : 0}",
+        "rtrim5 drive5 trim5 1k",
+    ]
+    for index in range(4, -1, -1):
+        lines += [f"vtrim{index} drive{index} 0 {_bit(index)}", f"rtrim{index} drive{index} trim{index} 1k"]
+    lines += ["", ".end", ""]
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
+
+
+# The code is decoded from the pin voltages, so a parameter that never reached the circuit shows.
+_MEASURE = [
+    "let trim_half = v(vdda)/2",
+    "let trim_sign = v(trim5) gt trim_half",
+    "let trim_magnitude = 16*(v(trim4) gt trim_half) + 8*(v(trim3) gt trim_half) + 4*(v(trim2) gt trim_half)"
+    " + 2*(v(trim1) gt trim_half) + (v(trim0) gt trim_half)",
+    "let trim_seen = trim_magnitude*(1 - 2*trim_sign)",
+    "let trim_diff = v(outp) - v(outn)",
+    "let trim_cm = (v(outp) + v(outn))/2",
+    "let trim_supply = v(vdda)",
+    "let trim_level = " + " + ".join(f"abs(v(trim{index}) - v(vdda)*(v(trim{index}) gt trim_half))"
+                                      for index in range(6)),
+    "print " + " ".join(_FIELDS),
+]
+
+
+def write_startup(folder):
+    """An ngspice start-up file that loads the kit's OSDI models, for runs without one."""
+    models = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not models:
+        raise SimulationError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {model}" for model in models)]) + "\n")
+    return folder
+
+
+# NGSPICE SESSION
+
+class Session:
+    """One ngspice process in pipe mode, so that every reading keeps the sample's mismatch draw."""
+
+    def __init__(self, deck, log, startup, vdd):
+        self.guard = Guard(vdd)
+        self.sequence = 0
+        self.closed = False
+        self.log = open(log, "w", buffering=1)
+        self.lines = queue.Queue()
+        # stdbuf keeps ngspice's output line by line, or the end marker waits in its buffer.
+        try:
+            self.process = subprocess.Popen(
+                ["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck)], cwd=Path(deck).parent,
+                env=dict(os.environ, SPICE_USERINIT_DIR=str(startup)), text=True, bufsize=1,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except OSError as error:
+            self.log.close()
+            raise SimulationError(f"ngspice could not start: {error}") from None
+        threading.Thread(target=self._pump, daemon=True).start()
+        found = problems(self._exchange(["set numdgt=10"], "trim_ready"))
+        if found:
+            self.close(check=False)
+            raise SimulationError(f"ngspice could not load {deck}: {'; '.join(found[:3])}")
+
+    def _pump(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def _exchange(self, commands, marker):
+        try:
+            self.process.stdin.write("\n".join([*commands, f'echo "{marker}"']) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError("ngspice ended early") from None
+        text = []
+        while True:
+            try:
+                line = self.lines.get(timeout=READING_TIMEOUT)
+            except queue.Empty:
+                raise SimulationError(f"ngspice gave no {marker} within {READING_TIMEOUT:.0f} s") from None
+            if line is None:
+                raise SimulationError(f"ngspice ended before {marker}")
+            self.log.write(line)
+            if line.strip() == marker:
+                return "".join(text)
+            text.append(line)
+
+    def read(self, code, temperature=SEARCH_TEMPERATURE):
+        self.sequence += 1
+        text = self._exchange([f"alterparam trim_code={code}", "reset", f"option temp={temperature:g}", "op",
+                               f'echo "trim_reading {self.sequence} $curplot"', *_MEASURE],
+                              f"trim_end {self.sequence}")
+        return self.guard.check(parse_reading(text, self.sequence, temperature), code)
+
+    def close(self, check=True):
+        if self.closed:
+            return
+        self.closed = True
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        try:
+            code = self.process.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            code = self.process.wait()
+        while (line := self.lines.get(timeout=60)) is not None:
+            self.log.write(line)
+        self.log.close()
+        if check and code != 0:
+            raise SimulationError(f"ngspice exited with {code}")
+
+
+class Bench:
+    """The search session and the fresh one, never both at once."""
+
+    def __init__(self, deck, folder, startup, vdd):
+        self.deck, self.folder, self.startup, self.vdd = deck, Path(folder), startup, vdd
+        self.searching = self.confirming = None
+
+    def measure(self, code):
+        if self.searching is None:
+            self.searching = Session(self.deck, self.folder / "trim_search.log", self.startup, self.vdd)
+        return self.searching.read(code)
+
+    def fresh(self, code, temperature=SEARCH_TEMPERATURE):
+        if self.searching is not None:
+            self.searching.close()
+            self.searching = None
+        if self.confirming is None:
+            self.confirming = Session(self.deck, self.folder / "trim_fresh.log", self.startup, self.vdd)
+        return self.confirming.read(code, temperature)
+
+    def close(self, check=True):
+        for session in (self.searching, self.confirming):
+            if session is not None:
+                session.close(check)
+
+
+def bench(environment, top=None):
+    """The figures of one corner and mismatch sample."""
+    missing = [name for name in NEEDED if not environment.get(name)]
+    if missing:
+        raise TrimError(f"{', '.join(missing)} not set")
+    folder = Path(environment["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(environment["SIGNOFF_VDD"])
+    guesses = () if top else MACRO_OPTIONS
+    top = Path(top or ROOT / "spice" / "mintrel.spice").resolve()
+    for path in (environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], top):
+        if not Path(path).is_file():
+            raise SimulationError(f"{path} does not exist")
+    deck = write_deck(folder / "trim.sp", Path(environment["SIGNOFF_HEADER"]).resolve(),
+                      Path(environment["SIGNOFF_NETLIST"]).resolve(), top, guesses)
+    startup = environment.get("SPICE_USERINIT_DIR") or write_startup(folder / "startup")
+
+    runs = Bench(deck, folder, startup, vdd)
+    try:
+        trim = search(runs.measure, vdd, fresh=runs.fresh)
+        if abs(trim.offset_mv - trim.offsets[trim.code]) > AGREEMENT_MV:
+            raise SimulationError(f"the fresh run reads {trim.offset_mv:.4f} mV at code {trim.code}, the search "
+                                  f"{trim.offsets[trim.code]:.4f} mV, so the sample did not keep its draw")
+        cold = runs.fresh(trim.code, COLD).offset_mv
+        hot = runs.fresh(trim.code, HOT).offset_mv
+    except BaseException:
+        runs.close(check=False)
+        raise
+    runs.close()
+
+    if not trim.in_range:
+        print(f"trim: code {trim.code} ends the range and leaves {trim.offset_mv:.3f} mV", file=sys.stderr)
+    offset_temp, drift = temperature_figures(trim.offset_mv, cold, hot)
+    return {"trim_code": trim.code, "offset_untrimmed_mv": trim.untrimmed_mv, "offset_trimmed_mv": abs(trim.offset_mv),
+            "offset_temp_mv": offset_temp, "drift_uv_per_c": drift}
+
+
+def main(environment=None, top=None):
+    try:
+        figures = bench(os.environ if environment is None else environment, top)
+    except TrimError as error:
+        print(f"trim: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

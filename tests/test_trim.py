@@ -1,0 +1,264 @@
+import os
+import random
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from mintrel import trim
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+PARTS = tomllib.loads((CASES / "trim_parts.toml").read_text())
+READINGS = {case["name"]: case for case in tomllib.loads((CASES / "trim_readings.toml").read_text())["reading"]}
+STANDIN = CASES / "trim_standin.spice"
+VDD = 3.3
+
+
+class Part:
+    """A synthetic amplifier on a tester, its offset set by the DAC of trim_parts.toml."""
+
+    def __init__(self, offset_mv, noise_mv=0.0, seed=0):
+        self.offset_mv = offset_mv
+        self.noise_mv = noise_mv
+        self.random = random.Random(seed)
+        self.count = 0
+
+    def true_offset_mv(self, code):
+        dac = PARTS["dac"]
+        step = dac["positive_step_mv"] if code >= 0 else dac["negative_step_mv"]
+        moved = step * abs(code) + dac["carry_mv"] * (abs(code) >= 16)
+        return self.offset_mv + (moved if code >= 0 else -moved)
+
+    def reading(self, code, offset_mv, common_mode=VDD / 2):
+        self.count += 1
+        return trim.Reading(self.count, f"op{self.count}", code, 2 * offset_mv * 1e-3, common_mode, VDD, 0.0)
+
+    def __call__(self, code):
+        return self.reading(code, self.true_offset_mv(code) + self.random.gauss(0, self.noise_mv))
+
+
+# SEARCH ON SYNTHETIC PARTS
+
+@pytest.mark.parametrize("case", PARTS["part"], ids=lambda case: case["name"])
+def test_search_finds_code(case):
+    part = Part(case["offset_mv"], case.get("noise_mv", 0.0), case.get("seed", 0))
+    found = trim.search(part, VDD, averaging=case.get("averaging", False))
+    assert found.code == case["code"]
+    assert found.offset_mv == pytest.approx(case["residual_mv"], abs=case.get("tolerance_mv", 1e-9))
+    assert found.in_range == case.get("in_range", True)
+    assert found.untrimmed_mv == pytest.approx(case["offset_mv"], abs=case.get("tolerance_mv", 1e-9))
+
+
+def test_miss_is_reported():
+    found = trim.search(Part(-9.00), VDD)
+    assert (found.code, found.in_range) == (31, False)
+    assert abs(found.offset_mv) > 1.0
+
+
+def test_residual_comes_from_fresh_reading():
+    part = Part(1.30)
+    fresh = Part(1.50)
+    found = trim.search(part, VDD, fresh=fresh)
+    assert found.code == -5
+    assert found.offset_mv == pytest.approx(1.50 - 5 * 0.27)
+    assert fresh.count == 1
+
+
+def test_one_reading_per_code_without_averaging():
+    part = Part(1.30)
+    found = trim.search(part, VDD)
+    assert found.readings == part.count == len(found.offsets) + 1
+
+
+def test_averaging_takes_more_readings():
+    part = Part(1.95, noise_mv=0.09, seed=7)
+    found = trim.search(part, VDD, averaging=True)
+    assert found.readings > 4 * len(found.offsets)
+
+
+def test_noise_beyond_averaging_bound_raises():
+    with pytest.raises(trim.NoisyReading):
+        trim.search(Part(1.95, noise_mv=1.0, seed=7), VDD, averaging=True, most_readings=16)
+
+
+# BAD READINGS IN THE SEARCH
+
+def corrupt(part, at_call, make):
+    def measure(code):
+        reading = part(code)
+        return make(reading, code) if part.count == at_call else reading
+    return measure
+
+
+def test_missing_reading_raises():
+    with pytest.raises(trim.MissingReading):
+        trim.search(corrupt(Part(1.30), 3, lambda reading, code: None), VDD)
+
+
+def test_garbled_reading_raises():
+    def garble(reading, code):
+        return trim.Reading(reading.sequence, reading.plot, code, float("nan"), VDD / 2, VDD, 0.0)
+    with pytest.raises(trim.GarbledReading):
+        trim.search(corrupt(Part(1.30), 3, garble), VDD)
+
+
+def test_stale_reading_raises():
+    def stale(reading, code):
+        return trim.Reading(reading.sequence, "op2", code, reading.difference, VDD / 2, VDD, 0.0)
+    with pytest.raises(trim.StaleReading):
+        trim.search(corrupt(Part(1.30), 3, stale), VDD)
+
+
+def test_repeated_reading_raises():
+    def repeat(reading, code):
+        return trim.Reading(2, "op99", code, reading.difference, VDD / 2, VDD, 0.0)
+    with pytest.raises(trim.RepeatedReading):
+        trim.search(corrupt(Part(1.30), 3, repeat), VDD)
+
+
+def test_wrong_code_raises():
+    def shifted(reading, code):
+        return trim.Reading(reading.sequence, reading.plot, code + 1, reading.difference, VDD / 2, VDD, 0.0)
+    with pytest.raises(trim.WrongCode):
+        trim.search(corrupt(Part(1.30), 3, shifted), VDD)
+
+
+def test_fallback_reading_raises():
+    def fallback(reading, code):
+        return trim.Reading(reading.sequence, reading.plot, code, reading.difference, VDD / 2, VDD, 0.0, "fallback")
+    with pytest.raises(trim.OperatingPointError):
+        trim.search(corrupt(Part(1.30), 3, fallback), VDD)
+
+
+def test_saturated_reading_raises():
+    with pytest.raises(trim.OutOfRange):
+        trim.search(Part(400.0), VDD)
+
+
+def test_common_mode_out_of_range_raises():
+    part = Part(1.30)
+    with pytest.raises(trim.OutOfRange):
+        trim.search(lambda code: part.reading(code, 1.0, VDD / 2 + 0.030), VDD)
+
+
+def test_bad_fresh_reading_raises():
+    part = Part(1.30)
+    with pytest.raises(trim.WrongCode):
+        trim.search(part, VDD, fresh=lambda code: part.reading(code + 1, 0.0))
+
+
+# NGSPICE TEXT
+
+@pytest.mark.parametrize("name", READINGS)
+def test_parse_reading(name):
+    case = READINGS[name]
+    guard = trim.Guard(VDD)
+    if "earlier" in case:
+        earlier = READINGS[case["earlier"]]
+        guard.check(trim.parse_reading(earlier["text"], earlier["request"]), earlier["code"])
+
+    def read():
+        return guard.check(trim.parse_reading(case["text"], case["request"]), case["code"])
+
+    if case["error"] == "none":
+        reading = read()
+        assert reading.offset_mv == pytest.approx(case["offset_mv"], abs=1e-9)
+        assert reading.common_mode == pytest.approx(case["common_mode"], abs=1e-9)
+        assert (reading.code, reading.plot, reading.status) == (case["code"], "op1", "ok")
+    else:
+        with pytest.raises(getattr(trim, case["error"])):
+            read()
+
+
+def test_fallback_is_tagged():
+    case = READINGS["fallback"]
+    assert trim.parse_reading(case["text"], case["request"]).status == "fallback"
+
+
+# TEMPERATURE FIGURES
+
+@pytest.mark.parametrize("cold, hot, offset_temp, drift", [
+    (-0.50, 0.30, 0.50, 0.60 / 67 * 1e3),
+    (0.30, -0.50, 0.50, 0.60 / 78 * 1e3),
+    (0.20, 0.05, 0.20, 0.10 / 67 * 1e3),
+    (0.05, 0.20, 0.20, 0.10 / 78 * 1e3),
+])
+def test_temperature_figures(cold, hot, offset_temp, drift):
+    assert trim.temperature_figures(0.10, cold, hot) == pytest.approx((offset_temp, drift))
+
+
+# NGSPICE ON THE STAND-IN
+
+def environment(folder, top_text=None):
+    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        f".lib {models}/cornerMOShv.lib mos_tt",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        ".option seed=1",
+        ".temp 27",
+        ".param vdd=3.3",
+    ]) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("* no leaf cells\n")
+    return {
+        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder / "run"),
+        "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "1", "SIGNOFF_CORNER": "tt",
+        "SPICE_USERINIT_DIR": str(trim.write_startup(folder / "startup")),
+    }
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+def test_standin_bench(tmp_path, capsys):
+    setting = environment(tmp_path)
+    assert trim.main(setting, top=STANDIN) == 0
+    printed = figures(capsys.readouterr().out)
+    assert list(printed) == ["trim_code", "offset_untrimmed_mv", "offset_trimmed_mv", "offset_temp_mv", "drift_uv_per_c"]
+
+    session = trim.Session(Path(setting["SIGNOFF_DIR"]) / "trim.sp", tmp_path / "sweep.log",
+                           setting["SPICE_USERINIT_DIR"], VDD)
+    try:
+        offsets = {code: session.read(code).offset_mv for code in range(-trim.CODE_LIMIT, trim.CODE_LIMIT + 1)}
+    finally:
+        session.close()
+    steps = [offsets[code + 1] - offsets[code] for code in range(-trim.CODE_LIMIT, trim.CODE_LIMIT)]
+    assert all(0.2 < step < 0.3 for step in steps)
+    assert 2.2 < offsets[0] < 2.6
+    best = min(offsets, key=lambda code: abs(offsets[code]))
+    assert printed["trim_code"] == best < 0
+    assert printed["offset_untrimmed_mv"] == pytest.approx(offsets[0], abs=1e-5)
+    assert printed["offset_trimmed_mv"] == pytest.approx(abs(offsets[best]), abs=1e-5)
+    assert printed["offset_temp_mv"] < 0.3
+    assert 0 < printed["drift_uv_per_c"] < 5
+
+
+def test_standin_fallback_fails(tmp_path, capsys):
+    floating = tmp_path / "floating.spice"
+    floating.write_text(STANDIN.read_text().replace(".ends mintrel", "XCFLOAT FLOAT VSSA cap_cmim w=10u l=10u\n.ends mintrel"))
+    setting = environment(tmp_path)
+    del setting["SPICE_USERINIT_DIR"]
+    assert trim.main(setting, top=floating) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "OperatingPointError" in printed.err
+
+
+def test_command_fails_without_netlist(tmp_path):
+    setting = environment(tmp_path)
+    setting["SIGNOFF_NETLIST"] = str(tmp_path / "absent.spice")
+    done = subprocess.run([sys.executable, "-m", "mintrel.trim"], cwd=ROOT, env=dict(os.environ, **setting),
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert done.stdout == ""
