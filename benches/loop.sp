@@ -30,8 +30,8 @@ VT0 TRIM0 0 0
 * The blocks are wired as in the top subcircuit, with a zero-volt source and a current source at each break.
 XBIAS IREF TAILN TAILP VTOP VCP VBOT VCN VREFN VREFP VDDA 0 bias
 XPAIRS SUMPA SUMNA FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN NCS PCS TAILN TAILP VDDA 0 input_pairs
-XSWITCH NCS PCS VREFN VREFP TRACKTOP TRACKBOT VDDA 0 current_switch
-XFOLD FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN FIRSTP FIRSTN VTOP VCP VCN VBOT CMCTLA TRACKTOP TRACKBOT VDDA 0 folded_cascode
+XSWITCH NCS PCS VREFN VREFP TRACKTOP TRACKBOT TAILN TAILP VDDA 0 current_switch
+XFOLD FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN FIRSTP FIRSTN VTOP VCP VCN VBOT CMCTLA TRACKTOP TRACKBOT TAILN TAILP VDDA 0 folded_cascode
 XOUT FIRSTP FIRSTN OUTP OUTN VPLA TAILN VDDA 0 output_stage
 XCMFB FIRSTP FIRSTN OUTP OUTN CMCTL VPL TAILN TAILP VDDA 0 cmfb
 XDAC FOLDTOPP FOLDTOPN TAILN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 trim_dac

@@ -42,14 +42,15 @@ XNCN VCN VCN SCN VSSA sg13_hv_nmos w=5u l=0.5u
 XRCN SCN VSSA VSSA rppd w=1u l=443u
 
 * N SWITCH REFERENCE
-* Replica tail unit fed 9 uA against its 10 uA saturation current, so it sits just inside triode at the
-* tail's compliance; a switch unit diode on top adds the switch's VGS.
-XP4 VREFN TAILP VDDA VDDA sg13_hv_pmos w=27u l=2u
+* Replica tail unit fed 8 uA against its 10 uA saturation current, so it sits inside triode near half
+* the tail's saturation voltage; a switch unit diode on top adds the switch's VGS. A feed closer to
+* 10 uA can exceed the replica's current under mismatch, and the node then runs to VDDA.
+XP4 VREFN TAILP VDDA VDDA sg13_hv_pmos w=24u l=2u
 XNSR VREFN VREFN NTR VSSA sg13_hv_nmos w=15u l=0.5u
 XNTR NTR TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
 
 * P SWITCH REFERENCE
-XN4 VREFP TAILN VSSA VSSA sg13_hv_nmos w=9u l=2u
+XN4 VREFP TAILN VSSA VSSA sg13_hv_nmos w=8u l=2u
 XPSR VREFP VREFP PTR PTR sg13_hv_pmos w=36u l=0.5u
 XPTR PTR TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
 

@@ -1,4 +1,4 @@
-.subckt current_switch NCS PCS VREFN VREFP TRACKTOP TRACKBOT VDDA VSSA
+.subckt current_switch NCS PCS VREFN VREFP TRACKTOP TRACKBOT TAILN TAILP VDDA VSSA
 
 * N SWITCH
 * Eleven units of the bias replica diode, weak inversion at 110 uA (gm/ID near 17).
@@ -53,6 +53,12 @@ XMNO13 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO14 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO15 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNT TRACKTOP PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+
+* KEEP-ALIVE
+* 0.2 uA holds each mirror diode in weak inversion in the band where both switches are off, so its gate
+* is never left to leakage; the resulting 0.6 uA in each tail is the same on both pairs.
+XMKN PSWITCH TAILP VDDA VDDA sg13_hv_pmos w=3u l=10u
+XMKP NSWITCH TAILN VSSA VSSA sg13_hv_nmos w=1u l=10u
 
 * WIRE LOADS
 XC1 NSWITCH VSSA cparasitic c=50f

@@ -1,4 +1,4 @@
-.subckt folded_cascode FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN FIRSTP FIRSTN VTOP VCP VCN VBOT CMCTL TRACKTOP TRACKBOT VDDA VSSA
+.subckt folded_cascode FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN FIRSTP FIRSTN VTOP VCP VCN VBOT CMCTL TRACKTOP TRACKBOT TAILN TAILP VDDA VSSA
 
 * TOP SOURCES
 * 115 uA each (I0 + Ib/2), 11.5 times the bias diode with 0.9 V across 7.8 kOhm, 307 um2 each.
@@ -44,6 +44,11 @@ XMTBP FOLDBOTP TRACKBOT STBP VSSA sg13_hv_nmos w=56u l=0.5u ng=10
 XMTBN FOLDBOTN TRACKBOT STBN VSSA sg13_hv_nmos w=56u l=0.5u ng=10
 XRTBP STBP VSSA VSSA rppd w=10u l=158u
 XRTBN STBN VSSA VSSA rppd w=10u l=158u
+
+* TRACKING KEEP-ALIVE
+* Equal 0.2 uA in both tracking diodes gives 2 uA a side on top and at the bottom, which cancel in the branches.
+XMKT TRACKTOP TAILN VSSA VSSA sg13_hv_nmos w=1u l=10u
+XMKB TRACKBOT TAILP VDDA VDDA sg13_hv_pmos w=3u l=10u
 
 * WIRE LOADS
 XC1 FOLDTOPP VSSA cparasitic c=30f
