@@ -33,7 +33,7 @@ RT1 D1 TRIM1 1k
 RT0 D0 TRIM0 1k
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000
 
 .control
 let steps = 0

@@ -29,7 +29,7 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000
 .save v(inp) v(inn) v(outp) v(outn) v(vdda) v(xdut.firstp) v(xdut.firstn)
 .save @n.xdut.xfold.xmcpp.nsg13_hv_pmos[ids] @n.xdut.xfold.xmcpn.nsg13_hv_pmos[ids]
 .save @n.xdut.xfold.xmcnp.nsg13_hv_nmos[ids] @n.xdut.xfold.xmcnn.nsg13_hv_nmos[ids]

@@ -53,7 +53,7 @@ IL2 0 VPL dc 0 ac 0
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(firstp)={vdd/2} v(firstn)={vdd/2}
 .nodeset v(xcmfb.vrep)={vdd/2} v(vpl)={vdd-1.4} v(cmctl)=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000
 
 .control
 op

@@ -30,9 +30,7 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.firstp)={vdd/2} v(xdut.firstn)={vdd/2}
-.nodeset v(xdut.xcmfb.vrep)={vdd/2} v(xdut.vpl)={vdd-1.4} v(xdut.cmctl)=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000
 
 .control
 let worst = 0

@@ -29,7 +29,7 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000
 .save i(vpin) i(vsp) i(vsn) v(outp) v(outn) v(vdda)
 
 .control

@@ -268,7 +268,7 @@ def _bit(index):
     return f"{{vdd*(floor(abs(trim_code)/{2 ** index})-2*floor(abs(trim_code)/{2 ** (index + 1)}))}}"
 
 
-MACRO_OPTIONS = [".options method=gear reltol=1e-4"]
+MACRO_OPTIONS = [".options method=gear reltol=1e-4 itl1=1000"]
 
 
 def write_deck(path, header, netlist, top, guesses=()):

@@ -42,17 +42,17 @@ XNCN VCN VCN SCN VSSA sg13_hv_nmos w=5u l=0.5u
 XRCN SCN VSSA VSSA rppd w=1u l=443u
 
 * N SWITCH REFERENCE
-* Replica tail unit fed 8 uA against its 10 uA saturation current, so it sits inside triode near half
-* the tail's saturation voltage; a switch unit diode on top adds the switch's VGS. A feed closer to
-* 10 uA can exceed the replica's current under mismatch, and the node then runs to VDDA.
+* A switch unit diode at 8 uA over 0.22 V of rppd, so the switch takes the tail current while the tail
+* still has 50 mV above its saturation voltage. A replica tail unit fed near its own current was tried
+* first and left the node to run to VDDA under mismatch (see the design notes).
 XP4 VREFN TAILP VDDA VDDA sg13_hv_pmos w=24u l=2u
 XNSR VREFN VREFN NTR VSSA sg13_hv_nmos w=15u l=0.5u
-XNTR NTR TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
+XRNTR NTR VSSA VSSA rppd w=1u l=104u
 
 * P SWITCH REFERENCE
 XN4 VREFP TAILN VSSA VSSA sg13_hv_nmos w=8u l=2u
 XPSR VREFP VREFP PTR PTR sg13_hv_pmos w=36u l=0.5u
-XPTR PTR TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
+XRPTR VDDA PTR VSSA rppd w=1u l=104u
 
 * WIRE LOADS
 XC1 TAILN VSSA cparasitic c=50f
