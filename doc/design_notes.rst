@@ -1,0 +1,73 @@
+Design notes
+============
+
+Each note records a failure met while building the first cut at the typical corner, its cause and
+the fix. Figures are from the schematic with estimated wire loads, at tt, 3.3 V and 27 C, unless a
+note says otherwise.
+
+Mirrors twelve percent high
+---------------------------
+
+The first bias block fed IREF into a low-voltage cascoded diode whose cascode gate came from a
+quarter-width diode. The reference device then sat at a VDS of 0.19 V, at the edge of saturation,
+while every mirror output worked at 0.6 to 2.5 V. Channel-length modulation made each output
+carry 11 to 12 percent more than IREF, and the supply current grew with it.
+
+We now take the cascode gate from a unit diode stacked on 65 kOhm, so the reference device works
+at a VDS near 0.6 V, like the tails. The NMOS lines came back to within 5 percent of 10 uA. The
+PMOS lines still run about 9 percent high, because their diode works at 0.87 V.
+
+Outputs railed at the source common-mode extremes
+-------------------------------------------------
+
+The first cut amplified correctly at VDDA/2, but at source common mode VDDA both outputs went to
+the supply and at 0 V the drivers carried 864 uA. The tracking legs of the two 1:3 mirrors were a
+fifth of the diode width, drawn as one finger of another width, and the tracking outputs' rppd
+resistors had other widths than their diodes' ones. The 220 uA tracking currents then missed
+their ratio by more than the +-10 uA that loop 1 could correct.
+
+The 1:3 mirrors are now built from identical units of Ib/5 (five in the diode, fifteen in the
+output, one for the tracking leg), the tracking output resistors are ten diode widths of the same
+length, and loop 1 covers +-30 uA. The function bench then met the gain at all three common modes.
+The drivers still carry 600 uA at source common mode 0 and 270 uA at VDDA instead of a constant
+400 uA, which sets the supply current at 0 V (see the supply note).
+
+Noise bench operating point
+---------------------------
+
+The noise bench first drove the pins from one floating differential source held to the common
+mode by 1 GOhm resistors. Every operating point failed and fell back to a transient one in a wrong
+state, and the closed-loop gain read 0.13 at source common mode VDDA. Each pin now has its own
+source, and the density is referred to INP-INN through the gain measured at the pins. The
+operating points then converged without a fallback.
+
+Operating points that needed the transient fallback
+---------------------------------------------------
+
+gmin and source stepping failed on the macro in many states: in the loop bench at source common
+modes from 1.2 V and from 1.7 V upward, in the DAC bench at about half of the codes, and at every
+mismatch sample of the trim bench. ngspice then found the point by its transient fallback, which
+the trim search refuses. Starting guesses (.nodeset) did not help, and with mismatch they made it
+worse, and so did raising srcsteps or gmin.
+
+Two parts of the circuit had nodes with no defined operating point. The mirror diodes of the 1:3
+mirrors and of the tracking sources carry no current in the band where both switches are off, so
+their gates were set by leakage alone. The switch references fed a replica tail unit with 9 uA
+against its own 10 uA, so a few percent of mismatch could leave the feed larger than the replica
+and the node free to run to VDDA. We added 0.2 uA keep-alive sinks and sources to the four
+diodes (placed so that their mirrored currents cancel in the branches) and now build each switch
+reference from a switch unit diode at 8 uA over 0.22 V of rppd. With itl1 raised to 1000 the
+nominal operating points converge without any stepping, and 13 to 17 of 30 mismatch samples
+converge at every code of the trim search. The others still meet a fallback at some code, so
+the trim rows are not measured on every sample yet.
+
+Switch transition of the p pair
+-------------------------------
+
+At source common modes from 2.1 to 2.6 V, where the p switch takes part of the p tail, the
+function bench reads a gain of 1.92 to 1.97 and an output common mode 26 to 70 mV from VDDA/2,
+and the top and bottom branch currents differ by 1 uA. The transient runs several times slower
+there, which points at a common-mode oscillation through the switch, the NMOS 1:3 mirror and the
+pairs, cancelled only one mirror later by the tracking source. The tracking diode works at 22 uA
+behind 41 kOhm with about 0.9 pF of gate, a lag near 37 ns. This is the review's case 17 and
+stays open.
