@@ -1,5 +1,5 @@
 CONFIG = signoff/mintrel.toml
-BENCHES = function startup loop settle thd noise supply dac trim
+BENCHES = function startup loop settle thd noise supply dac trim transition rails
 
 .PHONY: all gmid test signoff typical check clean
 

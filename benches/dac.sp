@@ -73,7 +73,7 @@ let step_max_mv = step_max * 1000
 let step_min_mv = step_min * 1000
 echo "step_min_mv = $&step_min_mv"
 if failed = 0
-  echo "step_max_mv = $&step_max_mv"
+  echo "figure step_max_mv $&step_max_mv"
 end
 .endc
 .end

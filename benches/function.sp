@@ -45,6 +45,9 @@ foreach share 0 0.5 1
   meas tran supply avg v(vdda) from=35u to=39.9u
   meas tran vocm_p avg v(outp) from=35u to=39.9u
   meas tran vocm_n avg v(outn) from=35u to=39.9u
+  let vocm = (v(outp) + v(outn)) / 2
+  meas tran vocm_high max vocm from=35u to=39.9u
+  meas tran vocm_low min vocm from=35u to=39.9u
   meas tran first_p avg v(xdut.firstp) from=35u to=39.9u
   meas tran cascode_top_p avg @n.xdut.xfold.xmcpp.nsg13_hv_pmos[ids] from=35u to=39.9u
   meas tran cascode_top_n avg @n.xdut.xfold.xmcpn.nsg13_hv_pmos[ids] from=35u to=39.9u
@@ -63,8 +66,11 @@ foreach share 0 0.5 1
   let gain_run = (vout_high - vout_low) / (vin_high - vin_low)
   let cm_error = abs((vocm_p + vocm_n) / 2 - supply / 2) * 1000
 
-  * A latched or railed state prints no figure.
+  * A latched, railed or oscillating state prints no figure.
   let settled = 1
+  if vocm_high - vocm_low > 0.01
+    let settled = 0
+  end
   if abs((vocm_p + vocm_n) / 2 - supply / 2) > 0.2
     let settled = 0
   end

@@ -202,12 +202,12 @@ let ugb_mhz = ugb_least / 1e6
 let ugb_spread = 100 * (ugb_most - ugb_least) / ugb_least
 echo "switch_loop_gain_most = $&switch_loop_most"
 if failed = 0
-  echo "dc_gain_db = $&dc_gain_least"
-  echo "ugb_mhz = $&ugb_mhz"
-  echo "ugb_spread_pct = $&ugb_spread"
-  echo "pm_diff_deg = $&pm_diff_least"
-  echo "pm_cm_deg = $&pm_loop1_least"
-  echo "pm_cm_deg = $&pm_loop2_least"
+  echo "figure dc_gain_db $&dc_gain_least"
+  echo "figure ugb_mhz $&ugb_mhz"
+  echo "figure ugb_spread_pct $&ugb_spread"
+  echo "figure pm_diff_deg $&pm_diff_least"
+  echo "figure pm_cm_deg $&pm_loop1_least"
+  echo "figure pm_cm_deg $&pm_loop2_least"
 end
 .endc
 .end

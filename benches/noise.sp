@@ -53,6 +53,6 @@ foreach share 0 0.5 1
     let worst = $density_nv
   end
 end
-echo "en_nv = $&worst"
+echo "figure en_nv $&worst"
 .endc
 .end

@@ -45,6 +45,9 @@ foreach share 0 0.5 1
   meas tran network_n avg i(vsn) from=35u to=39.9u
   meas tran vocm_p avg v(outp) from=35u to=39.9u
   meas tran vocm_n avg v(outn) from=35u to=39.9u
+  let vocm = (v(outp) + v(outn)) / 2
+  meas tran vocm_high max vocm from=35u to=39.9u
+  meas tran vocm_low min vocm from=35u to=39.9u
 
   * Current leaving the source pins is what the outputs source into the network from VDDA.
   let sourced = network_p + network_n
@@ -53,7 +56,14 @@ foreach share 0 0.5 1
   end
   let idle_ma = (total - sourced) * 1000
   echo "source_cm_share = $share idd_ma_run = $&idle_ma network_ua = $&sourced"
+  set wrong_run = 0
   if abs((vocm_p + vocm_n) / 2 - supply / 2) > 0.1
+    set wrong_run = 1
+  end
+  if vocm_high - vocm_low > 0.01
+    set wrong_run = 1
+  end
+  if $wrong_run
     let failed = 1
   end
   if idle_ma > worst

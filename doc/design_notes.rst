@@ -61,13 +61,32 @@ nominal operating points converge without any stepping, and 13 to 17 of 30 misma
 converge at every code of the trim search. The others still meet a fallback at some code, so
 the trim rows are not measured on every sample yet.
 
-Switch transition of the p pair
--------------------------------
+Common-mode oscillation in the p switch transition
+--------------------------------------------------
 
-At source common modes from 2.1 to 2.6 V, where the p switch takes part of the p tail, the
-function bench reads a gain of 1.92 to 1.97 and an output common mode 26 to 70 mV from VDDA/2,
-and the top and bottom branch currents differ by 1 uA. The transient runs several times slower
-there, which points at a common-mode oscillation through the switch, the NMOS 1:3 mirror and the
-pairs, cancelled only one mirror later by the tracking source. The tracking diode works at 22 uA
-behind 41 kOhm with about 0.9 pF of gate, a lag near 37 ns. This is the review's case 17 and
-stays open.
+At source common modes from 2.2 to 2.6 V, where the p switch takes part of the p tail, both
+outputs swung together from 0.05 to 3.2 V with a period near 600 ns. The function bench still
+printed a gain (1.93) and a small common-mode error, because it averaged the outputs over the
+idle window. A rise of both outputs lifts the summing nodes by a third, the p switch takes more
+of the p tail, and the NMOS 1:3 mirror puts three times that into the n tail, so the n pair pulls
+current from the top folding nodes. The top tracking source returns it, but one diode later:
+its diode node works at 22 uA behind 41 kOhm. Until it does, the first-stage outputs fall and the
+drivers raise the outputs further. With the tracking source replaced by an ideal mirror in a
+scratch copy, the common-mode loops kept 42 and 39 degrees at 2.41 V, so the lag alone was the
+cause.
+
+Smaller tracking devices made the node faster, but lost 7 percent of their ratio at the rails,
+where their outputs have 0.3 V of headroom, and the drivers starved at source common mode VDDA.
+We kept the tracking sizes and instead gave the tail outputs of both 1:3 mirrors the same lag,
+with 100 kOhm of rppd into their gates. The extra tail current and its cancellation now arrive
+together. In 30 us transients at tt the outputs are quiet at 0.92, 2.2, 2.4 and 2.6 V, and a 100 mV common-mode
+pulse at each transition midpoint leaves no swing 10 us later (transition bench). The function,
+supply and rails benches now treat more than 10 mV of output common-mode swing in the idle window
+as a wrong state.
+
+Comparisons in the control language
+-----------------------------------
+
+The first transition bench set a flag with ``let wrong = abs(x) > 0.1`` and never printed its
+figure. ngspice's ``let`` does not evaluate the comparison to 0 or 1, so the flag held a small
+non-zero number and marked every run as failed. The benches now compare only inside ``if``.

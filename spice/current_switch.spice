@@ -11,21 +11,21 @@ XMPD2 NSWITCH NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 XMPD3 NSWITCH NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 XMPD4 NSWITCH NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 XMPD5 NSWITCH NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO1 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO2 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO3 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO4 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO5 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO6 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO7 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO8 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO9 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO10 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO11 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO12 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO13 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO14 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
-XMPO15 PCS NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO1 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO2 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO3 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO4 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO5 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO6 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO7 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO8 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO9 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO10 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO11 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO12 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO13 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO14 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
+XMPO15 PCS NSWITCHLAG VDDA VDDA sg13_hv_pmos w=30u l=1u
 XMPT TRACKBOT NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 
 * P SWITCH
@@ -37,22 +37,32 @@ XMND2 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND3 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND4 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND5 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO1 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO2 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO3 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO4 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO5 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO6 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO7 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO8 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO9 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO10 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO11 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO12 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO13 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO14 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO15 NCS PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO1 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO2 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO3 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO4 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO5 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO6 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO7 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO8 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO9 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO10 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO11 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO12 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO13 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO14 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO15 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNT TRACKTOP PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+
+* TAIL LAG
+* Each tracking source follows one diode later than the tail it cancels, so the tail units get the
+* same lag. Without it a common-mode rise in a transition reaches the first stage before its
+* cancellation, and the outputs oscillated together at source common mode 2.2 to 2.6 V.
+XRLP PSWITCH PSWITCHLAG VSSA rppd w=1u l=385u
+* The p tail units' gate line would pick up the p tail node through 450 um of overlap, so it is
+* held by 4 pF with 12.5 kOhm rather than by 100 kOhm alone.
+XRLN NSWITCH NSWITCHLAG VSSA rppd w=1u l=48u
+XCLN VDDA NSWITCHLAG cap_cmim w=52u l=52u
 
 * KEEP-ALIVE
 * 0.2 uA holds each mirror diode in weak inversion in the band where both switches are off, so its gate
@@ -63,4 +73,6 @@ XMKP NSWITCH TAILN VSSA VSSA sg13_hv_nmos w=1u l=10u
 * WIRE LOADS
 XC1 NSWITCH VSSA cparasitic c=50f
 XC2 PSWITCH VSSA cparasitic c=50f
+XC3 PSWITCHLAG VSSA cparasitic c=30f
+XC4 NSWITCHLAG VSSA cparasitic c=30f
 .ends current_switch

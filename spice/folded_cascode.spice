@@ -57,4 +57,6 @@ XC3 FOLDBOTP VSSA cparasitic c=30f
 XC4 FOLDBOTN VSSA cparasitic c=30f
 XC5 FIRSTP VSSA cparasitic c=30f
 XC6 FIRSTN VSSA cparasitic c=30f
+XC7 TRACKTOP VSSA cparasitic c=20f
+XC8 TRACKBOT VSSA cparasitic c=20f
 .ends folded_cascode
