@@ -8,7 +8,8 @@ RREF VDDA IREF 10meg
 CREF VDDA IREF 1p
 
 * SOURCE
-VCMS CM 0 0
+.param cmlevel=0
+VCMS CM 0 {cmlevel}
 VSP SP CM dc 0 ac 0
 VSN SN CM dc 0 ac 0 180
 RSP SP INP 50
@@ -28,10 +29,10 @@ VT0 TRIM0 0 0
 
 * MACRO WITH ITS LOOPS OPEN FOR INJECTION
 * The blocks are wired as in the top subcircuit, with a zero-volt source and a current source at each break.
-XBIAS IREF TAILN TAILP VTOP VCP VBOT VCN VREFN VREFP VDDA 0 bias
+XBIAS IREF TAILN TAILP VTOP VCP VCN VREFN VREFP VDDA 0 bias
 XPAIRS SUMPA SUMNA FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN NCS PCS TAILN TAILP VDDA 0 input_pairs
 XSWITCH NCS PCS VREFN VREFP TRACKTOP TRACKBOT TAILN TAILP VDDA 0 current_switch
-XFOLD FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN FIRSTP FIRSTN VTOP VCP VCN VBOT CMCTLA TRACKTOP TRACKBOT TAILN TAILP VDDA 0 folded_cascode
+XFOLD FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN FIRSTP FIRSTN VTOP VCP VCN CMCTLA TRACKTOP TRACKBOT TAILN TAILP VDDA 0 folded_cascode
 XOUT FIRSTP FIRSTN OUTP OUTN VPLA TAILN VDDA 0 output_stage
 XCMFB FIRSTP FIRSTN OUTP OUTN CMCTL VPL TAILN TAILP VDDA 0 cmfb
 XDAC FOLDTOPP FOLDTOPN TAILN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 trim_dac
@@ -51,8 +52,16 @@ IL1 0 CMCTL dc 0 ac 0
 VL2 VPLA VPL dc 0 ac 0
 IL2 0 VPL dc 0 ac 0
 
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(firstp)={vdd/2} v(firstn)={vdd/2}
-.nodeset v(xcmfb.vrep)={vdd/2} v(vpl)={vdd-1.4} v(cmctl)=1.2
+* STARTING GUESS
+* Newton from zero loses its way in the two CMFB loops at some source common modes and ends in
+* the transient operating point, which fails the bench. These are the design levels of the bias,
+* cascode, summing and first-stage lines.
+.nodeset v(tailn)=0.8 v(tailp)={vdd-0.87} v(vrefn)=0.96 v(vrefp)={vdd-0.89}
+.nodeset v(vtop)={vdd-2.13} v(vcp)={vdd-2.35} v(vcn)=2.22
+.nodeset v(foldtopp)={vdd-1.18} v(foldtopn)={vdd-1.18} v(foldbotp)=1.23 v(foldbotn)=1.23
+.nodeset v(cmctl)=1.2 v(cmctla)=1.2 v(vpl)={vdd-1.3} v(vpla)={vdd-1.3}
+.nodeset v(sumpa)={(2*cmlevel+vdd/2)/3} v(sumna)={(2*cmlevel+vdd/2)/3} v(sumpf)={(2*cmlevel+vdd/2)/3} v(sumnf)={(2*cmlevel+vdd/2)/3}
+.nodeset v(firstp)={vdd/2} v(firstn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .options method=gear reltol=1e-4 itl1=1000
 
 .control
@@ -74,7 +83,9 @@ let failed = 0
 
 while index < points
   let cm = index * step
-  alter vcms dc = $&cm
+  * a fresh circuit at each level, since an operating point that starts from the last level's can lose its way
+  alterparam cmlevel = $&cm
+  reset
 
   * switch loop gain from the operating point
   op
@@ -108,6 +119,10 @@ while index < points
   meas ac crossing when loop_db = 0 fall=1
   meas ac phase find loop_phase at=crossing
   let margin = 180 + phase
+  * the phase is unwrapped from 1 Hz, so a crossing past +180 deg is folded back
+  if margin > 180
+    let margin = margin - 360
+  end
   set pm_diff_run = "$&margin"
   alter iip acmag = 0
   alter iin acmag = 0
@@ -143,6 +158,10 @@ while index < points
   meas ac crossing when loop_db = 0 fall=1
   meas ac phase find loop_phase at=crossing
   let margin = 180 + phase
+  * the phase is unwrapped from 1 Hz, so a crossing past +180 deg is folded back
+  if margin > 180
+    let margin = margin - 360
+  end
   set pm_one_run = "$&margin"
   alter il1 acmag = 0
 
@@ -164,6 +183,10 @@ while index < points
   meas ac crossing when loop_db = 0 fall=1
   meas ac phase find loop_phase at=crossing
   let margin = 180 + phase
+  * the phase is unwrapped from 1 Hz, so a crossing past +180 deg is folded back
+  if margin > 180
+    let margin = margin - 360
+  end
   set pm_two_run = "$&margin"
   alter il2 acmag = 0
 
@@ -206,8 +229,12 @@ if failed = 0
   echo "figure ugb_mhz $&ugb_mhz"
   echo "figure ugb_spread_pct $&ugb_spread"
   echo "figure pm_diff_deg $&pm_diff_least"
-  echo "figure pm_cm_deg $&pm_loop1_least"
-  echo "figure pm_cm_deg $&pm_loop2_least"
+  let pm_cm_least = pm_loop1_least
+  if pm_loop2_least < pm_cm_least
+    let pm_cm_least = pm_loop2_least
+  end
+  echo "pm_loop1_deg = $&pm_loop1_least pm_loop2_deg = $&pm_loop2_least"
+  echo "figure pm_cm_deg $&pm_cm_least"
 end
 .endc
 .end

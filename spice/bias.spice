@@ -1,4 +1,4 @@
-.subckt bias IREF TAILN TAILP VTOP VCP VBOT VCN VREFN VREFP VDDA VSSA
+.subckt bias IREF TAILN TAILP VTOP VCP VCN VREFN VREFP VDDA VSSA
 
 * REFERENCE DIODE
 * Unit NMOS w=10u l=2u at 10 uA: gm/ID near 9, 1 uA/um, VGS 0.78 V at tt.
@@ -31,11 +31,6 @@ XRCP VDDA SCP VSSA rppd w=1u l=443u
 XPCP VCP VCP SCP VDDA sg13_hv_pmos w=16.7u l=0.5u
 XN3 VCP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
 
-* BOTTOM SINK GATE
-XP3 VBOT TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
-XNBOT VBOT VBOT SBOT VSSA sg13_hv_nmos w=6u l=1u
-XRBOT SBOT VSSA VSSA rppd w=1u l=347u
-
 * NMOS CASCODE GATE
 XP2 VCN TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
 XNCN VCN VCN SCN VSSA sg13_hv_nmos w=5u l=0.5u
@@ -58,5 +53,4 @@ XRPTR VDDA PTR VSSA rppd w=1u l=104u
 XC1 TAILN VSSA cparasitic c=50f
 XC2 TAILP VSSA cparasitic c=50f
 XC3 VTOP VSSA cparasitic c=30f
-XC4 VBOT VSSA cparasitic c=30f
 .ends bias
