@@ -31,7 +31,10 @@ XMPT TRACKBOT NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 * P SWITCH
 XMSP PSWITCH VREFP PCS PCS sg13_hv_pmos w=396u l=0.5u ng=11
 
-* NMOS ONE TO THREE
+* NMOS ONE TO 2.6
+* Five units in the diode and thirteen in the output, so the n pair reaches 3.6 Ib near VDDA. Its gm
+* rises faster with current than the p pair's, and with 3 Ib the unity-gain frequency peaked 23 %
+* above mid range in the p transition and its spread over source common mode reached 28 %.
 XMND1 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND2 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND3 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
@@ -50,8 +53,6 @@ XMNO10 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO11 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO12 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO13 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO14 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
-XMNO15 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNT TRACKTOP PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 
 * TAIL LAG
