@@ -197,6 +197,10 @@ while index < points
     let failed = 1
     echo "operating point off at source cm $&cm: output cm $vocm_op"
   end
+  * a bench that has met a wrong state prints no figure, so the remaining levels are skipped
+  if failed = 1
+    break
+  end
   if $switch_loop > switch_loop_most
     let switch_loop_most = $switch_loop
   end

@@ -47,8 +47,8 @@ Operating points that needed the transient fallback
 gmin and source stepping failed on the macro in many states: in the loop bench at source common
 modes from 1.2 V and from 1.7 V upward, in the DAC bench at about half of the codes, and at every
 mismatch sample of the trim bench. ngspice then found the point by its transient fallback, which
-the trim search refuses. Starting guesses (.nodeset) did not help, and with mismatch they made it
-worse, and so did raising srcsteps or gmin.
+the trim search refuses. Starting guesses (.nodeset) on the output, first-stage and control lines
+alone did not help, and with mismatch they made it worse, and so did raising srcsteps or gmin.
 
 Two parts of the circuit had nodes with no defined operating point. The mirror diodes of the 1:3
 mirrors and of the tracking sources carry no current in the band where both switches are off, so
@@ -90,3 +90,61 @@ Comparisons in the control language
 The first transition bench set a flag with ``let wrong = abs(x) > 0.1`` and never printed its
 figure. ngspice's ``let`` does not evaluate the comparison to 0 or 1, so the flag held a small
 non-zero number and marked every run as failed. The benches now compare only inside ``if``.
+
+Operating points that still fell back
+-------------------------------------
+
+With the keep-alive sources in place, plain Newton still ended in the transient fallback at
+source common modes near 0.6 to 1.1 V and 1.6 to 1.9 V, and each such point took 35 to 50 s. Starting
+from zero, Newton has to find the levels of two nested common-mode loops at once. We now give
+every operating-point bench and the trim search the design levels of the bias, cascode,
+common-mode control, summing and first-stage lines as .nodeset. The nodes of the tracking diodes
+are left out, because their level moves with the source common mode and a fixed guess made the
+transitions fail. The loop bench also failed at single levels when an operating point started
+from the previous level's solution, so it reloads the circuit at each level (alterparam and
+reset). An operating point now takes under a second, and the 34 levels of the loop bench converge
+without the fallback at tt.
+
+Drivers off their current at the source common-mode extremes
+------------------------------------------------------------
+
+Without mismatch the drivers carried 626 uA at source common mode 0 and 275 uA at VDDA. The
+tracking outputs work 0.65 V further from their rail than their diodes and lost 3.4 to 4 percent
+of their ratio to channel-length modulation, 8 to 9 uA. Loop 1 corrected it, but with about 0.18 mS
+per side it needed 50 mV of first-stage offset, which the drivers turned into 150 to 200 uA.
+
+The tracking outputs are now 10.34 and 10.4 diode widths instead of 10, and the drivers stay
+within 419 to 428 uA over source common mode. With mismatch (rails bench, 30 samples) the drivers
+still spread from 234 to 625 uA. Raising loop 1's sinks threefold cut both common-mode margins to
+22 degrees, so loop 1 now drives fast sinks that set its crossing and three times that current
+behind a 400 kHz low-pass, which gives it four times the gain at DC. The rails bench then read 346
+to 443 uA.
+
+Common-mode loops near 25 degrees
+---------------------------------
+
+Both common-mode loops crossed near 6 MHz with 23 to 30 degrees of margin. Loop 2's amplifier had
+1.4 pF on VPL, its dominant pole near 80 kHz, and a second pole near 1.5 MHz came from the
+outputs with loop 1 holding the first stage. A larger VPL capacitor only lowered both crossings
+and both margins, since loop 1's gain on the first-stage outputs follows loop 2. We removed the
+VPL capacitor, raised the sense bypass capacitors to 30 um square (a zero near 2 MHz) and gave
+the amplifier three times its current, so that loop 2 crosses near 20 MHz where the phase has
+recovered. The loop bench now reads 55 degrees at tt.
+
+Unity-gain peak in the p transition
+-----------------------------------
+
+The unity-gain frequency was 56 to 59 MHz at mid range and at the rails, 66 MHz in the n transition
+and 72 MHz at 2.5 V in the p transition, a spread of 28 percent. In the p transition the n pair
+takes the steered current, and its gm grows with current faster than the p pair's (exponent 0.57
+against 0.52 at tt). The NMOS steering mirror is now 1:2.6, which lowers that peak, while the
+PMOS mirror stays at 1:3 because a smaller ratio there lowered the frequency at source common
+mode 0 more than the peak. The spread is now 24.4 percent at tt.
+
+Supply current at source common mode 0
+--------------------------------------
+
+After the rails fixes the supply bench read 2.012 mA at source common mode 0, where the steering
+mirror and the bottom tracking sources add about 0.45 mA. As the plan sets out, the driver current
+went first. The replica's feed is now five PMOS of 0.95 unit width, so each driver stands at 385
+uA, and the supply bench reads 1.965 mA.

@@ -106,16 +106,18 @@ marked open is on signoff/pending.
        switch and the 1:3 mirror before the lagging tracking source cancels it, so both outputs
        can oscillate together. Transients ran only at 0, VDDA/2 and VDDA.
      - breaks function in the transitions
-     - Held. The function bench at source common mode 2.1 to 2.6 V shows the gain falling to 1.92
-       and the output common mode 30 to 70 mV off. A faster tracking path and a pulse transient in
-       each transition are still to be built.
-     - open, listed on signoff/pending
+     - Held. Both outputs swung from 0.05 to 3.2 V at source common mode 2.2 to 2.6 V. The tail
+       outputs of both steering mirrors now take their gates through a lag that matches the
+       tracking path, so the extra tail current and its cancellation arrive together.
+     - transition bench, own row transition_pulse: a 100 mV common-mode pulse at the midpoint of
+       each transition must leave under 1 mV of output common-mode swing
    * - 18
      - Mismatch in the tracking chain can exhaust loop 1 at the rails, while every mismatch row
        runs at VDDA/2.
      - breaks output_cm and driver current at the rails
-     - Held. Even without mismatch the first cut railed its outputs at source common mode VDDA,
-       because its tracking legs, a fifth of the diode width in other fingers, missed their ratio
-       by more than the 10 uA of loop 1. The legs are now unit devices and loop 1 covers +-30 uA.
-       The seeded operating points at 0 and VDDA are still to be run.
-     - open, listed on signoff/pending
+     - Held. Even without mismatch the tracking sources missed their ratio at the rails, and with
+       mismatch the drivers spread from 234 to 625 uA. The tracking outputs are calibrated for
+       channel-length modulation, and loop 1 has four times its DC gain through slow sinks behind
+       a low-pass.
+     - rails bench, own rows rails_output_cm, rails_driver_least and rails_driver_most on 30
+       mismatch samples at source common mode 0 and VDDA

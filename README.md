@@ -28,11 +28,45 @@ schematic with estimated wire loads. Nothing is drawn yet.
 ```
 
 The summing node on the INP side is fed back from OUTN, so OUTP-OUTN = 2 (INP-INN). Near either
-rail one input pair is switched off and its tail current is steered through a 1:3 mirror into
-the other pair, which keeps the total gm near constant. Tracking sources in the folded cascode
-follow the steered current so that both cascode branches stay balanced.
+rail one input pair is switched off and its tail current is steered into the other pair, through
+a 1:3 PMOS mirror near VSSA and a 1:2.6 NMOS mirror near VDDA, which keeps the total gm near
+constant. Tracking sources in the folded cascode follow the steered current so that both cascode
+branches stay balanced. Loop 1 of the common-mode feedback holds the first-stage outputs at a
+replica of follower and driver, so each driver keeps 385 uA, and loop 2 sets the outputs at
+VDDA/2 through the output loads.
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic with estimated wire loads, made by the sign-off run that
+CI makes (`signoff run signoff/mintrel.toml` in a clean clone). The limits are the
+specification's. Rows missed at a corner are on signoff/pending; the corners are not worked yet.
+
+| Row | Limit | tt | ss_3v0_105c | ss_3v0_m40c | ff_3v6_m40c |
+|---|---|---|---|---|---|
+| function_typical, function (gain) | 1.99 to 2.01 | 1.9996 | 1.939, missed | 1.953, missed | 1.9996 |
+| output_cm | 25 mV | 7.1 mV | 7.2 mV | 2.0 mV | 7.3 mV |
+| startup | 20 us | 13.5 us | 13.6 us | no figure (latched) | 13.3 us |
+| dc_gain | 70 dB | 82.9 dB | no figure | no figure | no figure |
+| ugb | 30 MHz | 55.7 MHz | no figure | no figure | no figure |
+| ugb_spread | 25 % | 24.4 % | no figure | no figure | no figure |
+| pm_diff | 55 deg | 71.4 deg | no figure | no figure | no figure |
+| pm_cm | 45 deg | 55.8 deg | no figure | no figure | no figure |
+| settling | 200 ns | 65.2 ns | 88.1 ns | no figure | no figure |
+| thd (tt only) | -66 dB | -100.1 dB | | | |
+| noise | 25 nV/rtHz | 20.8 | 26.1, missed | no figure | no figure |
+| supply_current (tt only) | 2 mA | 1.965 mA | | | |
+| trim_step | 0.4 mV | 0.245 mV | 0.307 mV | no figure | no figure |
+| offset_trimmed (30 samples, tt) | 0.6 mV | 0.119 mV | | | |
+| offset_trimmed_temp (30 samples, tt) | 2 mV | 0.463 mV | | | |
+| offset_drift (stretch, 30 samples, tt) | 5 uV/C | 4.76 uV/C | | | |
+| model_offset, model_thd | 0.3 mV, -80 dB | model not built | | | |
+| transition_pulse (own row) | 1 mV | 0 mV | 0 mV | 0.001 mV | 0 mV |
+| rails_output_cm (own row, 30 samples, tt) | 25 mV | 11.6 mV | | | |
+| rails_driver_least, rails_driver_most (own rows) | 300 to 500 uA | 320 to 444 uA | | | |
+
+"No figure" means the bench met an operating point that only ngspice's transient fallback found,
+or a wrong final state. At ss_3v0_m40c source common mode 0 latches the switch loop (9 x y near
+8) with both outputs at 0.03 V, and at ss_3v0_105c the open-loop gain falls to 40 to 59 dB.
 
 ## Ports
 
