@@ -9,6 +9,8 @@ import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from mintrel.fallback import FALLBACK
+
 ROOT = Path(__file__).resolve().parents[1]
 
 CODE_LIMIT = 31
@@ -205,7 +207,6 @@ def temperature_figures(residual_mv, cold_mv, hot_mv):
 _VALUE = re.compile(r"^(trim_\w+) = (\S+)\s*$")
 _TAG = re.compile(r"^trim_reading (\S+) (\S+)\s*$")
 _TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)")
-_FALLBACK = re.compile(r"Transient op started")
 _FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|DC solution failed|"
                      r"[Tt]imestep too small|no such command|is not a valid|Undefined parameter|Unable to open|"
                      r"Could not find|[Tt]oo (few|many) parameters|[Uu]nknown subckt")
@@ -237,7 +238,7 @@ def parse_reading(text, sequence, temperature=SEARCH_TEMPERATURE):
     if tags[0][1] != str(sequence):
         raise StaleReading(f"reading {sequence}: the printed reading is tagged {tags[0][1]}")
 
-    status = "failed" if problems(text) else "fallback" if any(map(_FALLBACK.search, lines)) else "ok"
+    status = "failed" if problems(text) else "fallback" if any(map(FALLBACK.search, lines)) else "ok"
     values = {}
     for match in filter(None, map(_VALUE.match, lines)):
         if match[1] in values:
