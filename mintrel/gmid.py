@@ -74,10 +74,15 @@ def kit_path(folder):
 
 
 def write_startup(folder):
-    lines = [f"osdi {kit_path('osdi') / name}" for name in OSDI_FILES]
-    lines.append("set num_threads=1")
+    """An ngspice start-up file that loads the kit's OSDI models, for runs without one."""
+    models = [kit_path("osdi") / name for name in OSDI_FILES]
+    missing = [model.name for model in models if not model.is_file()]
+    if missing:
+        raise GmidError(f"no {', '.join(missing)} under {kit_path('osdi')}")
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("\n".join([*(f"osdi {model}" for model in models), "set num_threads=1"]) + "\n")
+    return folder
 
 
 def deck(device, corner, temperature):

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from mintrel.fallback import FALLBACK
+from mintrel.gmid import GmidError, write_startup
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -335,17 +336,6 @@ _MEASURE = [
 ]
 
 
-def write_startup(folder):
-    """An ngspice start-up file that loads the kit's OSDI models, for runs without one."""
-    models = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not models:
-        raise SimulationError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {model}" for model in models)]) + "\n")
-    return folder
-
-
 # NGSPICE SESSION
 
 class Session:
@@ -465,7 +455,10 @@ def bench(environment, top=None):
             raise SimulationError(f"{path} does not exist")
     deck = write_deck(folder / "trim.sp", Path(environment["SIGNOFF_HEADER"]).resolve(),
                       Path(environment["SIGNOFF_NETLIST"]).resolve(), top, guesses)
-    startup = environment.get("SPICE_USERINIT_DIR") or write_startup(folder / "startup")
+    try:
+        startup = environment.get("SPICE_USERINIT_DIR") or write_startup(folder / "startup")
+    except GmidError as error:
+        raise SimulationError(str(error)) from None
 
     runs = Bench(deck, folder, startup, vdd)
     try:
