@@ -112,5 +112,5 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 every part not built yet. .ci/run installs pytest and numpy from PyPI, builds the gm/ID tables,
 runs both commands and prints signoff/pending.
 
-A whole CI run in a clean clone with an empty HOME took 572 s (about 10 min) of wall time on this
-machine, 570 s of it in the two test commands.
+A whole CI run in a clean clone with an empty HOME took 559 s (about 9 min) of wall time on this
+machine, 557 s of it in the two test commands.
