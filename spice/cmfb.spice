@@ -9,7 +9,7 @@ XPRF2 VREP TAILP VDDA VDDA sg13_hv_pmos w=28.5u l=2u
 XPRF3 VREP TAILP VDDA VDDA sg13_hv_pmos w=28.5u l=2u
 XPRF4 VREP TAILP VDDA VDDA sg13_hv_pmos w=28.5u l=2u
 XPRF5 VREP TAILP VDDA VDDA sg13_hv_pmos w=28.5u l=2u
-XMRF VDDA VREP RFOL VSSA sg13_hv_nmos w=2.5u l=0.5u
+XMRF VDDA VREP RFOL VSSA sg13_hv_nmos w=10u l=0.5u ng=2
 XMRFS RFOL TAILN VSSA VSSA sg13_hv_nmos w=6.25u l=2u
 XMRD VREP RFOL VSSA VSSA sg13_hv_nmos w=12.5u l=0.5u
 XCREP VREP VSSA cap_cmim w=18u l=18u
@@ -23,7 +23,7 @@ XPA2 CMCTL VREP SA SA sg13_hv_pmos w=40u l=1u ng=2
 XPB1 VSSA FIRSTN SB SB sg13_hv_pmos w=40u l=1u ng=2
 XPB2 CMCTL VREP SB SB sg13_hv_pmos w=40u l=1u ng=2
 XMCD CMCTL CMCTL SCD VSSA sg13_hv_nmos w=18u l=1u ng=3
-XRCD SCD VSSA VSSA rppd w=2u l=77u
+XRCD SCD VSSA VSSA rppd w=2u l=170u
 
 * LOOP 2 SENSE
 XRSP OUTP SENSE VSSA rppd w=1u l=231u

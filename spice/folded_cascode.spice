@@ -1,28 +1,30 @@
 .subckt folded_cascode FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN FIRSTP FIRSTN VTOP VCP VCN CMCTL TRACKTOP TRACKBOT TAILN TAILP VDDA VSSA
 
 * TOP SOURCES
-* 115 uA each (I0 + Ib/2), 11.5 times the bias diode with 0.9 V across 7.8 kOhm, 307 um2 each.
-XRTP VDDA STP VSSA rppd w=3.2u l=96u
-XRTN VDDA STN VSSA rppd w=3.2u l=96u
+* 115 uA each (I0 + Ib/2), 11.5 times the bias diode with 0.6 V across 5.2 kOhm, 320 um2 each.
+* 0.9 V left the top sources and cascodes in triode at 3.0 V.
+XRTP VDDA STP VSSA rppd w=4u l=80u
+XRTN VDDA STN VSSA rppd w=4u l=80u
 XMTP FOLDTOPP VTOP STP VDDA sg13_hv_pmos w=230u l=1u ng=10
 XMTN FOLDTOPN VTOP STN VDDA sg13_hv_pmos w=230u l=1u ng=10
 
 * TOP TRACKING
 * Nine times the 22 uA leg of the NMOS 1:2.6 mirror, so 1.8 Ib joins each top node near VDDA.
-XRTRD VDDA STRD VSSA rppd w=1u l=158u
+XRTRD VDDA STRD VSSA rppd w=1u l=105u
 XMTRD TRACKTOP TRACKTOP STRD VDDA sg13_hv_pmos w=24u l=0.5u ng=2
 * Outputs are 9.31 diode widths, resistors of the same length. The outputs sit 0.65 V further from
 * VDDA than the diode and lose 3.4 % to channel-length modulation, which loop 1 had to make up at the
 * top rail with 50 mV of first-stage offset and 150 uA less in the drivers.
-XRTRP VDDA STRP VSSA rppd w=9.31u l=158u
-XRTRN VDDA STRN VSSA rppd w=9.31u l=158u
+XRTRP VDDA STRP VSSA rppd w=9.31u l=105u
+XRTRN VDDA STRN VSSA rppd w=9.31u l=105u
 XMTRP FOLDTOPP TRACKTOP STRP VDDA sg13_hv_pmos w=223u l=0.5u ng=20
 XMTRN FOLDTOPN TRACKTOP STRN VDDA sg13_hv_pmos w=223u l=0.5u ng=20
 
 * PMOS CASCODES
-* 60 uA at mid range, 115 uA at the rails, gm/ID near 11 at l=0.5u.
-XMCPP FIRSTP VCP FOLDTOPP VDDA sg13_hv_pmos w=100u l=0.5u ng=10
-XMCPN FIRSTN VCP FOLDTOPN VDDA sg13_hv_pmos w=100u l=0.5u ng=10
+* 60 uA at mid range, 115 uA at the rails, gm/ID near 14 at l=0.5u. The width keeps their saturation
+* voltage near 0.16 V, which the 3.0 V stack needs.
+XMCPP FIRSTP VCP FOLDTOPP VDDA sg13_hv_pmos w=200u l=0.5u ng=20
+XMCPN FIRSTN VCP FOLDTOPN VDDA sg13_hv_pmos w=200u l=0.5u ng=20
 
 * NMOS CASCODES
 XMCNP FIRSTP VCN FOLDBOTP VSSA sg13_hv_nmos w=30u l=0.5u ng=6
@@ -33,8 +35,8 @@ XMCNN FIRSTN VCN FOLDBOTN VSSA sg13_hv_nmos w=30u l=0.5u ng=6
 * detector's diode; these alone set loop 1's crossing.
 XMCMP FOLDBOTP CMCTL SCMP VSSA sg13_hv_nmos w=18u l=1u ng=3
 XMCMN FOLDBOTN CMCTL SCMN VSSA sg13_hv_nmos w=18u l=1u ng=3
-XRCMP SCMP VSSA VSSA rppd w=2u l=77u
-XRCMN SCMN VSSA VSSA rppd w=2u l=77u
+XRCMP SCMP VSSA VSSA rppd w=2u l=170u
+XRCMN SCMN VSSA VSSA rppd w=2u l=170u
 
 * LOOP 1 SLOW SINKS
 * Three times the fast sinks behind a 400 kHz low-pass, so loop 1 has four times the gain at DC for
@@ -44,17 +46,17 @@ XRCS CMCTL CMSLOW VSSA rppd w=1u l=385u
 XCCS CMSLOW VSSA cap_cmim w=52u l=52u
 XMCSP FOLDBOTP CMSLOW SCSP VSSA sg13_hv_nmos w=54u l=1u ng=9
 XMCSN FOLDBOTN CMSLOW SCSN VSSA sg13_hv_nmos w=54u l=1u ng=9
-XRCSP SCSP VSSA VSSA rppd w=6u l=77u
-XRCSN SCSN VSSA VSSA rppd w=6u l=77u
+XRCSP SCSP VSSA VSSA rppd w=6u l=170u
+XRCSN SCSN VSSA VSSA rppd w=6u l=170u
 
 * BOTTOM TRACKING
 * Outputs are 10.4 diode widths for the same reason as on top, 4 % at the bottom rail.
 XMTBD TRACKBOT TRACKBOT STBD VSSA sg13_hv_nmos w=5.6u l=0.5u
-XRTBD STBD VSSA VSSA rppd w=1u l=158u
+XRTBD STBD VSSA VSSA rppd w=1u l=130u
 XMTBP FOLDBOTP TRACKBOT STBP VSSA sg13_hv_nmos w=58.2u l=0.5u ng=10
 XMTBN FOLDBOTN TRACKBOT STBN VSSA sg13_hv_nmos w=58.2u l=0.5u ng=10
-XRTBP STBP VSSA VSSA rppd w=10.4u l=158u
-XRTBN STBN VSSA VSSA rppd w=10.4u l=158u
+XRTBP STBP VSSA VSSA rppd w=10.4u l=130u
+XRTBN STBN VSSA VSSA rppd w=10.4u l=130u
 
 * TRACKING KEEP-ALIVE
 * Equal 0.2 uA in both tracking diodes gives 2 uA a side on top and at the bottom, which cancel in the branches.

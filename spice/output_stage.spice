@@ -1,9 +1,10 @@
 .subckt output_stage FIRSTP FIRSTN OUTP OUTN VPL TAILN VDDA VSSA
 
 * FOLLOWERS
-* 50 uA at gm/ID near 12, so the first-stage outputs sit one follower VGS above the driver gate.
-XMFP VDDA FIRSTP FOLP VSSA sg13_hv_nmos w=20u l=0.5u ng=8
-XMFN VDDA FIRSTN FOLN VSSA sg13_hv_nmos w=20u l=0.5u ng=8
+* 50 uA near weak inversion, so the first-stage outputs sit one follower VGS above the driver gate
+* and the top stack keeps its headroom at 3.0 V.
+XMFP VDDA FIRSTP FOLP VSSA sg13_hv_nmos w=80u l=0.5u ng=16
+XMFN VDDA FIRSTN FOLN VSSA sg13_hv_nmos w=80u l=0.5u ng=16
 XMFSP FOLP TAILN VSSA VSSA sg13_hv_nmos w=50u l=2u ng=5
 XMFSN FOLN TAILN VSSA VSSA sg13_hv_nmos w=50u l=2u ng=5
 
