@@ -51,10 +51,12 @@ XRCSN SCSN VSSA VSSA rppd w=6u l=170u
 
 * BOTTOM TRACKING
 * Outputs are 10.4 diode widths for the same reason as on top, 4 % at the bottom rail.
-XMTBD TRACKBOT TRACKBOT STBD VSSA sg13_hv_nmos w=5.6u l=0.5u
+XMTBD TRACKBOT TRACKBOT STBD VSSA sg13_hv_nmos w=11.2u l=1u ng=2
 XRTBD STBD VSSA VSSA rppd w=1u l=130u
-XMTBP FOLDBOTP TRACKBOT STBP VSSA sg13_hv_nmos w=58.2u l=0.5u ng=10
-XMTBN FOLDBOTN TRACKBOT STBN VSSA sg13_hv_nmos w=58.2u l=0.5u ng=10
+* Four times the area of the first cut at the same W/L, because their flicker noise set a third of the
+* input noise at source common mode 0 and ss_3v0_105c.
+XMTBP FOLDBOTP TRACKBOT STBP VSSA sg13_hv_nmos w=116.4u l=1u ng=20
+XMTBN FOLDBOTN TRACKBOT STBN VSSA sg13_hv_nmos w=116.4u l=1u ng=20
 XRTBP STBP VSSA VSSA rppd w=10.4u l=130u
 XRTBN STBN VSSA VSSA rppd w=10.4u l=130u
 
