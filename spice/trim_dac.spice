@@ -96,8 +96,5 @@ XU31 GROUP16 TAILN VSSA VSSA sg13_hv_nmos w=0.7u l=12u
 XDUMMYR VSSA VSSA VSSA VSSA sg13_hv_nmos w=0.7u l=12u
 
 * WIRE LOAD ESTIMATES
-XCSUM SUM VSSA cparasitic c=40f
-XCFOLDP FOLDTOPP VSSA cparasitic c=25f
-XCFOLDN FOLDTOPN VSSA cparasitic c=25f
 
 .ends trim_dac

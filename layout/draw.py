@@ -1,0 +1,473 @@
+import json
+import os
+import pathlib
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+PCELLS = BUILD / "pcells"
+
+# LAYERS
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+NWELL = (31, 0)
+THICKOX = (44, 0)
+KEPT = {ACTIV, POLY, CONT, METAL1, PSD, NWELL, THICKOX, (128, 0), (28, 0), (111, 0), (36, 0), (67, 0), (126, 0)}
+
+# PITCHES
+TRACK = 0.3       # M1 track width
+TRACK_PITCH = 0.6
+TRUNK = 0.3       # M2 trunk width
+TRUNK_PITCH = 0.7
+JUMPER = 0.2      # M2 jumper width, one via wide
+VIA = 0.19
+GAP = 0.8         # between devices in a row
+MARGIN = 1.5      # inside a guard ring
+RING = 0.6        # guard ring diffusion width
+WELL = 0.8        # NWell beyond an n-tap ring; the thick-oxide rule asks 0.62
+SPACING = 3.0     # between guard rings
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    w: float
+    l: float
+    ng: int
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+def table(text):
+    devices = {}
+    for line in text.strip().splitlines():
+        name, kind, w, l, ng, drain, gate, source, bulk = line.split()
+        devices[name] = Device(name, kind, float(w), float(l), int(ng), drain, gate, source, bulk)
+    return devices
+
+
+def split(device, parts):
+    """One of several equal parallel parts of a device, which LVS merges back."""
+    if device.ng % parts:
+        raise SystemExit(f"{device.name}: {device.ng} fingers do not split into {parts}")
+    return replace(device, w=device.w / parts, ng=device.ng // parts)
+
+
+def dummy(device, net):
+    return replace(device, name="dummy", drain=net, gate=net, source=net)
+
+
+def ports(cell):
+    for line in (ROOT / "spice" / f"{cell}.spice").read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            return line.split()[2:]
+    raise SystemExit(f"no .subckt line in spice/{cell}.spice")
+
+
+# PCELLS
+
+def key(device):
+    return f"{device.kind}_w{device.w:g}_l{device.l:g}_ng{device.ng}".replace(".", "p")
+
+
+def fetch(devices):
+    """Draws the missing PCells in one KLayout batch run."""
+    PCELLS.mkdir(parents=True, exist_ok=True)
+    wanted = {}
+    for device in devices:
+        path = PCELLS / f"{key(device)}.gds"
+        if not path.exists():
+            params = {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": str(device.ng)}
+            wanted[key(device)] = {"cell": key(device), "pcell": device.kind + "HV", "params": params, "path": str(path)}
+    if not wanted:
+        return
+    requests = PCELLS / "requests.json"
+    requests.write_text(json.dumps(list(wanted.values())))
+    environment = dict(os.environ, KLAYOUT_PATH=os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"))
+    subprocess.run(["klayout", "-zz", "-rd", f"requests={requests}", "-r", str(ROOT / "layout" / "pcells.py")],
+                   check=True, env=environment)
+    for name in wanted:
+        if not (PCELLS / f"{name}.gds").exists():
+            raise SystemExit(f"KLayout wrote no {name}.gds")
+
+
+loaded = {}
+
+
+def pcell(device):
+    name = key(device)
+    if name not in loaded:
+        fetch([device])
+        cell = gdstk.read_gds(str(PCELLS / f"{name}.gds")).cells[0]
+        shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) in KEPT]
+        layers = {}
+        for polygon in shapes:
+            layers.setdefault((polygon.layer, polygon.datatype), []).append(polygon.bounding_box())
+        loaded[name] = (shapes, layers)
+    return loaded[name]
+
+
+def size(device):
+    """Width and height of a device's active area."""
+    boxes = pcell(device)[1][ACTIV]
+    return max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes), max(b[1][1] for b in boxes) - min(b[0][1] for b in boxes)
+
+
+# SHAPES
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, x, y):
+    half = VIA / 2
+    box(cell, VIA1, x - half, y - half, x + half, y + half)
+
+
+def jumper(cell, x, y_from, y_to):
+    """M2 from a via at y_from to a via on the M1 track at y_to."""
+    via(cell, x, y_from)
+    via(cell, x, y_to)
+    end = VIA / 2 + 0.05
+    box(cell, METAL2, x - JUMPER / 2, min(y_from, y_to) - end, x + JUMPER / 2, max(y_from, y_to) + end)
+
+
+def contacts(cell, x0, y0, x1, y1, pitch=0.36):
+    """A line of 0.16 um contacts along the longer side of a box."""
+    horizontal = x1 - x0 >= y1 - y0
+    length = (x1 - x0) if horizontal else (y1 - y0)
+    count = max(1, int((length - 0.16) / pitch) + 1)
+    start = (length - 0.16 - (count - 1) * pitch) / 2
+    for index in range(count):
+        offset = start + index * pitch
+        if horizontal:
+            cx, cy = x0 + offset, (y0 + y1) / 2 - 0.08
+        else:
+            cx, cy = (x0 + x1) / 2 - 0.08, y0 + offset
+        box(cell, CONT, cx, cy, cx + 0.16, cy + 0.16)
+
+
+# MOS ROWS
+
+class MosRow:
+    """Devices side by side, fingers upright, with every terminal dropped by an M2 jumper to an M1 track below."""
+
+    def __init__(self, parts):
+        self.parts = parts
+
+    def width(self):
+        return sum(size(part)[0] for part in self.parts) + GAP * (len(self.parts) - 1)
+
+    def draw(self, top, x, y):
+        nets = list(dict.fromkeys(net for part in self.parts for net in (part.source, part.drain, part.gate)))
+        track_y = {net: y + TRACK / 2 + index * TRACK_PITCH for index, net in enumerate(nets)}
+        base = y + len(nets) * TRACK_PITCH + 0.9
+        reach = {net: [] for net in nets}
+        height = 0
+        for part in self.parts:
+            shapes, layers = pcell(part)
+            for polygon in shapes:
+                top.add(polygon.copy().translate(x, base))
+            strips = sorted(bounds for bounds in layers[METAL1])
+            fingers = sorted(bounds for bounds in layers[POLY])
+            active = size(part)
+            height = max(height, active[1])
+
+            # gate bar below the channel
+            left, right = x + fingers[0][0][0], x + fingers[-1][1][0]
+            box(top, POLY, left, base - 0.52, right, base - 0.18)
+            for finger in fingers:
+                middle = x + (finger[0][0] + finger[1][0]) / 2
+                box(top, CONT, middle - 0.08, base - 0.45, middle + 0.08, base - 0.29)
+            box(top, METAL1, left, base - 0.50, right, base - 0.24)
+            gate_x = x + (fingers[0][0][0] + fingers[0][1][0]) / 2
+            jumper(top, gate_x, base - 0.37, track_y[part.gate])
+            reach[part.gate].append(gate_x)
+
+            # sources on even strips, drains on odd
+            for index, strip in enumerate(strips):
+                middle = x + (strip[0][0] + strip[1][0]) / 2
+                net = part.drain if index % 2 else part.source
+                box(top, METAL1, middle - 0.145, base, middle + 0.145, base + 0.29)
+                jumper(top, middle, base + 0.145, track_y[net])
+                reach[net].append(middle)
+            x += active[0] + GAP
+        tracks = [(net, track_y[net], min(reach[net]), max(reach[net])) for net in nets]
+        return base + height + 0.6 - y, tracks
+
+
+# UNIT ARRAYS
+
+class UnitArray:
+    """Long-channel units turned upright in one row, with a dummy row above and below.
+
+    Every source and every dummy terminal is on the rail. The gates share one M1 line across the
+    middle of the row, and that line and each drain rise by M2 jumpers to tracks above the array.
+    """
+
+    PITCH = 1.6
+
+    def __init__(self, units, rail):
+        self.units, self.rail = units, rail
+
+    def width(self):
+        return self.PITCH * (len(self.units) - 1) + self.units[0].w + 0.6
+
+    def unit(self, top, part, x, y):
+        """Draws one unit turned by 90 degrees, active from (x, y); returns its length and gate pad centre."""
+        shapes, layers = pcell(part)
+        for polygon in shapes:
+            top.add(polygon.copy().rotate(1.5707963267948966).translate(x + part.w, y))
+        length = size(part)[0]
+        middle = y + length / 2
+        box(top, POLY, x + part.w, middle - 0.3, x + part.w + 0.48, middle + 0.3)
+        box(top, CONT, x + part.w + 0.25, middle - 0.08, x + part.w + 0.41, middle + 0.08)
+        return length, (x + part.w + 0.33, middle)
+
+    def draw(self, top, x, y):
+        length = size(self.units[0])[0]
+        right = x + self.width()
+        rails = [y + 0.15 + index * (length + 1.2) for index in range(4)]
+        rows = [rail + 0.6 for rail in rails[:3]]
+        for rail in rails:
+            box(top, METAL1, x - MARGIN, rail - 0.15, right, rail + 0.15)
+
+        gates = {}
+        for row, base in enumerate(rows):
+            for index, part in enumerate(self.units):
+                left = x + index * self.PITCH
+                if row != 1:
+                    part = dummy(part, self.rail)
+                _, (pad_x, pad_y) = self.unit(top, part, left, base)
+                gates.setdefault((row, part.gate), []).append((pad_x, pad_y))
+
+                # strip ends
+                box(top, METAL1, left + 0.07, rails[row] - 0.15, left + part.w - 0.07, base + 0.23)
+                if part.drain == self.rail:
+                    box(top, METAL1, left + 0.07, base + length - 0.23, left + part.w - 0.07, rails[row + 1] + 0.15)
+                else:
+                    drain_x = left + part.w / 2
+                    box(top, METAL1, drain_x - 0.145, base + length - 0.3, drain_x + 0.145, base + length - 0.01)
+                    gates.setdefault(("drain", part.drain), []).append((drain_x, base + length - 0.155))
+
+        # gate lines; a dummy's gate pad drops to the rail beside its unit
+        tracks = []
+        for (row, net), pads in list(gates.items()):
+            if row == "drain":
+                continue
+            pad_y = pads[0][1]
+            if net == self.rail:
+                for pad_x, _ in pads:
+                    box(top, METAL1, pad_x - 0.13, rails[row] - 0.15, pad_x + 0.13, pad_y + 0.13)
+            else:
+                line_left, line_right = min(p[0] for p in pads) - 0.13, max(p[0] for p in pads) + 0.13
+                box(top, METAL1, line_left, pad_y - 0.13, line_right, pad_y + 0.13)
+                gates.setdefault(("drain", net), []).append((line_right - 0.3, pad_y))
+
+        # drain and gate tracks above the top rail
+        nets = [net for kind, net in gates if kind == "drain"]
+        first = rails[3] + 0.15 + 0.6 + TRACK / 2
+        for index, net in enumerate(nets):
+            track_y = first + index * TRACK_PITCH
+            points = gates[("drain", net)]
+            for drain_x, drain_y in points:
+                jumper(top, drain_x, drain_y, track_y)
+            tracks.append((net, track_y, min(p[0] for p in points), max(p[0] for p in points)))
+        tracks.append((self.rail, rails[0], x - MARGIN, x - MARGIN))
+        height = first + len(nets) * TRACK_PITCH + 0.3 - y
+        return height, tracks
+
+
+# ISLANDS AND BLOCKS
+
+@dataclass
+class Island:
+    kind: str        # "n" inside a substrate ring, "p" inside an n-well ring
+    tie: str         # the net of the ring
+    rows: list
+
+
+def ring(top, x0, y0, x1, y1, kind):
+    inner = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0 + RING, x0 + RING, y1 - RING), (x1 - RING, y0 + RING, x1, y1 - RING)]
+    for side in inner:
+        box(top, ACTIV, *side)
+        box(top, METAL1, *side)
+        if kind == "n":
+            box(top, PSD, side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
+    for sx0, sy0, sx1, sy1 in inner[:2]:
+        contacts(top, sx0 + 0.1, sy0, sx1 - 0.1, sy1)
+    for sx0, sy0, sx1, sy1 in inner[2:]:
+        contacts(top, sx0, sy0 + 0.2, sx1, sy1 - 0.2)
+
+
+def block(name, islands, trunk_nets=None):
+    top = gdstk.Cell(name)
+    pins = ports(name)
+    content = max(row.width() for island in islands for row in island.rows)
+    used = {}
+    for index, island in enumerate(islands):
+        for row in island.rows:
+            for part in getattr(row, "parts", getattr(row, "units", [])):
+                for net in (part.drain, part.gate, part.source):
+                    used.setdefault(net, set()).add(id(row))
+        used.setdefault(island.tie, set()).update({-1, -2})
+    trunks = [net for net in used if net in pins or len(used[net]) > 1]
+    trunk_x = {net: RING + MARGIN + content + 1.0 + index * TRUNK_PITCH for index, net in enumerate(trunks)}
+    right = RING + MARGIN + content + 1.0 + len(trunks) * TRUNK_PITCH + MARGIN
+
+    y = 0.0
+    reach = {net: [] for net in trunks}
+    wells = []
+    for island in islands:
+        bottom = y
+        y += RING + MARGIN
+        for row in island.rows:
+            height, tracks = row.draw(top, RING + MARGIN, y)
+            for net, track_y, left, far in tracks:
+                end = trunk_x[net] + 0.15 if net in trunk_x else far + 0.15
+                box(top, METAL1, left - 0.15, track_y - TRACK / 2, end, track_y + TRACK / 2)
+                if net in trunk_x:
+                    via(top, trunk_x[net], track_y)
+                    reach[net].append(track_y)
+            y += height + 0.6
+        y += MARGIN
+        ring(top, 0, bottom, right + RING, y + RING, island.kind)
+        for edge in (bottom + RING / 2, y + RING / 2):
+            via(top, trunk_x[island.tie], edge)
+            reach[island.tie].append(edge)
+        if island.kind == "p":
+            wells.append((bottom, y + RING))
+        y += RING + SPACING
+
+    # trunks and labels
+    for net, points in reach.items():
+        low, high = min(points) - 0.3, max(points) + 0.3
+        box(top, METAL2, trunk_x[net] - TRUNK / 2, low, trunk_x[net] + TRUNK / 2, high)
+        if net in pins:
+            middle = (low + high) / 2
+            box(top, METAL2_PIN, trunk_x[net] - TRUNK / 2, middle - 0.3, trunk_x[net] + TRUNK / 2, middle + 0.3)
+            top.add(gdstk.Label(net, (trunk_x[net], middle), layer=METAL2_TEXT[0], texttype=METAL2_TEXT[1]))
+    missing = [net for net in pins if net not in reach]
+    if missing:
+        raise SystemExit(f"{name}: ports {' '.join(missing)} are not drawn")
+
+    for low, high in wells:
+        box(top, NWELL, -WELL, low - WELL, right + RING + WELL, high + WELL)
+    box(top, THICKOX, -WELL - 0.5, -WELL - 0.5, right + RING + WELL + 0.5, y - SPACING + WELL + 0.5)
+    return top
+
+
+# BLOCKS
+
+def trim_dac():
+    devices = table("""
+        XINV5A   nmos 0.5 0.5 1  SELP      TRIM5   VSSA     VSSA
+        XINV5B   pmos 1   0.5 1  SELP      TRIM5   VDDA     VDDA
+        XINV5C   nmos 0.5 0.5 1  SELN      SELP    VSSA     VSSA
+        XINV5D   pmos 1   0.5 1  SELN      SELP    VDDA     VDDA
+        XINV4A   nmos 0.5 0.5 1  DUMP16    TRIM4   VSSA     VSSA
+        XINV4B   pmos 1   0.5 1  DUMP16    TRIM4   VDDA     VDDA
+        XINV4C   nmos 0.5 0.5 1  SEL16     DUMP16  VSSA     VSSA
+        XINV4D   pmos 1   0.5 1  SEL16     DUMP16  VDDA     VDDA
+        XINV3A   nmos 0.5 0.5 1  DUMP8     TRIM3   VSSA     VSSA
+        XINV3B   pmos 1   0.5 1  DUMP8     TRIM3   VDDA     VDDA
+        XINV3C   nmos 0.5 0.5 1  SEL8      DUMP8   VSSA     VSSA
+        XINV3D   pmos 1   0.5 1  SEL8      DUMP8   VDDA     VDDA
+        XINV2A   nmos 0.5 0.5 1  DUMP4     TRIM2   VSSA     VSSA
+        XINV2B   pmos 1   0.5 1  DUMP4     TRIM2   VDDA     VDDA
+        XINV2C   nmos 0.5 0.5 1  SEL4      DUMP4   VSSA     VSSA
+        XINV2D   pmos 1   0.5 1  SEL4      DUMP4   VDDA     VDDA
+        XINV1A   nmos 0.5 0.5 1  DUMP2     TRIM1   VSSA     VSSA
+        XINV1B   pmos 1   0.5 1  DUMP2     TRIM1   VDDA     VDDA
+        XINV1C   nmos 0.5 0.5 1  SEL2      DUMP2   VSSA     VSSA
+        XINV1D   pmos 1   0.5 1  SEL2      DUMP2   VDDA     VDDA
+        XINV0A   nmos 0.5 0.5 1  DUMP1     TRIM0   VSSA     VSSA
+        XINV0B   pmos 1   0.5 1  DUMP1     TRIM0   VDDA     VDDA
+        XINV0C   nmos 0.5 0.5 1  SEL1      DUMP1   VSSA     VSSA
+        XINV0D   pmos 1   0.5 1  SEL1      DUMP1   VDDA     VDDA
+        XSIGNP   nmos 1   0.5 1  FOLDTOPP  SELP    SUM      VSSA
+        XSIGNN   nmos 1   0.5 1  FOLDTOPN  SELN    SUM      VSSA
+        XSEL16   nmos 1   0.5 1  SUM       SEL16   GROUP16  VSSA
+        XDUMP16  nmos 1   0.5 1  VDDA      DUMP16  GROUP16  VSSA
+        XSEL8    nmos 1   0.5 1  SUM       SEL8    GROUP8   VSSA
+        XDUMP8   nmos 1   0.5 1  VDDA      DUMP8   GROUP8   VSSA
+        XSEL4    nmos 1   0.5 1  SUM       SEL4    GROUP4   VSSA
+        XDUMP4   nmos 1   0.5 1  VDDA      DUMP4   GROUP4   VSSA
+        XSEL2    nmos 1   0.5 1  SUM       SEL2    GROUP2   VSSA
+        XDUMP2   nmos 1   0.5 1  VDDA      DUMP2   GROUP2   VSSA
+        XSEL1    nmos 1   0.5 1  SUM       SEL1    GROUP1   VSSA
+        XDUMP1   nmos 1   0.5 1  VDDA      DUMP1   GROUP1   VSSA
+        XDUMMYL  nmos 0.7 12  1  VSSA      VSSA    VSSA     VSSA
+        XU01     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU02     nmos 0.7 12  1  GROUP8    TAILN   VSSA     VSSA
+        XU03     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU04     nmos 0.7 12  1  GROUP4    TAILN   VSSA     VSSA
+        XU05     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU06     nmos 0.7 12  1  GROUP8    TAILN   VSSA     VSSA
+        XU07     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU08     nmos 0.7 12  1  GROUP2    TAILN   VSSA     VSSA
+        XU09     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU10     nmos 0.7 12  1  GROUP8    TAILN   VSSA     VSSA
+        XU11     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU12     nmos 0.7 12  1  GROUP4    TAILN   VSSA     VSSA
+        XU13     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU14     nmos 0.7 12  1  GROUP8    TAILN   VSSA     VSSA
+        XU15     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU16     nmos 0.7 12  1  GROUP1    TAILN   VSSA     VSSA
+        XU17     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU18     nmos 0.7 12  1  GROUP8    TAILN   VSSA     VSSA
+        XU19     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU20     nmos 0.7 12  1  GROUP4    TAILN   VSSA     VSSA
+        XU21     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU22     nmos 0.7 12  1  GROUP8    TAILN   VSSA     VSSA
+        XU23     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU24     nmos 0.7 12  1  GROUP2    TAILN   VSSA     VSSA
+        XU25     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU26     nmos 0.7 12  1  GROUP8    TAILN   VSSA     VSSA
+        XU27     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU28     nmos 0.7 12  1  GROUP4    TAILN   VSSA     VSSA
+        XU29     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XU30     nmos 0.7 12  1  GROUP8    TAILN   VSSA     VSSA
+        XU31     nmos 0.7 12  1  GROUP16   TAILN   VSSA     VSSA
+        XDUMMYR  nmos 0.7 12  1  VSSA      VSSA    VSSA     VSSA
+    """)
+    fetch(devices.values())
+    decoder = [device for name, device in devices.items() if name.startswith("XINV")]
+    switches = [device for name, device in devices.items() if name.startswith(("XSIGN", "XSEL", "XDUMP"))]
+    units = [device for name, device in devices.items() if name.startswith(("XU", "XDUMMY"))]
+
+    return block("trim_dac", [
+        Island("p", "VDDA", [MosRow([device for device in decoder if device.kind == "pmos"])]),
+        Island("n", "VSSA", [MosRow([device for device in decoder if device.kind == "nmos"] + switches)]),
+        Island("n", "VSSA", [UnitArray(units, "VSSA")]),
+    ])
+
+
+BLOCKS = {"trim_dac": trim_dac}
+
+
+def main(names):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    for name in names or BLOCKS:
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(BLOCKS[name]())
+        library.write_gds(str(BUILD / f"{name}.gds"))
+        print(f"wrote build/layout/{name}.gds")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
