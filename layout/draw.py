@@ -301,6 +301,15 @@ class Island:
     rows: list
 
 
+def tie(top, x0, y, x1, kind):
+    """A tap bar across the island between two rows, so that no device is far from a tie."""
+    box(top, ACTIV, x0, y, x1, y + RING)
+    box(top, METAL1, x0, y, x1, y + RING)
+    contacts(top, x0 + RING + 0.2, y, x1 - RING - 0.2, y + RING)
+    if kind == "n":
+        box(top, PSD, x0 - 0.1, y - 0.1, x1 + 0.1, y + RING + 0.1)
+
+
 def ring(top, x0, y0, x1, y1, kind):
     inner = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0 + RING, x0 + RING, y1 - RING), (x1 - RING, y0 + RING, x1, y1 - RING)]
     for side in inner:
@@ -335,7 +344,10 @@ def block(name, islands, trunk_nets=None):
     for island in islands:
         bottom = y
         y += RING + MARGIN
-        for row in island.rows:
+        for number, row in enumerate(island.rows):
+            if number:
+                tie(top, 0, y, right + RING, island.kind)
+                y += RING + 0.6
             height, tracks = row.draw(top, RING + MARGIN, y)
             for net, track_y, left, far in tracks:
                 end = trunk_x[net] + 0.15 if net in trunk_x else far + 0.15
@@ -457,7 +469,35 @@ def trim_dac():
     ])
 
 
-BLOCKS = {"trim_dac": trim_dac}
+def input_pairs():
+    devices = table("""
+        XMNP  nmos 68  6 4   FOLDTOPP  SUMP   NCS   VSSA
+        XMNN  nmos 68  6 4   FOLDTOPN  SUMN   NCS   VSSA
+        XMPP  pmos 130 3 4   FOLDBOTP  SUMP   PCS   PCS
+        XMPN  pmos 130 3 4   FOLDBOTN  SUMN   PCS   PCS
+        XMTN  nmos 110 2 11  NCS       TAILN  VSSA  VSSA
+        XMTP  pmos 330 2 11  PCS       TAILP  VDDA  VDDA
+    """)
+
+    # each pair as a cross-coupled quad of half devices, a finger-sized dummy at both ends of a row
+    def quad(first, second, rail):
+        one, two = split(devices[first], 2), split(devices[second], 2)
+        end = dummy(replace(one, ng=1, w=one.w / one.ng), rail)
+        return [MosRow([end, one, two, end]), MosRow([end, two, one, end])]
+
+    def tail(name, rail):
+        device = devices[name]
+        end = dummy(replace(device, ng=1, w=device.w / device.ng), rail)
+        return MosRow([end, device, end])
+
+    return block("input_pairs", [
+        Island("p", "VDDA", [tail("XMTP", "VDDA")]),
+        Island("p", "PCS", quad("XMPP", "XMPN", "PCS")),
+        Island("n", "VSSA", [tail("XMTN", "VSSA")] + quad("XMNP", "XMNN", "VSSA")),
+    ])
+
+
+BLOCKS = {"trim_dac": trim_dac, "input_pairs": input_pairs}
 
 
 def main(names):
