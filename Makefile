@@ -20,5 +20,9 @@ typical:
 
 check: test signoff
 
+.PHONY: layout
+layout:
+	python3 layout/draw.py
+
 clean:
 	rm -rf build

@@ -32,17 +32,23 @@ xdut sump sumn foldtopp foldtopn foldbotp foldbotn ncs pcs tailn tailp vdda 0 in
 
 .control
 set failed = 0
+op
+let supply = v(vdda)
+set vdd_now = "$&supply"
+destroy all
 let gm_least = 1e3
 let step = 4m
 
 * COMMON-MODE SWEEP
-* gm is taken from two operating points 4 mV apart. Each op plot is
-* destroyed once read, so that a failed op is seen as no new plot.
-foreach level 1.0 1.65 2.3
+* Both pairs conduct from 0.4 to 0.6 of VDDA at every corner; the switches
+* take over outside. gm is taken from two operating points 4 mV apart. Each
+* op plot is destroyed once read, so that a failed op is seen as no new plot.
+foreach share 0.4 0.5 0.6
+  let level = $share * $vdd_now
   let n_out = 0
   let p_out = 0
   foreach sign -1 1
-    alterparam vcm = $level
+    alterparam vcm = $&level
     let half = $sign * step / 2
     alterparam vdiff = $&half
     reset
@@ -50,7 +56,7 @@ foreach level 1.0 1.65 2.3
     strcmp fresh "$curplot" const
     if $fresh = 0
       set failed = 1
-      echo "operating point failed at source common mode $level"
+      echo "operating point failed at $share of VDDA"
     else
       let n_diff = i(vtopn) - i(vtopp)
       let p_diff = i(vbotn) - i(vbotp)
@@ -62,11 +68,11 @@ foreach level 1.0 1.65 2.3
   let gm_n = n_out / step
   let gm_p = p_out / step
   let gm_sum = gm_n + gm_p
-  echo "at $level V: gm_n $&gm_n gm_p $&gm_p"
+  echo "at $share of VDDA: gm_n $&gm_n gm_p $&gm_p"
   if gm_sum lt gm_least
     let gm_least = gm_sum
   end
-  if $level = 1.65
+  if $share = 0.5
     let gm_n_mid = gm_n
     let gm_p_mid = gm_p
   end

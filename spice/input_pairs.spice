@@ -16,6 +16,4 @@ XMTN NCS TAILN VSSA VSSA sg13_hv_nmos w=110u l=2u ng=11
 XMTP PCS TAILP VDDA VDDA sg13_hv_pmos w=330u l=2u ng=11
 
 * WIRE LOADS
-XC1 NCS VSSA cparasitic c=30f
-XC2 PCS VSSA cparasitic c=30f
 .ends input_pairs
