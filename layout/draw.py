@@ -23,7 +23,10 @@ PSD = (14, 0)
 VIA1 = (19, 0)
 NWELL = (31, 0)
 THICKOX = (44, 0)
-KEPT = {ACTIV, POLY, CONT, METAL1, PSD, NWELL, THICKOX, (128, 0), (28, 0), (111, 0), (36, 0), (67, 0), (126, 0)}
+KEPT = {ACTIV, POLY, CONT, METAL1, METAL2, PSD, VIA1, NWELL, THICKOX, (128, 0), (28, 0), (111, 0), (36, 0), (129, 0),
+        (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)}
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 
 # PITCHES
 TRACK = 0.3       # M1 track width
@@ -53,9 +56,15 @@ class Device:
 
 
 def table(text):
+    """Rows of name, kind, w, l, fingers, drain, gate, source, bulk; a resistor or capacitor row
+    has name, kind, w, l, bends, its two nets (a capacitor's top plate first) and its bulk."""
     devices = {}
     for line in text.strip().splitlines():
-        name, kind, w, l, ng, drain, gate, source, bulk = line.split()
+        name, kind, w, l, ng, *nets = line.split()
+        if kind in ("nmos", "pmos"):
+            drain, gate, source, bulk = nets
+        else:
+            (drain, source, bulk), gate = nets, None
         devices[name] = Device(name, kind, float(w), float(l), int(ng), drain, gate, source, bulk)
     return devices
 
@@ -81,7 +90,21 @@ def ports(cell):
 # PCELLS
 
 def key(device):
-    return f"{device.kind}_w{device.w:g}_l{device.l:g}_ng{device.ng}".replace(".", "p")
+    return f"{device.kind}_w{device.w:g}_l{device.l:g}_n{device.ng}".replace(".", "p")
+
+
+def parameters(device):
+    """The PCell and its parameters for a table row, or for a via stack from Metal2 up to a layer."""
+    if device.kind in ("nmos", "pmos"):
+        return device.kind + "HV", {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": str(device.ng)}
+    if device.kind == "rppd":
+        # The PCell's l is one stripe. Extraction counts each bend as 2 w + 0.18 um more, so the stripes
+        # are shortened by that much to keep the schematic's length.
+        stripe = round((device.l - device.ng * (2 * device.w + 0.18)) / (device.ng + 1) / 0.005) * 0.005
+        return "rppd", {"w": f"{device.w:g}u", "l": f"{stripe:.3f}u", "b": str(device.ng)}
+    if device.kind == "cmim":
+        return "cmim", {"w": f"{device.w:g}u", "l": f"{device.l:g}u"}
+    return "via_stack", {"b_layer": "Metal2", "t_layer": device.kind, "vn_columns": 2, "vn_rows": 2}
 
 
 def fetch(devices):
@@ -91,8 +114,8 @@ def fetch(devices):
     for device in devices:
         path = PCELLS / f"{key(device)}.gds"
         if not path.exists():
-            params = {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": str(device.ng)}
-            wanted[key(device)] = {"cell": key(device), "pcell": device.kind + "HV", "params": params, "path": str(path)}
+            name, params = parameters(device)
+            wanted[key(device)] = {"cell": key(device), "pcell": name, "params": params, "path": str(path)}
     if not wanted:
         return
     requests = PCELLS / "requests.json"
@@ -121,13 +144,26 @@ def pcell(device):
     return loaded[name]
 
 
+def extent(boxes):
+    return min(b[0][0] for b in boxes), min(b[0][1] for b in boxes), max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
+
+
 def size(device):
-    """Width and height of a device's active area."""
-    boxes = pcell(device)[1][ACTIV]
-    return max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes), max(b[1][1] for b in boxes) - min(b[0][1] for b in boxes)
+    """Width and height of a transistor's active area, or of a passive device's whole drawing."""
+    shapes, layers = pcell(device)
+    x0, y0, x1, y1 = extent(layers[ACTIV] if device.kind in ("nmos", "pmos") else [polygon.bounding_box() for polygon in shapes])
+    return x1 - x0, y1 - y0
+
+
+def stack(layer):
+    return Device("stack", layer, 0, 0, 0, None, None, None, None)
 
 
 # SHAPES
+
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
 
 def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
@@ -138,9 +174,10 @@ def via(cell, x, y):
     box(cell, VIA1, x - half, y - half, x + half, y + half)
 
 
-def jumper(cell, x, y_from, y_to):
-    """M2 from a via at y_from to a via on the M1 track at y_to."""
-    via(cell, x, y_from)
+def jumper(cell, x, y_from, y_to, on_metal2=False):
+    """M2 from a via at y_from (or from M2 there) to a via on the M1 track at y_to."""
+    if not on_metal2:
+        via(cell, x, y_from)
     via(cell, x, y_to)
     end = VIA / 2 + 0.05
     box(cell, METAL2, x - JUMPER / 2, min(y_from, y_to) - end, x + JUMPER / 2, max(y_from, y_to) + end)
@@ -151,7 +188,7 @@ def contacts(cell, x0, y0, x1, y1, pitch=0.36):
     horizontal = x1 - x0 >= y1 - y0
     length = (x1 - x0) if horizontal else (y1 - y0)
     count = max(1, int((length - 0.16) / pitch) + 1)
-    start = (length - 0.16 - (count - 1) * pitch) / 2
+    start = snap((length - 0.16 - (count - 1) * pitch) / 2)
     for index in range(count):
         offset = start + index * pitch
         if horizontal:
@@ -161,10 +198,10 @@ def contacts(cell, x0, y0, x1, y1, pitch=0.36):
         box(cell, CONT, cx, cy, cx + 0.16, cy + 0.16)
 
 
-# MOS ROWS
+# ROWS
 
-class MosRow:
-    """Devices side by side, fingers upright, with every terminal dropped by an M2 jumper to an M1 track below."""
+class Row:
+    """Devices side by side, with every terminal dropped by an M2 jumper to an M1 track below."""
 
     def __init__(self, parts):
         self.parts = parts
@@ -173,41 +210,75 @@ class MosRow:
         return sum(size(part)[0] for part in self.parts) + GAP * (len(self.parts) - 1)
 
     def draw(self, top, x, y):
-        nets = list(dict.fromkeys(net for part in self.parts for net in (part.source, part.drain, part.gate)))
+        nets = list(dict.fromkeys(net for part in self.parts for net in (part.source, part.drain, part.gate) if net))
         track_y = {net: y + TRACK / 2 + index * TRACK_PITCH for index, net in enumerate(nets)}
         base = y + len(nets) * TRACK_PITCH + 0.9
         reach = {net: [] for net in nets}
         height = 0
         for part in self.parts:
-            shapes, layers = pcell(part)
-            for polygon in shapes:
-                top.add(polygon.copy().translate(x, base))
-            strips = sorted(bounds for bounds in layers[METAL1])
-            fingers = sorted(bounds for bounds in layers[POLY])
-            active = size(part)
-            height = max(height, active[1])
-
-            # gate bar below the channel
-            left, right = x + fingers[0][0][0], x + fingers[-1][1][0]
-            box(top, POLY, left, base - 0.52, right, base - 0.18)
-            for finger in fingers:
-                middle = x + (finger[0][0] + finger[1][0]) / 2
-                box(top, CONT, middle - 0.08, base - 0.45, middle + 0.08, base - 0.29)
-            box(top, METAL1, left, base - 0.50, right, base - 0.24)
-            gate_x = x + (fingers[0][0][0] + fingers[0][1][0]) / 2
-            jumper(top, gate_x, base - 0.37, track_y[part.gate])
-            reach[part.gate].append(gate_x)
-
-            # sources on even strips, drains on odd
-            for index, strip in enumerate(strips):
-                middle = x + (strip[0][0] + strip[1][0]) / 2
-                net = part.drain if index % 2 else part.source
-                box(top, METAL1, middle - 0.145, base, middle + 0.145, base + 0.29)
-                jumper(top, middle, base + 0.145, track_y[net])
-                reach[net].append(middle)
-            x += active[0] + GAP
+            draw = {"nmos": self.mos, "pmos": self.mos, "rppd": self.resistor, "cmim": self.capacitor}[part.kind]
+            terminals, tall = draw(top, part, x, base)
+            for net, terminal_x, terminal_y, on_metal2 in terminals:
+                jumper(top, terminal_x, terminal_y, track_y[net], on_metal2)
+                reach[net].append(terminal_x)
+            height = max(height, tall)
+            x += size(part)[0] + GAP
         tracks = [(net, track_y[net], min(reach[net]), max(reach[net])) for net in nets]
         return base + height + 0.6 - y, tracks
+
+    @staticmethod
+    def mos(top, part, x, base):
+        shapes, layers = pcell(part)
+        for polygon in shapes:
+            top.add(polygon.copy().translate(x, base))
+        strips = sorted(bounds for bounds in layers[METAL1])
+        fingers = sorted(bounds for bounds in layers[POLY])
+
+        # gate bar below the channel
+        left, right = x + fingers[0][0][0], x + fingers[-1][1][0]
+        box(top, POLY, left, base - 0.52, right, base - 0.18)
+        for finger in fingers:
+            middle = x + (finger[0][0] + finger[1][0]) / 2
+            box(top, CONT, middle - 0.08, base - 0.45, middle + 0.08, base - 0.29)
+        box(top, METAL1, left, base - 0.50, right, base - 0.24)
+        terminals = [(part.gate, x + (fingers[0][0][0] + fingers[0][1][0]) / 2, base - 0.37, False)]
+
+        # sources on even strips, drains on odd
+        for index, strip in enumerate(strips):
+            middle = x + (strip[0][0] + strip[1][0]) / 2
+            box(top, METAL1, middle - 0.145, base, middle + 0.145, base + 0.29)
+            terminals.append((part.drain if index % 2 else part.source, middle, base + 0.145, False))
+        return terminals, size(part)[1]
+
+    @staticmethod
+    def resistor(top, part, x, base):
+        """An rppd PCell with an odd number of bends, so that both heads lie at its foot."""
+        if part.ng % 2 == 0:
+            raise SystemExit(f"{part.name}: give an odd number of bends")
+        shapes, layers = pcell(part)
+        shift = x - extent([polygon.bounding_box() for polygon in shapes])[0]
+        for polygon in shapes:
+            top.add(polygon.copy().translate(shift, base))
+        heads = sorted(layers[METAL1])
+        terminals = [(net, shift + (head[0][0] + head[1][0]) / 2, base + (head[0][1] + head[1][1]) / 2, False)
+                     for net, head in zip((part.drain, part.source), heads)]
+        return terminals, extent([polygon.bounding_box() for polygon in shapes])[3]
+
+    @staticmethod
+    def capacitor(top, part, x, base):
+        """A MIM with both plates brought down by via stacks to M2 pads at its foot."""
+        shapes, _ = pcell(part)
+        left, bottom = x + 0.6, base + 2.5
+        for polygon in shapes:
+            top.add(polygon.copy().translate(left, bottom))
+        pads = (base + 0.4, left + part.w - 1.2, left + 0.6)
+        for layer, pad_x in ((TOPMETAL1, pads[1]), (METAL5, pads[2])):
+            stack_shapes, _ = pcell(stack({TOPMETAL1: "TopMetal1", METAL5: "Metal5"}[layer]))
+            for polygon in stack_shapes:
+                top.add(polygon.copy().translate(pad_x, pads[0]))
+        box(top, TOPMETAL1, pads[1] - 0.82, pads[0], pads[1] + 0.82, bottom + 1.0)
+        box(top, METAL5, pads[2] - 0.35, pads[0], pads[2] + 0.35, bottom)
+        return [(part.drain, pads[1], pads[0], True), (part.source, pads[2], pads[0], True)], bottom + part.l + 0.6 - base
 
 
 # UNIT ARRAYS
@@ -331,7 +402,7 @@ def block(name, islands, trunk_nets=None):
     for index, island in enumerate(islands):
         for row in island.rows:
             for part in getattr(row, "parts", getattr(row, "units", [])):
-                for net in (part.drain, part.gate, part.source):
+                for net in filter(None, (part.drain, part.gate, part.source)):
                     used.setdefault(net, set()).add(id(row))
         used.setdefault(island.tie, set()).update({-1, -2})
     trunks = [net for net in used if net in pins or len(used[net]) > 1]
@@ -370,7 +441,7 @@ def block(name, islands, trunk_nets=None):
         low, high = min(points) - 0.3, max(points) + 0.3
         box(top, METAL2, trunk_x[net] - TRUNK / 2, low, trunk_x[net] + TRUNK / 2, high)
         if net in pins:
-            middle = (low + high) / 2
+            middle = snap((low + high) / 2)
             box(top, METAL2_PIN, trunk_x[net] - TRUNK / 2, middle - 0.3, trunk_x[net] + TRUNK / 2, middle + 0.3)
             top.add(gdstk.Label(net, (trunk_x[net], middle), layer=METAL2_TEXT[0], texttype=METAL2_TEXT[1]))
     missing = [net for net in pins if net not in reach]
@@ -463,8 +534,8 @@ def trim_dac():
     units = [device for name, device in devices.items() if name.startswith(("XU", "XDUMMY"))]
 
     return block("trim_dac", [
-        Island("p", "VDDA", [MosRow([device for device in decoder if device.kind == "pmos"])]),
-        Island("n", "VSSA", [MosRow([device for device in decoder if device.kind == "nmos"] + switches)]),
+        Island("p", "VDDA", [Row([device for device in decoder if device.kind == "pmos"])]),
+        Island("n", "VSSA", [Row([device for device in decoder if device.kind == "nmos"] + switches)]),
         Island("n", "VSSA", [UnitArray(units, "VSSA")]),
     ])
 
@@ -483,12 +554,12 @@ def input_pairs():
     def quad(first, second, rail):
         one, two = split(devices[first], 2), split(devices[second], 2)
         end = dummy(replace(one, ng=1, w=one.w / one.ng), rail)
-        return [MosRow([end, one, two, end]), MosRow([end, two, one, end])]
+        return [Row([end, one, two, end]), Row([end, two, one, end])]
 
     def tail(name, rail):
         device = devices[name]
         end = dummy(replace(device, ng=1, w=device.w / device.ng), rail)
-        return MosRow([end, device, end])
+        return Row([end, device, end])
 
     return block("input_pairs", [
         Island("p", "VDDA", [tail("XMTP", "VDDA")]),
@@ -497,7 +568,81 @@ def input_pairs():
     ])
 
 
-BLOCKS = {"trim_dac": trim_dac, "input_pairs": input_pairs}
+def current_switch():
+    devices = table("""
+        XMSN    nmos 165 0.5 11  NSWITCH   VREFN       NCS   VSSA
+        XMPD1   pmos 30  1   1   NSWITCH   NSWITCH     VDDA  VDDA
+        XMPD2   pmos 30  1   1   NSWITCH   NSWITCH     VDDA  VDDA
+        XMPD3   pmos 30  1   1   NSWITCH   NSWITCH     VDDA  VDDA
+        XMPD4   pmos 30  1   1   NSWITCH   NSWITCH     VDDA  VDDA
+        XMPD5   pmos 30  1   1   NSWITCH   NSWITCH     VDDA  VDDA
+        XMPO1   pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO2   pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO3   pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO4   pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO5   pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO6   pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO7   pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO8   pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO9   pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO10  pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO11  pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO12  pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO13  pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO14  pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPO15  pmos 30  1   1   PCS       NSWITCHLAG  VDDA  VDDA
+        XMPT    pmos 30  1   1   TRACKBOT  NSWITCH     VDDA  VDDA
+        XMSP    pmos 396 0.5 11  PSWITCH   VREFP       PCS   PCS
+        XMND1   nmos 8   1   1   PSWITCH   PSWITCH     VSSA  VSSA
+        XMND2   nmos 8   1   1   PSWITCH   PSWITCH     VSSA  VSSA
+        XMND3   nmos 8   1   1   PSWITCH   PSWITCH     VSSA  VSSA
+        XMND4   nmos 8   1   1   PSWITCH   PSWITCH     VSSA  VSSA
+        XMND5   nmos 8   1   1   PSWITCH   PSWITCH     VSSA  VSSA
+        XMNO1   nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO2   nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO3   nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO4   nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO5   nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO6   nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO7   nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO8   nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO9   nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO10  nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO11  nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO12  nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO13  nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNT    nmos 8   1   1   TRACKTOP  PSWITCH     VSSA  VSSA
+        XRLP    rppd 1   385 7   PSWITCH   PSWITCHLAG  VSSA
+        XRLN    rppd 1   48  1   NSWITCH   NSWITCHLAG  VSSA
+        XCLN    cmim 52  52  0   VDDA      NSWITCHLAG  VSSA
+        XMKN    pmos 3   10  1   PSWITCH   TAILP       VDDA  VDDA
+        XMKP    nmos 1   10  1   NSWITCH   TAILN       VSSA  VSSA
+    """)
+    fetch(devices.values())
+
+    # mirror units interleaved so that diodes, outputs and the tracking unit share one centre
+    def mirror(prefix, pattern, rail):
+        pools = {letter: [device for name, device in devices.items() if name.startswith(prefix + letter)] for letter in "DOT"}
+        units = [pools[letter].pop(0) for letter in pattern]
+        if any(pools.values()):
+            raise SystemExit(f"{prefix}: the pattern leaves units out")
+        end = dummy(units[0], rail)
+        return Row([end] + units + [end])
+
+    def switch(name, rail):
+        device = devices[name]
+        end = dummy(replace(device, ng=1, w=device.w / device.ng), rail)
+        return Row([end, device, end])
+
+    return block("current_switch", [
+        Island("p", "VDDA", [mirror("XMP", "OODOOODOOODTOODOOODOO", "VDDA"), Row([devices["XMKN"]])]),
+        Island("p", "PCS", [switch("XMSP", "PCS")]),
+        Island("n", "VSSA", [switch("XMSN", "VSSA"), mirror("XMN", "ODOOODOOODTOODOOODO", "VSSA"),
+                             Row([devices["XMKP"], devices["XRLN"], devices["XRLP"]]), Row([devices["XCLN"]])]),
+    ])
+
+
+BLOCKS = {"trim_dac": trim_dac, "input_pairs": input_pairs, "current_switch": current_switch}
 
 
 def main(names):
