@@ -72,8 +72,4 @@ XMKN PSWITCH TAILP VDDA VDDA sg13_hv_pmos w=3u l=10u
 XMKP NSWITCH TAILN VSSA VSSA sg13_hv_nmos w=1u l=10u
 
 * WIRE LOADS
-XC1 NSWITCH VSSA cparasitic c=50f
-XC2 PSWITCH VSSA cparasitic c=50f
-XC3 PSWITCHLAG VSSA cparasitic c=30f
-XC4 NSWITCHLAG VSSA cparasitic c=30f
 .ends current_switch
