@@ -7,8 +7,10 @@ current_switch block bench, tail current steered into each pair at the rails
 .param share=0.5
 
 * SUPPLY AND REFERENCE
-vdda vdda 0 {vdd}
-iref vdda iref 10u
+* The switch loop has more than one operating point, so every state is the
+* one that a 10 us power-up reaches.
+vdda vdda 0 pwl(0 0 10u {vdd})
+iref vdda iref pwl(0 0 10u 10u)
 rref vdda iref 10meg
 cref vdda iref 1p
 xbias iref tailn tailp vtop vcp vcn vrefn vrefp vdda 0 bias
@@ -16,21 +18,22 @@ xbias iref tailn tailp vtop vcp vcn vrefn vrefp vdda 0 bias
 * FOLDED STAGE
 * The cascode sources hold the pair drains, and the tracking outputs sit
 * where the folded stage's tracking diodes put them.
-vtopp foldtopp 0 {vdd-1.2}
-vtopn foldtopn 0 {vdd-1.2}
-vbotp foldbotp 0 1.0
-vbotn foldbotn 0 1.0
-vtracktop tracktop 0 {vdd-1.2}
-vtrackbot trackbot 0 1.0
+vtopp foldtopp 0 pwl(0 0 10u {vdd-1.2})
+vtopn foldtopn 0 pwl(0 0 10u {vdd-1.2})
+vbotp foldbotp 0 pwl(0 0 10u 1.0)
+vbotn foldbotn 0 pwl(0 0 10u 1.0)
+vtracktop tracktop 0 pwl(0 0 10u {vdd-1.2})
+vtrackbot trackbot 0 pwl(0 0 10u 1.0)
 
 * INPUTS
 * Source common mode as a share of VDDA, through the 2 kOhm input resistors.
-vin drive 0 {share*vdd}
+vin drive 0 pwl(0 0 10u {share*vdd})
 rinp drive sump 2k
 rinn drive sumn 2k
 
 xpairs sump sumn foldtopp foldtopn foldbotp foldbotn ncs pcs tailn tailp vdda 0 input_pairs
 xdut ncs pcs vrefn vrefp tracktop trackbot tailn tailp vdda 0 current_switch
+.save i(vtopp) i(vtopn) i(vbotp) i(vbotn)
 
 .control
 set failed = 0
@@ -39,19 +42,23 @@ let p_tail = 0*vector(3)
 let index = 0
 
 * COMMON-MODE POINTS
-* Each pair's tail is read as the sum of its drain currents. Each op plot is
-* destroyed once read, so that a failed op is seen as no new plot.
+* Each pair's tail is read as the sum of its drain currents, 10 us after the
+* power-up has settled. Each plot is destroyed once read, so that a failed run is seen as
+* no new plot.
 foreach level 0 0.5 1
   alterparam share = $level
   reset
-  op
+  tran 20n 20u uic
   strcmp fresh "$curplot" const
   if $fresh = 0
     set failed = 1
-    echo "operating point failed at $level of VDDA"
+    echo "transient failed at $level of VDDA"
   else
-    let n_now = -i(vtopp) - i(vtopn)
-    let p_now = i(vbotp) + i(vbotn)
+    let n_sum = -i(vtopp) - i(vtopn)
+    let p_sum = i(vbotp) + i(vbotn)
+    let last = length(n_sum) - 1
+    let n_now = n_sum[last]
+    let p_now = p_sum[last]
     set n_read = "$&n_now"
     set p_read = "$&p_now"
     echo "at $level of VDDA: n pair $n_read A, p pair $p_read A"

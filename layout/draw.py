@@ -642,7 +642,82 @@ def current_switch():
     ])
 
 
-BLOCKS = {"trim_dac": trim_dac, "input_pairs": input_pairs, "current_switch": current_switch}
+def folded_cascode():
+    devices = table("""
+        XRTP   rppd 3.2  96   1   VDDA      STP       VSSA
+        XRTN   rppd 3.2  96   1   VDDA      STN       VSSA
+        XMTP   pmos 230  1    10  FOLDTOPP  VTOP      STP   VDDA
+        XMTN   pmos 230  1    10  FOLDTOPN  VTOP      STN   VDDA
+        XRTRD  rppd 1    158  3   VDDA      STRD      VSSA
+        XMTRD  pmos 24   0.5  2   TRACKTOP  TRACKTOP  STRD  VDDA
+        XRTRP  rppd 9.31 158  1   VDDA      STRP      VSSA
+        XRTRN  rppd 9.31 158  1   VDDA      STRN      VSSA
+        XMTRP  pmos 223  0.5  20  FOLDTOPP  TRACKTOP  STRP  VDDA
+        XMTRN  pmos 223  0.5  20  FOLDTOPN  TRACKTOP  STRN  VDDA
+        XMCPP  pmos 100  0.5  10  FIRSTP    VCP       FOLDTOPP  VDDA
+        XMCPN  pmos 100  0.5  10  FIRSTN    VCP       FOLDTOPN  VDDA
+        XMCNP  nmos 30   0.5  6   FIRSTP    VCN       FOLDBOTP  VSSA
+        XMCNN  nmos 30   0.5  6   FIRSTN    VCN       FOLDBOTN  VSSA
+        XMCMP  nmos 18   1    3   FOLDBOTP  CMCTL     SCMP  VSSA
+        XMCMN  nmos 18   1    3   FOLDBOTN  CMCTL     SCMN  VSSA
+        XRCMP  rppd 2    77   1   SCMP      VSSA      VSSA
+        XRCMN  rppd 2    77   1   SCMN      VSSA      VSSA
+        XRCS   rppd 1    385  7   CMCTL     CMSLOW    VSSA
+        XCCS   cmim 52   52   0   CMSLOW    VSSA      VSSA
+        XMCSP  nmos 54   1    9   FOLDBOTP  CMSLOW    SCSP  VSSA
+        XMCSN  nmos 54   1    9   FOLDBOTN  CMSLOW    SCSN  VSSA
+        XRCSP  rppd 6    77   1   SCSP      VSSA      VSSA
+        XRCSN  rppd 6    77   1   SCSN      VSSA      VSSA
+        XMTBD  nmos 5.6  0.5  1   TRACKBOT  TRACKBOT  STBD  VSSA
+        XRTBD  rppd 1    158  3   STBD      VSSA      VSSA
+        XMTBP  nmos 58.2 0.5  10  FOLDBOTP  TRACKBOT  STBP  VSSA
+        XMTBN  nmos 58.2 0.5  10  FOLDBOTN  TRACKBOT  STBN  VSSA
+        XRTBP  rppd 10.4 158  1   STBP      VSSA      VSSA
+        XRTBN  rppd 10.4 158  1   STBN      VSSA      VSSA
+        XMKT   nmos 1    10   1   TRACKTOP  TAILN     VSSA  VSSA
+        XMKB   pmos 3    10   1   TRACKBOT  TAILP     VDDA  VDDA
+    """)
+
+    # a pair as A B B A halves between dummies; resistor halves go in series through their own net
+    def centroid(first, second, rail=None):
+        one, two = devices[first], devices[second]
+        if one.kind == "rppd":
+            a = [replace(one, l=one.l / 2, source=first + "_MID"), replace(one, l=one.l / 2, drain=first + "_MID")]
+            b = [replace(two, l=two.l / 2, source=second + "_MID"), replace(two, l=two.l / 2, drain=second + "_MID")]
+            return [a[0], b[0], b[1], a[1]]
+        end = dummy(replace(one, ng=1, w=one.w / one.ng), rail)
+        return [end, split(one, 2), split(two, 2), split(two, 2), split(one, 2), end]
+
+    # an odd-fingered pair in thirds, A B A over B A B
+    def thirds(first, second, rail):
+        one, two = split(devices[first], 3), split(devices[second], 3)
+        end = dummy(replace(one, ng=1, w=one.w / one.ng), rail)
+        return [Row([end, one, two, one, end]), Row([end, two, one, two, end])]
+
+    fetch(devices.values())
+    return block("folded_cascode", [
+        Island("p", "VDDA", [
+            Row(centroid("XMTP", "XMTN", "VDDA")),
+            Row(centroid("XMTRP", "XMTRN", "VDDA") + [devices["XMTRD"]]),
+            Row(centroid("XMCPP", "XMCPN", "VDDA") + [devices["XMKB"]]),
+        ]),
+        Island("n", "VSSA", [
+            Row(centroid("XMCNP", "XMCNN", "VSSA") + [devices["XMTBD"], devices["XMKT"]]),
+            Row(centroid("XMTBP", "XMTBN", "VSSA")),
+            *thirds("XMCMP", "XMCMN", "VSSA"),
+            *thirds("XMCSP", "XMCSN", "VSSA"),
+        ]),
+        Island("n", "VSSA", [
+            Row(centroid("XRTP", "XRTN") + [devices["XRTRD"]]),
+            Row(centroid("XRTRP", "XRTRN")),
+            Row(centroid("XRTBP", "XRTBN") + [devices["XRTBD"]]),
+            Row(centroid("XRCMP", "XRCMN") + centroid("XRCSP", "XRCSN") + [devices["XRCS"]]),
+            Row([devices["XCCS"]]),
+        ]),
+    ])
+
+
+BLOCKS = {"trim_dac": trim_dac, "input_pairs": input_pairs, "current_switch": current_switch, "folded_cascode": folded_cascode}
 
 
 def main(names):
