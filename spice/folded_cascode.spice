@@ -62,13 +62,4 @@ XMKT TRACKTOP TAILN VSSA VSSA sg13_hv_nmos w=1u l=10u
 XMKB TRACKBOT TAILP VDDA VDDA sg13_hv_pmos w=3u l=10u
 
 * WIRE LOADS
-XC1 FOLDTOPP VSSA cparasitic c=30f
-XC2 FOLDTOPN VSSA cparasitic c=30f
-XC3 FOLDBOTP VSSA cparasitic c=30f
-XC4 FOLDBOTN VSSA cparasitic c=30f
-XC5 FIRSTP VSSA cparasitic c=30f
-XC6 FIRSTN VSSA cparasitic c=30f
-XC7 TRACKTOP VSSA cparasitic c=20f
-XC8 TRACKBOT VSSA cparasitic c=20f
-XC9 CMSLOW VSSA cparasitic c=20f
 .ends folded_cascode
