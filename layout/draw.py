@@ -317,6 +317,12 @@ class UnitArray:
         for rail in rails:
             box(top, METAL1, x - MARGIN, rail - 0.15, right, rail + 0.15)
 
+        # substrate ties under the inner rails keep the middle row near a tie
+        for rail in rails[1:3]:
+            box(top, ACTIV, x - MARGIN, rail - 0.15, right, rail + 0.15)
+            box(top, PSD, x - MARGIN - 0.1, rail - 0.25, right + 0.1, rail + 0.25)
+            contacts(top, x - MARGIN + 0.2, rail - 0.15, right - 0.2, rail + 0.15)
+
         gates = {}
         for row, base in enumerate(rows):
             for index, part in enumerate(self.units):
@@ -394,6 +400,22 @@ def ring(top, x0, y0, x1, y1, kind):
         contacts(top, sx0, sy0 + 0.2, sx1, sy1 - 0.2)
 
 
+def substrate_ties(top, reach=20.0, step=0.5):
+    """Fails unless every N+ area outside a well lies within reach of a substrate tie."""
+    layer = lambda pair: [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == pair]
+    wells = layer(NWELL)
+    nplus = gdstk.boolean(layer(ACTIV), layer(PSD) + wells, "not")
+    ties = gdstk.boolean(gdstk.boolean(layer(ACTIV), layer(PSD), "and"), wells, "not")
+    covered = gdstk.offset(ties, reach)
+    for polygon in nplus:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        points = [(x0 + i * step, y0 + j * step) for i in range(int((x1 - x0) / step) + 1) for j in range(int((y1 - y0) / step) + 1)]
+        points = [point for point, inside in zip(points, polygon.contain(*points)) if inside] + list(map(tuple, polygon.points))
+        far = [point for point, near in zip(points, gdstk.inside(points, covered)) if not near]
+        if far:
+            raise SystemExit(f"{top.name}: N+ at ({far[0][0]:.2f}, {far[0][1]:.2f}) is more than {reach:g} um from a substrate tie")
+
+
 def block(name, islands, trunk_nets=None):
     top = gdstk.Cell(name)
     pins = ports(name)
@@ -450,6 +472,7 @@ def block(name, islands, trunk_nets=None):
 
     for low, high in wells:
         box(top, NWELL, -WELL, low - WELL, right + RING + WELL, high + WELL)
+    substrate_ties(top)
     box(top, THICKOX, -WELL - 0.5, -WELL - 0.5, right + RING + WELL + 0.5, y - SPACING + WELL + 0.5)
     return top
 
