@@ -23,10 +23,12 @@ PSD = (14, 0)
 VIA1 = (19, 0)
 NWELL = (31, 0)
 THICKOX = (44, 0)
-KEPT = {ACTIV, POLY, CONT, METAL1, METAL2, PSD, VIA1, NWELL, THICKOX, (128, 0), (28, 0), (111, 0), (36, 0), (129, 0),
-        (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)}
 METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
+
+# The PCells' pin shapes and text are left out, so that only the block's own labels name nets.
+KEPT = {ACTIV, POLY, CONT, METAL1, METAL2, PSD, VIA1, NWELL, THICKOX, METAL5, TOPMETAL1,
+        (28, 0), (29, 0), (30, 0), (36, 0), (49, 0), (50, 0), (66, 0), (111, 0), (125, 0), (128, 0), (129, 0)}
 
 # PITCHES
 TRACK = 0.3       # M1 track width
@@ -90,7 +92,8 @@ def ports(cell):
 # PCELLS
 
 def key(device):
-    return f"{device.kind}_w{device.w:g}_l{device.l:g}_n{device.ng}".replace(".", "p")
+    pcell_name, params = parameters(device)
+    return "_".join([pcell_name] + [f"{name}{value}" for name, value in params.items()]).replace(".", "p")
 
 
 def parameters(device):
@@ -323,7 +326,7 @@ class UnitArray:
             box(top, PSD, x - MARGIN - 0.1, rail - 0.25, right + 0.1, rail + 0.25)
             contacts(top, x - MARGIN + 0.2, rail - 0.15, right - 0.2, rail + 0.15)
 
-        gates = {}
+        gates, rises = {}, {}
         for row, base in enumerate(rows):
             for index, part in enumerate(self.units):
                 left = x + index * self.PITCH
@@ -339,13 +342,10 @@ class UnitArray:
                 else:
                     drain_x = left + part.w / 2
                     box(top, METAL1, drain_x - 0.145, base + length - 0.3, drain_x + 0.145, base + length - 0.01)
-                    gates.setdefault(("drain", part.drain), []).append((drain_x, base + length - 0.155))
+                    rises.setdefault(part.drain, []).append((drain_x, base + length - 0.155))
 
         # gate lines; a dummy's gate pad drops to the rail beside its unit
-        tracks = []
-        for (row, net), pads in list(gates.items()):
-            if row == "drain":
-                continue
+        for (row, net), pads in gates.items():
             pad_y = pads[0][1]
             if net == self.rail:
                 for pad_x, _ in pads:
@@ -353,20 +353,17 @@ class UnitArray:
             else:
                 line_left, line_right = min(p[0] for p in pads) - 0.13, max(p[0] for p in pads) + 0.13
                 box(top, METAL1, line_left, pad_y - 0.13, line_right, pad_y + 0.13)
-                gates.setdefault(("drain", net), []).append((line_right - 0.3, pad_y))
+                rises.setdefault(net, []).append((line_right - 0.3, pad_y))
 
         # drain and gate tracks above the top rail
-        nets = [net for kind, net in gates if kind == "drain"]
+        tracks = [(self.rail, rails[0], x - MARGIN, x - MARGIN)]
         first = rails[3] + 0.15 + 0.6 + TRACK / 2
-        for index, net in enumerate(nets):
+        for index, (net, points) in enumerate(rises.items()):
             track_y = first + index * TRACK_PITCH
-            points = gates[("drain", net)]
-            for drain_x, drain_y in points:
-                jumper(top, drain_x, drain_y, track_y)
+            for rise_x, rise_y in points:
+                jumper(top, rise_x, rise_y, track_y)
             tracks.append((net, track_y, min(p[0] for p in points), max(p[0] for p in points)))
-        tracks.append((self.rail, rails[0], x - MARGIN, x - MARGIN))
-        height = first + len(nets) * TRACK_PITCH + 0.3 - y
-        return height, tracks
+        return first + len(rises) * TRACK_PITCH + 0.3 - y, tracks
 
 
 # ISLANDS AND BLOCKS
@@ -416,18 +413,19 @@ def substrate_ties(top, reach=20.0, step=0.5):
             raise SystemExit(f"{top.name}: N+ at ({far[0][0]:.2f}, {far[0][1]:.2f}) is more than {reach:g} um from a substrate tie")
 
 
-def block(name, islands, trunk_nets=None):
+def block(name, islands):
+    """Stacks the islands, joins every net that leaves a row by an M2 trunk on the right, and labels the ports."""
     top = gdstk.Cell(name)
     pins = ports(name)
     content = max(row.width() for island in islands for row in island.rows)
-    used = {}
-    for index, island in enumerate(islands):
+    used = {island.tie: set() for island in islands}
+    for island in islands:
         for row in island.rows:
             for part in getattr(row, "parts", getattr(row, "units", [])):
                 for net in filter(None, (part.drain, part.gate, part.source)):
                     used.setdefault(net, set()).add(id(row))
-        used.setdefault(island.tie, set()).update({-1, -2})
-    trunks = [net for net in used if net in pins or len(used[net]) > 1]
+    ties = {island.tie for island in islands}
+    trunks = [net for net in used if net in pins or net in ties or len(used[net]) > 1]
     trunk_x = {net: RING + MARGIN + content + 1.0 + index * TRUNK_PITCH for index, net in enumerate(trunks)}
     right = RING + MARGIN + content + 1.0 + len(trunks) * TRUNK_PITCH + MARGIN
 
