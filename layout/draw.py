@@ -97,7 +97,6 @@ def key(device):
 
 
 def parameters(device):
-    """The PCell and its parameters for a table row, or for a via stack from Metal2 up to a layer."""
     if device.kind in ("nmos", "pmos"):
         return device.kind + "HV", {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": str(device.ng)}
     if device.kind == "rppd":
@@ -111,7 +110,6 @@ def parameters(device):
 
 
 def fetch(devices):
-    """Draws the missing PCells in one KLayout batch run."""
     PCELLS.mkdir(parents=True, exist_ok=True)
     wanted = {}
     for device in devices:
@@ -152,7 +150,6 @@ def extent(boxes):
 
 
 def size(device):
-    """Width and height of a transistor's active area, or of a passive device's whole drawing."""
     shapes, layers = pcell(device)
     x0, y0, x1, y1 = extent(layers[ACTIV] if device.kind in ("nmos", "pmos") else [polygon.bounding_box() for polygon in shapes])
     return x1 - x0, y1 - y0
@@ -178,7 +175,6 @@ def via(cell, x, y):
 
 
 def jumper(cell, x, y_from, y_to, on_metal2=False):
-    """M2 from a via at y_from (or from M2 there) to a via on the M1 track at y_to."""
     if not on_metal2:
         via(cell, x, y_from)
     via(cell, x, y_to)
@@ -187,7 +183,6 @@ def jumper(cell, x, y_from, y_to, on_metal2=False):
 
 
 def contacts(cell, x0, y0, x1, y1, pitch=0.36):
-    """A line of 0.16 um contacts along the longer side of a box."""
     horizontal = x1 - x0 >= y1 - y0
     length = (x1 - x0) if horizontal else (y1 - y0)
     count = max(1, int((length - 0.16) / pitch) + 1)
@@ -204,7 +199,7 @@ def contacts(cell, x0, y0, x1, y1, pitch=0.36):
 # ROWS
 
 class Row:
-    """Devices side by side, with every terminal dropped by an M2 jumper to an M1 track below."""
+    """Devices side by side, each terminal dropped by an M2 jumper to its net's M1 track below."""
 
     def __init__(self, parts):
         self.parts = parts
@@ -269,7 +264,6 @@ class Row:
 
     @staticmethod
     def capacitor(top, part, x, base):
-        """A MIM with both plates brought down by via stacks to M2 pads at its foot."""
         shapes, _ = pcell(part)
         left, bottom = x + 0.6, base + 2.5
         for polygon in shapes:
@@ -302,7 +296,6 @@ class UnitArray:
         return self.PITCH * (len(self.units) - 1) + self.units[0].w + 0.6
 
     def unit(self, top, part, x, y):
-        """Draws one unit turned by 90 degrees, active from (x, y); returns its length and gate pad centre."""
         shapes, layers = pcell(part)
         for polygon in shapes:
             top.add(polygon.copy().rotate(1.5707963267948966).translate(x + part.w, y))
@@ -320,7 +313,7 @@ class UnitArray:
         for rail in rails:
             box(top, METAL1, x - MARGIN, rail - 0.15, right, rail + 0.15)
 
-        # substrate ties under the inner rails keep the middle row near a tie
+        # substrate ties under the inner rails
         for rail in rails[1:3]:
             box(top, ACTIV, x - MARGIN, rail - 0.15, right, rail + 0.15)
             box(top, PSD, x - MARGIN - 0.1, rail - 0.25, right + 0.1, rail + 0.25)
@@ -344,7 +337,7 @@ class UnitArray:
                     box(top, METAL1, drain_x - 0.145, base + length - 0.3, drain_x + 0.145, base + length - 0.01)
                     rises.setdefault(part.drain, []).append((drain_x, base + length - 0.155))
 
-        # gate lines; a dummy's gate pad drops to the rail beside its unit
+        # gate lines and dummy gate drops
         for (row, net), pads in gates.items():
             pad_y = pads[0][1]
             if net == self.rail:
@@ -376,7 +369,6 @@ class Island:
 
 
 def tie(top, x0, y, x1, kind):
-    """A tap bar across the island between two rows, so that no device is far from a tie."""
     box(top, ACTIV, x0, y, x1, y + RING)
     box(top, METAL1, x0, y, x1, y + RING)
     contacts(top, x0 + RING + 0.2, y, x1 - RING - 0.2, y + RING)
@@ -414,7 +406,6 @@ def substrate_ties(top, reach=20.0, step=0.5):
 
 
 def block(name, islands):
-    """Stacks the islands, joins every net that leaves a row by an M2 trunk on the right, and labels the ports."""
     top = gdstk.Cell(name)
     pins = ports(name)
     content = max(row.width() for island in islands for row in island.rows)
@@ -571,7 +562,7 @@ def input_pairs():
         XMTP  pmos 330 2 11  PCS       TAILP  VDDA  VDDA
     """)
 
-    # each pair as a cross-coupled quad of half devices, a finger-sized dummy at both ends of a row
+    # cross-coupled quads of half devices
     def quad(first, second, rail):
         one, two = split(devices[first], 2), split(devices[second], 2)
         end = dummy(replace(one, ng=1, w=one.w / one.ng), rail)
@@ -641,7 +632,7 @@ def current_switch():
     """)
     fetch(devices.values())
 
-    # mirror units interleaved so that diodes, outputs and the tracking unit share one centre
+    # mirror units interleaved around the diodes
     def mirror(prefix, pattern, rail):
         pools = {letter: [device for name, device in devices.items() if name.startswith(prefix + letter)] for letter in "DOT"}
         units = [pools[letter].pop(0) for letter in pattern]
@@ -699,7 +690,7 @@ def folded_cascode():
         XMKB   pmos 3    10   1   TRACKBOT  TAILP     VDDA  VDDA
     """)
 
-    # a pair as A B B A halves between dummies; resistor halves go in series through their own net
+    # A B B A halves; resistor halves in series
     def centroid(first, second, rail=None):
         one, two = devices[first], devices[second]
         if one.kind == "rppd":
@@ -709,7 +700,7 @@ def folded_cascode():
         end = dummy(replace(one, ng=1, w=one.w / one.ng), rail)
         return [end, split(one, 2), split(two, 2), split(two, 2), split(one, 2), end]
 
-    # an odd-fingered pair in thirds, A B A over B A B
+    # odd-fingered pairs in thirds, A B A over B A B
     def thirds(first, second, rail):
         one, two = split(devices[first], 3), split(devices[second], 3)
         end = dummy(replace(one, ng=1, w=one.w / one.ng), rail)
