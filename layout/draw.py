@@ -690,13 +690,14 @@ def folded_cascode():
         XMKB   pmos 3    10   1   TRACKBOT  TAILP     VDDA  VDDA
     """)
 
-    # A B B A halves; resistor halves in series
+    # A B B A halves between dummies; resistor halves in series
     def centroid(first, second, rail=None):
         one, two = devices[first], devices[second]
         if one.kind == "rppd":
             a = [replace(one, l=one.l / 2, source=first + "_MID"), replace(one, l=one.l / 2, drain=first + "_MID")]
             b = [replace(two, l=two.l / 2, source=second + "_MID"), replace(two, l=two.l / 2, drain=second + "_MID")]
-            return [a[0], b[0], b[1], a[1]]
+            end = replace(one, l=one.l / 2, drain="VSSA", source="VSSA")
+            return [end, a[0], b[0], b[1], a[1], end]
         end = dummy(replace(one, ng=1, w=one.w / one.ng), rail)
         return [end, split(one, 2), split(two, 2), split(two, 2), split(one, 2), end]
 
