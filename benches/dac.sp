@@ -47,43 +47,52 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .options method=gear reltol=1e-4 itl1=1000
 
 .control
-let steps = 0
-let previous = 0
-let step_max = 0
-let step_min = 1
-let failed = 0
+* INTENDED STATE
+* Output common mode within 25 mV of VDDA/2, no switch above 1.1 Ib (121 uA), and never both
+* switches above 5 uA.
+define wrongstate(outp, outn, nswitch, pswitch, supply) (abs((outp + outn) / 2 - supply / 2) > 0.025) | (abs(nswitch) > 121u) | (abs(pswitch) > 121u) | ((abs(nswitch) > 5u) & (abs(pswitch) > 5u))
+
+* RESULTS PRESET
+* Every code must overwrite its slot, so a code that was never read keeps 1e99 and voids the bench.
+let offset_each = unitvec(63) * 1e99
+let wrong_each = unitvec(63) * 1e99
+let index = 0
 let code = -31
 while code <= 31
   alterparam code = $&code
   reset
   op
-  let offset = (v(outp) - v(outn)) / 2
-  let vocm = (v(outp) + v(outn)) / 2
-  set offset = "$&offset"
-  set vocm = "$&vocm"
-  let supply_now = v(vdda)
-  set supply = "$&supply_now"
+  let const.offset_each[const.index] = (v(outp) - v(outn)) / 2
+  let const.wrong_each[const.index] = vecmax(wrongstate(v(outp), v(outn), @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], v(vdda)))
+  destroy $curplot
   setplot const
-  if abs($vocm - $supply / 2) > 0.025
-    let failed = 1
-    echo "code $&code: output common mode $vocm"
-  end
-  if code > -31
-    let step = $offset - previous
-    if abs(step) > step_max
-      let step_max = abs(step)
-    end
-    if step < step_min
-      let step_min = step
-    end
-  end
-  let previous = $offset
+  let index = index + 1
   let code = code + 1
 end
-let step_max_mv = step_max * 1000
-let step_min_mv = step_min * 1000
-echo "step_min_mv = $&step_min_mv"
-if failed = 0
+
+* VOID ON A MISSING READING OR A WRONG STATE
+* Steps are taken only between readings of adjacent codes, both present in this run.
+let void = 0
+let index = 0
+while index < 63
+  let offset_here = offset_each[index]
+  let wrong_here = wrong_each[index]
+  let code_here = index - 31
+  if not (abs(offset_here) < 1e98)
+    echo "void code $&code_here has no reading"
+    let void = 1
+  end
+  if not (wrong_here = 0)
+    echo "void code $&code_here reached a wrong state"
+    let void = 1
+  end
+  let index = index + 1
+end
+if void = 0
+  let steps = offset_each[1, 62] - offset_each[0, 61]
+  let step_max_mv = vecmax(abs(steps)) * 1000
+  let step_min_mv = vecmin(steps) * 1000
+  echo "step_min_mv = $&step_min_mv"
   echo "figure step_max_mv $&step_max_mv"
 end
 .endc

@@ -34,14 +34,48 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .save @n.xdut.xfold.xmcpp.nsg13_hv_pmos[ids] @n.xdut.xfold.xmcpn.nsg13_hv_pmos[ids]
 .save @n.xdut.xfold.xmcnp.nsg13_hv_nmos[ids] @n.xdut.xfold.xmcnn.nsg13_hv_nmos[ids]
 .save @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] @n.xdut.xout.xmdn.nsg13_hv_nmos[ids]
+.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
+
+* SATURATION MARGIN
+* vds and vdss of the folded-cascode stack and the drivers; PSP reports both positive for PMOS too.
+.save @n.xdut.xfold.xmtp.nsg13_hv_pmos[vds] @n.xdut.xfold.xmtp.nsg13_hv_pmos[vdss]
+.save @n.xdut.xfold.xmtn.nsg13_hv_pmos[vds] @n.xdut.xfold.xmtn.nsg13_hv_pmos[vdss]
+.save @n.xdut.xfold.xmtrp.nsg13_hv_pmos[vds] @n.xdut.xfold.xmtrp.nsg13_hv_pmos[vdss]
+.save @n.xdut.xfold.xmtrn.nsg13_hv_pmos[vds] @n.xdut.xfold.xmtrn.nsg13_hv_pmos[vdss]
+.save @n.xdut.xfold.xmtbp.nsg13_hv_nmos[vds] @n.xdut.xfold.xmtbp.nsg13_hv_nmos[vdss]
+.save @n.xdut.xfold.xmtbn.nsg13_hv_nmos[vds] @n.xdut.xfold.xmtbn.nsg13_hv_nmos[vdss]
+.save @n.xdut.xfold.xmcpp.nsg13_hv_pmos[vds] @n.xdut.xfold.xmcpp.nsg13_hv_pmos[vdss]
+.save @n.xdut.xfold.xmcpn.nsg13_hv_pmos[vds] @n.xdut.xfold.xmcpn.nsg13_hv_pmos[vdss]
+.save @n.xdut.xfold.xmcnp.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcnp.nsg13_hv_nmos[vdss]
+.save @n.xdut.xfold.xmcnn.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcnn.nsg13_hv_nmos[vdss]
+.save @n.xdut.xfold.xmcmp.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcmp.nsg13_hv_nmos[vdss]
+.save @n.xdut.xfold.xmcmn.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcmn.nsg13_hv_nmos[vdss]
+.save @n.xdut.xfold.xmcsp.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcsp.nsg13_hv_nmos[vdss]
+.save @n.xdut.xfold.xmcsn.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcsn.nsg13_hv_nmos[vdss]
+.save @n.xdut.xout.xmdp.nsg13_hv_nmos[vds] @n.xdut.xout.xmdp.nsg13_hv_nmos[vdss]
+.save @n.xdut.xout.xmdn.nsg13_hv_nmos[vds] @n.xdut.xout.xmdn.nsg13_hv_nmos[vdss]
 
 .control
+* RESULTS PRESET
+* Each source common mode must overwrite its slot, so one that was never judged keeps 1e99 and voids the bench.
+let gain_each = unitvec(3) * 1e99
+let cm_error_each = unitvec(3) * 1e99
+let margin_each = unitvec(3) * 1e99
+let wrong_each = unitvec(3) * 1e99
+let index = 0
+let margin_least = 1e99
+set margin_device = none
+set margin_share = none
+
 foreach share 0 0.5 1
+  setplot const
   alterparam cmshare = $share
   reset
   tran 20n 80u uic
 
   * idle state before the step
+  let gain_run = 1e99
+  let margin_run = 1e99
   meas tran supply avg v(vdda) from=35u to=39.9u
   meas tran vocm_p avg v(outp) from=35u to=39.9u
   meas tran vocm_n avg v(outn) from=35u to=39.9u
@@ -55,6 +89,8 @@ foreach share 0 0.5 1
   meas tran cascode_bottom_n avg @n.xdut.xfold.xmcnn.nsg13_hv_nmos[ids] from=35u to=39.9u
   meas tran driver_p avg @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] from=35u to=39.9u
   meas tran driver_n avg @n.xdut.xout.xmdn.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=35u to=39.9u
 
   * gain from the pin voltages
   let vin = v(inp) - v(inn)
@@ -66,29 +102,101 @@ foreach share 0 0.5 1
   let gain_run = (vout_high - vout_low) / (vin_high - vin_low)
   let cm_error = abs((vocm_p + vocm_n) / 2 - supply / 2) * 1000
 
-  * A latched, railed or oscillating state prints no figure.
-  let settled = 1
+  * least VDS - VDSAT in the idle state and on both sides of the step
+  foreach device xfold.xmtp.nsg13_hv_pmos xfold.xmtn.nsg13_hv_pmos xfold.xmtrp.nsg13_hv_pmos xfold.xmtrn.nsg13_hv_pmos xfold.xmtbp.nsg13_hv_nmos xfold.xmtbn.nsg13_hv_nmos xfold.xmcpp.nsg13_hv_pmos xfold.xmcpn.nsg13_hv_pmos xfold.xmcnp.nsg13_hv_nmos xfold.xmcnn.nsg13_hv_nmos xfold.xmcmp.nsg13_hv_nmos xfold.xmcmn.nsg13_hv_nmos xfold.xmcsp.nsg13_hv_nmos xfold.xmcsn.nsg13_hv_nmos xout.xmdp.nsg13_hv_nmos xout.xmdn.nsg13_hv_nmos
+    set saved = "@n.xdut.$device"
+    let margin_wave = {$saved}[vds] - {$saved}[vdss]
+    let margin_idle = 1e99
+    let margin_high = 1e99
+    let margin_low = 1e99
+    meas tran margin_idle min margin_wave from=35u to=39.9u
+    meas tran margin_high min margin_wave from=55u to=59.9u
+    meas tran margin_low min margin_wave from=75u to=79.9u
+    let margin_device_least = margin_idle
+    if margin_high < margin_device_least
+      let margin_device_least = margin_high
+    end
+    if margin_low < margin_device_least
+      let margin_device_least = margin_low
+    end
+    let margin_device_mv = margin_device_least * 1000
+    echo "saturation margin $&margin_device_mv mV at $device"
+    if margin_device_least < margin_run
+      let margin_run = margin_device_least
+      set margin_device_run = $device
+    end
+  end
+  if margin_run < const.margin_least
+    let const.margin_least = margin_run
+    set margin_device = $margin_device_run
+    set margin_share = $share
+  end
+
+  * A latched, railed or oscillating state voids the bench.
+  let wrong = 0
   if vocm_high - vocm_low > 0.01
-    let settled = 0
+    let wrong = 1
   end
   if abs((vocm_p + vocm_n) / 2 - supply / 2) > 0.2
-    let settled = 0
+    let wrong = 1
   end
-  if driver_p < 50u
-    let settled = 0
+  if (driver_p < 50u) | (driver_n < 50u)
+    let wrong = 1
   end
-  if driver_n < 50u
-    let settled = 0
+  if (abs(switch_n) > 121u) | (abs(switch_p) > 121u) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
+    let wrong = 1
   end
+  let margin_mv = margin_run * 1000
   echo "source_cm_share = $share"
-  echo "branch_currents_ua = $&cascode_top_p $&cascode_top_n $&cascode_bottom_p $&cascode_bottom_n" 
+  echo "branch_currents_ua = $&cascode_top_p $&cascode_top_n $&cascode_bottom_p $&cascode_bottom_n"
   echo "driver_currents_ua = $&driver_p $&driver_n"
-  if settled
-    echo "gain = $&gain_run"
-    echo "vocm_error_mv = $&cm_error"
-  else
-    echo "final state is not the intended one"
+  echo "switch currents $&switch_n $&switch_p A, least saturation margin $&margin_mv mV at $margin_device_run"
+  let const.gain_each[const.index] = gain_run
+  let const.cm_error_each[const.index] = cm_error
+  let const.margin_each[const.index] = margin_mv
+  let const.wrong_each[const.index] = wrong
+  destroy $curplot
+  setplot const
+  let index = index + 1
+end
+
+* VOID ON A MISSING OR WRONG STATE
+setplot const
+let void = 0
+let index = 0
+while index < 3
+  let slots = vector(4)
+  let slots[0] = gain_each[index]
+  let slots[1] = cm_error_each[index]
+  let slots[2] = margin_each[index]
+  let slots[3] = wrong_each[index]
+  let slot = 0
+  while slot < 4
+    if not (abs(slots[slot]) < 1e98)
+      let void = 1
+    end
+    let slot = slot + 1
   end
+  if not (wrong_each[index] = 0)
+    let void = 1
+  end
+  let index = index + 1
+end
+if void = 0
+  let index = 0
+  while index < 3
+    let gain_here = gain_each[index]
+    let cm_error_here = cm_error_each[index]
+    echo "figure gain $&gain_here"
+    echo "figure vocm_error_mv $&cm_error_here"
+    let index = index + 1
+  end
+  let margin_least_mv = vecmin(margin_each)
+  echo "figure sat_margin_mv $&margin_least_mv"
+  echo "least saturation margin set by $margin_device at source cm share $margin_share"
+else
+  print gain_each cm_error_each margin_each wrong_each
+  echo "void a source common mode was not judged or reached a wrong state"
 end
 .endc
 .end

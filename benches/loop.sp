@@ -64,44 +64,95 @@ IL2 0 VPL dc 0 ac 0
 .nodeset v(firstp)={vdd/2} v(firstn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .options method=gear reltol=1e-4 itl1=1000
 
+* SAVED VECTORS
+* Only what the figures and the state checks read, so that the plots stay small.
+.save v(vdda) v(cm) v(outp) v(outn) v(sumpa) v(sumna) v(sumpf) v(sumnf)
+.save v(cmctla) v(cmctl) v(vpla) v(vpl) i(vip) i(vin) i(vl1) i(vl2)
+.save @n.xswitch.xmsn.nsg13_hv_nmos[gm] @n.xswitch.xmsp.nsg13_hv_pmos[gm]
+.save @n.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xswitch.xmsp.nsg13_hv_pmos[ids]
+.save @n.xpairs.xmnp.nsg13_hv_nmos[gm] @n.xpairs.xmnn.nsg13_hv_nmos[gm]
+.save @n.xpairs.xmpp.nsg13_hv_pmos[gm] @n.xpairs.xmpn.nsg13_hv_pmos[gm]
+
 .control
+* INTENDED STATE
+* Output common mode within 25 mV of VDDA/2, no switch above 1.1 Ib (121 uA), and never both
+* switches above 5 uA. The drivers' sources sit on VSSA, so their vds is the output voltage, which
+* can still be read after an ac analysis.
+define wrongstate(outp, outn, nswitch, pswitch, supply) (abs((outp + outn) / 2 - supply / 2) > 0.025) | (abs(nswitch) > 121u) | (abs(pswitch) > 121u) | ((abs(nswitch) > 5u) & (abs(pswitch) > 5u))
+define switchloop(gsn, gnp, gnn, gsp, gpp, gpn) 9 * gsn / (gsn + gnp + gnn) * gsp / (gsp + gpp + gpn)
+
+* SWITCH LOOP UP AND DOWN
+* DC sweeps carry each point's solution to the next, so a second stable state shows in one of the
+* two directions. Each sweep starts from a full operating point at its own end.
+let supply = 0
+let switch_loop_most = 1e99
+let switch_loop_up = 1e99
+let switch_loop_down = 1e99
+let sweep_wrong = 1e99
 op
-set opplot = $curplot
+let const.supply = v(vdda)
+destroy $curplot
 setplot const
-let supply = {$opplot}.v(vdda)
 let step = 0.1
 let points = floor(supply / step + 1e-6) + 1
-let index = 0
-let dc_gain_least = 1e9
-let ugb_least = 1e12
-let ugb_most = 0
-let pm_diff_least = 1e9
-let pm_loop1_least = 1e9
-let pm_loop2_least = 1e9
-let switch_loop_most = 0
-let failed = 0
+let top = (points - 1) * step
 
+alterparam cmlevel = 0
+reset
+dc vcms 0 $&top $&step
+let up = switchloop(@n.xswitch.xmsn.nsg13_hv_nmos[gm], @n.xpairs.xmnp.nsg13_hv_nmos[gm], @n.xpairs.xmnn.nsg13_hv_nmos[gm], @n.xswitch.xmsp.nsg13_hv_pmos[gm], @n.xpairs.xmpp.nsg13_hv_pmos[gm], @n.xpairs.xmpn.nsg13_hv_pmos[gm])
+let wrong_up = wrongstate(v(outp), v(outn), @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply)
+if length(up) = const.points
+  let const.switch_loop_up = vecmax(up)
+  let const.sweep_wrong = mean(wrong_up) * length(wrong_up)
+end
+let source_cm = v(cm)
+print source_cm up wrong_up
+destroy $curplot
+
+setplot const
+alterparam cmlevel = $&top
+reset
+dc vcms $&top 0 -$&step
+let down = switchloop(@n.xswitch.xmsn.nsg13_hv_nmos[gm], @n.xpairs.xmnp.nsg13_hv_nmos[gm], @n.xpairs.xmnn.nsg13_hv_nmos[gm], @n.xswitch.xmsp.nsg13_hv_pmos[gm], @n.xpairs.xmpp.nsg13_hv_pmos[gm], @n.xpairs.xmpn.nsg13_hv_pmos[gm])
+let wrong_down = wrongstate(v(outp), v(outn), @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply)
+if length(down) = const.points
+  let const.switch_loop_down = vecmax(down)
+  let const.sweep_wrong = const.sweep_wrong + mean(wrong_down) * length(wrong_down)
+end
+let source_cm = v(cm)
+print source_cm down wrong_down
+destroy $curplot
+
+setplot const
+let switch_loop_most = switch_loop_up
+if switch_loop_down > switch_loop_most
+  let switch_loop_most = switch_loop_down
+end
+
+* RESULTS PRESET
+* Every step must overwrite its slot, so a step that was never taken keeps 1e99 and voids the bench.
+let dc_gain_each = unitvec(points) * 1e99
+let ugb_each = unitvec(points) * 1e99
+let pm_diff_each = unitvec(points) * 1e99
+let pm_one_each = unitvec(points) * 1e99
+let pm_two_each = unitvec(points) * 1e99
+let wrong_each = unitvec(points) * 1e99
+
+let index = 0
 while index < points
+  setplot const
   let cm = index * step
+  let wrong_each[index] = 0
   * a fresh circuit at each level, since an operating point that starts from the last level's can lose its way
   alterparam cmlevel = $&cm
   reset
-
-  * switch loop gain from the operating point
-  op
-  let gm_nswitch = @n.xswitch.xmsn.nsg13_hv_nmos[gm]
-  let gm_npair = @n.xpairs.xmnp.nsg13_hv_nmos[gm] + @n.xpairs.xmnn.nsg13_hv_nmos[gm]
-  let gm_pswitch = @n.xswitch.xmsp.nsg13_hv_pmos[gm]
-  let gm_ppair = @n.xpairs.xmpp.nsg13_hv_pmos[gm] + @n.xpairs.xmpn.nsg13_hv_pmos[gm]
-  let switch_loop = 9 * gm_nswitch / (gm_nswitch + gm_npair) * gm_pswitch / (gm_pswitch + gm_ppair)
-  let vocm_op = (v(outp) + v(outn)) / 2
-  set switch_loop = "$&switch_loop"
-  set vocm_op = "$&vocm_op"
 
   * differential loop, voltage then current injection
   alter vip acmag = 1
   alter vin acmag = 1
   ac dec 20 1 1g
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply))
   let va1 = (v(sumpa) - v(sumna)) / 2
   let vx1 = (v(sumpf) - v(sumnf)) / 2
   set voltage_plot = $curplot
@@ -110,6 +161,7 @@ while index < points
   alter iip acmag = 1
   alter iin acmag = 1
   ac dec 20 1 1g
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply))
   let ia = -(i(vip) - i(vin)) / 2
   let tv = -{$voltage_plot}.vx1 / {$voltage_plot}.va1
   let ti = (1 - ia) / ia
@@ -123,32 +175,38 @@ while index < points
   if margin > 180
     let margin = margin - 360
   end
-  set pm_diff_run = "$&margin"
+  let const.pm_diff_each[const.index] = margin
   alter iip acmag = 0
   alter iin acmag = 0
+  destroy $curplot
+  destroy $voltage_plot
 
   * open-loop gain with the loop closed by the network
   alter vsp acmag = 0.5
   alter vsn acmag = 0.5
   ac dec 20 1 1g
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply))
   let open_gain = (v(outp) - v(outn)) / (v(sumpa) - v(sumna))
   let open_gain_db = db(open_gain)
   meas ac dc_gain find open_gain_db at=1
   meas ac ugb when open_gain_db = 0 fall=1
-  set dc_gain_run = "$&dc_gain"
-  set ugb_run = "$&ugb"
+  let const.dc_gain_each[const.index] = dc_gain
+  let const.ugb_each[const.index] = ugb
   alter vsp acmag = 0
   alter vsn acmag = 0
+  destroy $curplot
 
   * loop 1
   alter vl1 acmag = 1
   ac dec 20 1 1g
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply))
   let va1 = v(cmctla)
   let vx1 = v(cmctl)
   set voltage_plot = $curplot
   alter vl1 acmag = 0
   alter il1 acmag = 1
   ac dec 20 1 1g
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply))
   let ia = -i(vl1)
   let tv = -{$voltage_plot}.vx1 / {$voltage_plot}.va1
   let ti = (1 - ia) / ia
@@ -158,22 +216,25 @@ while index < points
   meas ac crossing when loop_db = 0 fall=1
   meas ac phase find loop_phase at=crossing
   let margin = 180 + phase
-  * the phase is unwrapped from 1 Hz, so a crossing past +180 deg is folded back
   if margin > 180
     let margin = margin - 360
   end
-  set pm_one_run = "$&margin"
+  let const.pm_one_each[const.index] = margin
   alter il1 acmag = 0
+  destroy $curplot
+  destroy $voltage_plot
 
   * loop 2
   alter vl2 acmag = 1
   ac dec 20 1 1g
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply))
   let va1 = v(vpla)
   let vx1 = v(vpl)
   set voltage_plot = $curplot
   alter vl2 acmag = 0
   alter il2 acmag = 1
   ac dec 20 1 1g
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply))
   let ia = -i(vl2)
   let tv = -{$voltage_plot}.vx1 / {$voltage_plot}.va1
   let ti = (1 - ia) / ia
@@ -183,61 +244,89 @@ while index < points
   meas ac crossing when loop_db = 0 fall=1
   meas ac phase find loop_phase at=crossing
   let margin = 180 + phase
-  * the phase is unwrapped from 1 Hz, so a crossing past +180 deg is folded back
   if margin > 180
     let margin = margin - 360
   end
-  set pm_two_run = "$&margin"
+  let const.pm_two_each[const.index] = margin
   alter il2 acmag = 0
+  destroy $curplot
+  destroy $voltage_plot
 
-  * bookkeeping in the constants plot, which every analysis can see
   setplot const
-  echo "step cm=$&cm switch_loop=$switch_loop dc_gain=$dc_gain_run ugb=$ugb_run pm_diff=$pm_diff_run pm_loop1=$pm_one_run pm_loop2=$pm_two_run"
-  if abs($vocm_op - supply / 2) > 0.1
-    let failed = 1
-    echo "operating point off at source cm $&cm: output cm $vocm_op"
+  let dc_gain_here = dc_gain_each[index]
+  let ugb_here = ugb_each[index]
+  let pm_diff_here = pm_diff_each[index]
+  let pm_one_here = pm_one_each[index]
+  let pm_two_here = pm_two_each[index]
+  let wrong_here = wrong_each[index]
+  echo "step cm $&cm dc_gain $&dc_gain_here ugb $&ugb_here pm_diff $&pm_diff_here pm_loop1 $&pm_one_here pm_loop2 $&pm_two_here wrong states $&wrong_here"
+  let index = index + 1
+end
+
+* VOID ON A MISSING STEP OR A WRONG STATE
+setplot const
+let void = 0
+if abs(switch_loop_up) > 1e98
+  echo "void the upward switch loop sweep did not give $&points points"
+  let void = 1
+end
+if abs(switch_loop_down) > 1e98
+  echo "void the downward switch loop sweep did not give $&points points"
+  let void = 1
+end
+if not (sweep_wrong = 0)
+  echo "void $&sweep_wrong points of the switch loop sweeps are in a wrong state"
+  let void = 1
+end
+let index = 0
+while index < points
+  let slots = vector(6)
+  let slots[0] = dc_gain_each[index]
+  let slots[1] = ugb_each[index]
+  let slots[2] = pm_diff_each[index]
+  let slots[3] = pm_one_each[index]
+  let slots[4] = pm_two_each[index]
+  let slots[5] = wrong_each[index]
+  let missing = 0
+  let slot = 0
+  while slot < 6
+    if not (abs(slots[slot]) < 1e98)
+      let missing = missing + 1
+    end
+    let slot = slot + 1
   end
-  * a bench that has met a wrong state prints no figure, so the remaining levels are skipped
-  if failed = 1
-    break
-  end
-  if $switch_loop > switch_loop_most
-    let switch_loop_most = $switch_loop
-  end
-  if $dc_gain_run < dc_gain_least
-    let dc_gain_least = $dc_gain_run
-  end
-  if $ugb_run < ugb_least
-    let ugb_least = $ugb_run
-  end
-  if $ugb_run > ugb_most
-    let ugb_most = $ugb_run
-  end
-  if $pm_diff_run < pm_diff_least
-    let pm_diff_least = $pm_diff_run
-  end
-  if $pm_one_run < pm_loop1_least
-    let pm_loop1_least = $pm_one_run
-  end
-  if $pm_two_run < pm_loop2_least
-    let pm_loop2_least = $pm_two_run
+  let wrong_here = wrong_each[index]
+  if missing > 0
+    echo "void step $&index lacks $&missing of its 6 results"
+    let void = 1
+  else
+    if not (wrong_here = 0)
+      echo "void step $&index met a wrong state in $&wrong_here analyses"
+      let void = 1
+    end
   end
   let index = index + 1
 end
 
-let ugb_mhz = ugb_least / 1e6
-let ugb_spread = 100 * (ugb_most - ugb_least) / ugb_least
-echo "switch_loop_gain_most = $&switch_loop_most"
-if failed = 0
+echo "switch loop gain up $&switch_loop_up down $&switch_loop_down"
+if void = 0
+  let ugb_least = vecmin(ugb_each)
+  let ugb_mhz = ugb_least / 1e6
+  let ugb_spread = 100 * (vecmax(ugb_each) - ugb_least) / ugb_least
+  let pm_cm_least = vecmin(pm_one_each)
+  if vecmin(pm_two_each) < pm_cm_least
+    let pm_cm_least = vecmin(pm_two_each)
+  end
+  let dc_gain_least = vecmin(dc_gain_each)
+  let pm_diff_least = vecmin(pm_diff_each)
+  let pm_one_least = vecmin(pm_one_each)
+  let pm_two_least = vecmin(pm_two_each)
+  echo "figure switch_loop_gain $&switch_loop_most"
   echo "figure dc_gain_db $&dc_gain_least"
   echo "figure ugb_mhz $&ugb_mhz"
   echo "figure ugb_spread_pct $&ugb_spread"
   echo "figure pm_diff_deg $&pm_diff_least"
-  let pm_cm_least = pm_loop1_least
-  if pm_loop2_least < pm_cm_least
-    let pm_cm_least = pm_loop2_least
-  end
-  echo "pm_loop1_deg = $&pm_loop1_least pm_loop2_deg = $&pm_loop2_least"
+  echo "pm loop 1 least $&pm_one_least deg, loop 2 least $&pm_two_least deg"
   echo "figure pm_cm_deg $&pm_cm_least"
 end
 .endc

@@ -44,26 +44,72 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .options method=gear reltol=1e-4 itl1=1000
 
 .control
-let worst = 0
+* INTENDED STATE
+* Output common mode within 25 mV of VDDA/2, no switch above 1.1 Ib (121 uA), and never both
+* switches above 5 uA. The drivers' sources sit on VSSA, so their vds is the output voltage, which
+* can still be read after an ac or noise analysis.
+define wrongstate(outp, outn, nswitch, pswitch, supply) (abs((outp + outn) / 2 - supply / 2) > 0.025) | (abs(nswitch) > 121u) | (abs(pswitch) > 121u) | ((abs(nswitch) > 5u) & (abs(pswitch) > 5u))
+
+* RESULTS PRESET
+* Each source common mode must overwrite its slot, so one that was never judged keeps 1e99 and voids the bench.
+let density_each = unitvec(3) * 1e99
+let wrong_each = unitvec(3) * 1e99
+let supply = 0
+let gain_here = 0
+let index = 0
+set filetype = ascii
+
 foreach share 0 0.5 1
+  setplot const
   alterparam cmshare = $share
   reset
+  op
+  let const.supply = v(vdda)
+  let const.wrong_each[const.index] = vecmax(wrongstate(v(outp), v(outn), @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply))
+  destroy $curplot
 
   * closed-loop gain at the pins
   ac lin 1 100k 100k
-  let pin_gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  set pin_gain = "$&pin_gain"
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply))
+  let const.gain_here = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  destroy $curplot
 
   * output density divided by the gain at the pins
-  noise v(outp, outn) vsp lin 1 100k 100k
-  let density_nv = onoise_spectrum / $pin_gain * 1e9
-  set density_nv = "$&density_nv"
+  * The device terms go to a file for the post, which lists each group's share.
+  noise v(outp, outn) vsp lin 1 100k 100k 1
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], const.supply))
+  let const.density_each[const.index] = vecmax(onoise_spectrum) / const.gain_here * 1e9
+  write noise_share_$share
   setplot const
-  echo "source_cm_share = $share en_nv_run = $density_nv pin_gain = $pin_gain"
-  if $density_nv > worst
-    let worst = $density_nv
-  end
+  let density_here = density_each[index]
+  let wrong_here = wrong_each[index]
+  echo "source_cm_share = $share en_nv_run = $&density_here pin_gain = $&gain_here wrong states $&wrong_here"
+  echo "contributions cm_share_$share noise_share_$share"
+  destroy all
+  setplot const
+  let index = index + 1
 end
-echo "figure en_nv $&worst"
+
+* VOID ON A MISSING OR WRONG STATE
+let void = 0
+let index = 0
+while index < 3
+  let density_here = density_each[index]
+  let wrong_here = wrong_each[index]
+  if not (abs(density_here) < 1e98)
+    let void = 1
+  end
+  if not (wrong_here = 0)
+    let void = 1
+  end
+  let index = index + 1
+end
+if void = 0
+  let worst = vecmax(density_each)
+  echo "figure en_nv $&worst"
+else
+  print density_each wrong_each
+  echo "void a source common mode has no density or reached a wrong state"
+end
 .endc
 .end

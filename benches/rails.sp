@@ -30,13 +30,19 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .save v(outp) v(outn) v(vdda) v(xdut.cmctl)
 .save @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] @n.xdut.xout.xmdn.nsg13_hv_nmos[ids]
 .save @n.xdut.xfold.xmcmp.nsg13_hv_nmos[ids] @n.xdut.xfold.xmcmn.nsg13_hv_nmos[ids]
+.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
 
 .control
-let error_most = 0
-let driver_least = 1e9
-let driver_most = 0
-let failed = 0
+* RESULTS PRESET
+* A source common mode that was never judged keeps 1e99 and voids the bench.
+let error_each = unitvec(2) * 1e99
+let driver_p_each = unitvec(2) * 1e99
+let driver_n_each = unitvec(2) * 1e99
+let wrong_each = unitvec(2) * 1e99
+let index = 0
+
 foreach share 0 1
+  setplot const
   alterparam cmshare = $share
   reset
   tran 20n 30u uic
@@ -49,39 +55,70 @@ foreach share 0 1
   meas tran driver_n avg @n.xdut.xout.xmdn.nsg13_hv_nmos[ids] from=25u to=29.9u
   meas tran sink_p avg @n.xdut.xfold.xmcmp.nsg13_hv_nmos[ids] from=25u to=29.9u
   meas tran sink_n avg @n.xdut.xfold.xmcmn.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=25u to=29.9u
   let error = abs(vocm_mean - supply / 2) * 1000
   let driver_p_ua = driver_p * 1e6
   let driver_n_ua = driver_n * 1e6
   echo "source_cm_share = $share vocm_error_mv_run = $&error drivers_ua = $&driver_p_ua $&driver_n_ua loop_one_sinks_ua = $&sink_p $&sink_n"
+  echo "switches $&switch_n $&switch_p A"
 
-  * An oscillating output common mode is a wrong state, so no figure.
-  set wrong_run = 0
+  * An oscillating output common mode or a both-on switch pair is a wrong state. The output common
+  * mode error itself is the figure, so it is not judged here.
+  let wrong = 0
   if vocm_high - vocm_low > 0.01
-    set wrong_run = 1
+    let wrong = 1
   end
-  if $wrong_run
-    let failed = 1
+  if (abs(switch_n) > 121u) | (abs(switch_p) > 121u) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
+    let wrong = 1
   end
-  if error > error_most
-    let error_most = error
-  end
-  if driver_p_ua < driver_least
-    let driver_least = driver_p_ua
-  end
-  if driver_n_ua < driver_least
-    let driver_least = driver_n_ua
-  end
-  if driver_p_ua > driver_most
-    let driver_most = driver_p_ua
-  end
-  if driver_n_ua > driver_most
-    let driver_most = driver_n_ua
-  end
+  let const.error_each[const.index] = error
+  let const.driver_p_each[const.index] = driver_p_ua
+  let const.driver_n_each[const.index] = driver_n_ua
+  let const.wrong_each[const.index] = wrong
+  destroy $curplot
+  setplot const
+  let index = index + 1
 end
-if failed = 0
-  echo "vocm_error_mv = $&error_most"
-  echo "driver_least_ua = $&driver_least"
-  echo "driver_most_ua = $&driver_most"
+
+* VOID ON A MISSING OR WRONG STATE
+setplot const
+let void = 0
+let index = 0
+while index < 2
+  let slots = vector(4)
+  let slots[0] = error_each[index]
+  let slots[1] = driver_p_each[index]
+  let slots[2] = driver_n_each[index]
+  let slots[3] = wrong_each[index]
+  let slot = 0
+  while slot < 4
+    if not (abs(slots[slot]) < 1e98)
+      let void = 1
+    end
+    let slot = slot + 1
+  end
+  if not (slots[3] = 0)
+    let void = 1
+  end
+  let index = index + 1
+end
+if void = 0
+  let error_most = vecmax(error_each)
+  let driver_least = vecmin(driver_p_each)
+  if vecmin(driver_n_each) < driver_least
+    let driver_least = vecmin(driver_n_each)
+  end
+  let driver_most = vecmax(driver_p_each)
+  if vecmax(driver_n_each) > driver_most
+    let driver_most = vecmax(driver_n_each)
+  end
+  echo "figure vocm_error_mv $&error_most"
+  echo "figure driver_least_ua $&driver_least"
+  echo "figure driver_most_ua $&driver_most"
+else
+  print error_each driver_p_each driver_n_each wrong_each
+  echo "void a source common mode was not judged or reached a wrong state"
 end
 .endc
 .end

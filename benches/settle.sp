@@ -41,19 +41,28 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .nodeset v(xdut.sump)={(2*cmshare+0.5)*vdd/3} v(xdut.sumn)={(2*cmshare+0.5)*vdd/3}
 .nodeset v(xdut.firstp)={vdd/2} v(xdut.firstn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .options method=gear reltol=1e-4 itl1=1000
-.save v(inp) v(inn) v(outp) v(outn)
+.save v(inp) v(inn) v(outp) v(outn) v(vdda)
+.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
 
 .control
-let worst = 0
-let failed = 0
+* RESULTS PRESET
+* A source common mode that was never judged keeps 1e99 and voids the bench.
+let rise_each = unitvec(3) * 1e99
+let fall_each = unitvec(3) * 1e99
+let wrong_each = unitvec(3) * 1e99
+let index = 0
+
 foreach share 0 0.5 1
+  setplot const
   alterparam cmshare = $share
   reset
   tran 0.2n 3u 0 0.5n
   let vout = v(outp) - v(outn)
   let vocm = (v(outp) + v(outn)) / 2
-  meas tran supply avg v(inp) from=0.5u to=0.95u
+  meas tran supply avg v(vdda) from=0.5u to=0.95u
   meas tran idle_cm avg vocm from=0.5u to=0.95u
+  meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=0.5u to=0.95u
+  meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=0.5u to=0.95u
   meas tran base avg vout from=0.7u to=0.99u
   meas tran high avg vout from=1.8u to=1.99u
   meas tran low avg vout from=2.8u to=2.99u
@@ -68,18 +77,55 @@ foreach share 0 0.5 1
   let rise_ns = (rise_last - 1.0005u) * 1e9
   let fall_ns = (fall_last - 2.0005u) * 1e9
   echo "source_cm_share = $share rise_ns = $&rise_ns fall_ns = $&fall_ns step_v = $&size"
+  echo "idle output common mode $&idle_cm V, switches $&switch_n $&switch_p A"
+
+  * A step far from 1 V, an output common mode off VDDA/2 or a both-on switch pair is a wrong state.
+  let wrong = 0
   if abs(size - 1) > 0.05
-    let failed = 1
+    let wrong = 1
   end
-  if rise_ns > worst
-    let worst = rise_ns
+  if abs(idle_cm - supply / 2) > 0.025
+    let wrong = 1
   end
-  if fall_ns > worst
-    let worst = fall_ns
+  if (abs(switch_n) > 121u) | (abs(switch_p) > 121u) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
+    let wrong = 1
   end
+  let const.rise_each[const.index] = rise_ns
+  let const.fall_each[const.index] = fall_ns
+  let const.wrong_each[const.index] = wrong
+  destroy $curplot
+  setplot const
+  let index = index + 1
 end
-if failed = 0
+
+* VOID ON A MISSING OR WRONG STATE
+setplot const
+let void = 0
+let index = 0
+while index < 3
+  let rise_here = rise_each[index]
+  let fall_here = fall_each[index]
+  let wrong_here = wrong_each[index]
+  if not (abs(rise_here) < 1e98)
+    let void = 1
+  end
+  if not (abs(fall_here) < 1e98)
+    let void = 1
+  end
+  if not (wrong_here = 0)
+    let void = 1
+  end
+  let index = index + 1
+end
+if void = 0
+  let worst = vecmax(rise_each)
+  if vecmax(fall_each) > worst
+    let worst = vecmax(fall_each)
+  end
   echo "figure t_settle_ns $&worst"
+else
+  print rise_each fall_each wrong_each
+  echo "void a source common mode was not judged or reached a wrong state"
 end
 .endc
 .end

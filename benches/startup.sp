@@ -29,29 +29,55 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
+* IDLE WINDOW PACING
+* ngspice holds one maximum step for a whole transient, so this isolated 75 MHz source on 1 pF holds
+* the steps under 1 ns from 40 to 42 us only. The deck measures the largest step in that window.
+VPACE PACE 0 sin(0 1 75meg 40u)
+CPACE PACE 0 1p
+
 .options method=gear reltol=1e-4 itl1=1000
 .save v(outp) v(outn) v(vdda) i(vpin)
 .save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
 .save @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] @n.xdut.xout.xmdn.nsg13_hv_nmos[ids]
+.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
 
 .control
-let worst = 0
-let failed = 0
+* RESULTS PRESET
+* Slot 3 * late + common-mode index. A run that was never judged keeps 1e99 and voids the bench.
+let start_each = unitvec(6) * 1e99
+let vocm_each = unitvec(6) * 1e99
+let tail_n_each = unitvec(6) * 1e99
+let tail_p_each = unitvec(6) * 1e99
+let switch_n_each = unitvec(6) * 1e99
+let switch_p_each = unitvec(6) * 1e99
+let driver_p_each = unitvec(6) * 1e99
+let driver_n_each = unitvec(6) * 1e99
+let swing_cm_each = unitvec(6) * 1e99
+let swing_diff_each = unitvec(6) * 1e99
+let step_each = unitvec(6) * 1e99
+let supply = 0
+let index = 0
+
 foreach late 0 1
   foreach share 0 0.5 1
+    setplot const
     alterparam late = $late
     alterparam cmshare = $share
     reset
-    tran 20n 40u uic
+    tran 20n 42u uic
 
-    * final state against the full-supply solution
-    meas tran supply avg v(vdda) from=38u to=39.9u
+    * final state
+    meas tran supply_run avg v(vdda) from=38u to=39.9u
     meas tran final_p avg v(outp) from=38u to=39.9u
     meas tran final_n avg v(outn) from=38u to=39.9u
     meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=38u to=39.9u
     meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=38u to=39.9u
     meas tran driver_p avg @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] from=38u to=39.9u
     meas tran driver_n avg @n.xdut.xout.xmdn.nsg13_hv_nmos[ids] from=38u to=39.9u
+    meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=38u to=39.9u
+    meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=38u to=39.9u
+
+    * start-up time
     let error_p = abs(v(outp) - final_p) - 0.01
     let error_n = abs(v(outn) - final_n) - 0.01
     meas tran last_p when error_p = 0 fall=last
@@ -60,24 +86,116 @@ foreach late 0 1
     if last_n > last_p
       let start_us = 1e6 * last_n
     end
+
+    * idle window at steps under 1 ns
+    let vocm_wave = (v(outp) + v(outn)) / 2
+    let vdiff_wave = v(outp) - v(outn)
+    meas tran swing_cm pp vocm_wave from=40.05u to=42u
+    meas tran swing_diff pp vdiff_wave from=40.05u to=42u
+    let points = length(time)
+    let later = time[1, points - 1]
+    let earlier = time[0, points - 2]
+    let step_largest = vecmax((later - earlier) * (earlier ge 40.05u))
+
     let vocm = (final_p + final_n) / 2
-    echo "iref_late = $late source_cm_share = $share t_start_us_run = $&start_us vocm = $&vocm tails_ua = $&tail_n $&tail_p drivers_ua = $&driver_p $&driver_n"
-    if abs(vocm - supply / 2) > 0.025
-      let failed = 1
-    end
-    if driver_p < 100u
-      let failed = 1
-    end
-    if driver_n < 100u
-      let failed = 1
-    end
-    if start_us > worst
-      let worst = start_us
-    end
+    echo "iref_late = $late source_cm_share = $share t_start_us_run = $&start_us vocm = $&vocm tails_ua = $&tail_n $&tail_p switches = $&switch_n $&switch_p drivers_ua = $&driver_p $&driver_n"
+    echo "idle window swing cm $&swing_cm V diff $&swing_diff V, largest step $&step_largest s"
+    let const.supply = supply_run
+    let const.start_each[const.index] = start_us
+    let const.vocm_each[const.index] = vocm
+    let const.tail_n_each[const.index] = tail_n
+    let const.tail_p_each[const.index] = tail_p
+    let const.switch_n_each[const.index] = switch_n
+    let const.switch_p_each[const.index] = switch_p
+    let const.driver_p_each[const.index] = driver_p
+    let const.driver_n_each[const.index] = driver_n
+    let const.swing_cm_each[const.index] = swing_cm
+    let const.swing_diff_each[const.index] = swing_diff
+    let const.step_each[const.index] = step_largest
+    destroy $curplot
+    setplot const
+    let index = index + 1
   end
 end
-if failed = 0
-  echo "t_start_us = $&worst"
+
+* JUDGE THE FINAL STATES
+* Both IREF orders end in the DC solution at full supply, so their final states must agree to within
+* what is left of settling and the simulator's tolerance: 1 mV of output common mode and 1 uA (1 % of
+* Ib) of every tail, switch and driver current. The wrong states seen so far differ by 100 uA or more.
+setplot const
+let void = 0
+let index = 0
+while index < 6
+  let slots = vector(11)
+  let slots[0] = start_each[index]
+  let slots[1] = vocm_each[index]
+  let slots[2] = tail_n_each[index]
+  let slots[3] = tail_p_each[index]
+  let slots[4] = switch_n_each[index]
+  let slots[5] = switch_p_each[index]
+  let slots[6] = driver_p_each[index]
+  let slots[7] = driver_n_each[index]
+  let slots[8] = swing_cm_each[index]
+  let slots[9] = swing_diff_each[index]
+  let slots[10] = step_each[index]
+  let slot = 0
+  while slot < 11
+    if not (abs(slots[slot]) < 1e98)
+      echo "void run $&index lacks result $&slot"
+      let void = 1
+    end
+    let slot = slot + 1
+  end
+  if abs(slots[1] - supply / 2) > 0.025
+    echo "void run $&index ends with the output common mode off VDDA/2"
+    let void = 1
+  end
+  if (abs(slots[6]) < 100u) | (abs(slots[7]) < 100u)
+    echo "void run $&index ends with a starved driver"
+    let void = 1
+  end
+  if (abs(slots[4]) > 121u) | (abs(slots[5]) > 121u)
+    echo "void run $&index ends with a switch above 1.1 Ib"
+    let void = 1
+  end
+  if (abs(slots[4]) > 5u) & (abs(slots[5]) > 5u)
+    echo "void run $&index ends with both switches on"
+    let void = 1
+  end
+  if (slots[8] > 1m) | (slots[9] > 1m)
+    echo "void run $&index swings in the idle window"
+    let void = 1
+  end
+  if slots[10] > 1n
+    echo "void run $&index took a step over 1 ns in the idle window"
+    let void = 1
+  end
+  let index = index + 1
+end
+
+let index = 0
+while index < 3
+  let late_index = index + 3
+  let differences = vector(7)
+  let differences[0] = abs(vocm_each[index] - vocm_each[late_index]) / 1m
+  let differences[1] = abs(tail_n_each[index] - tail_n_each[late_index]) / 1u
+  let differences[2] = abs(tail_p_each[index] - tail_p_each[late_index]) / 1u
+  let differences[3] = abs(switch_n_each[index] - switch_n_each[late_index]) / 1u
+  let differences[4] = abs(switch_p_each[index] - switch_p_each[late_index]) / 1u
+  let differences[5] = abs(driver_p_each[index] - driver_p_each[late_index]) / 1u
+  let differences[6] = abs(driver_n_each[index] - driver_n_each[late_index]) / 1u
+  let most = vecmax(differences)
+  echo "common mode $&index: IREF early against late differ by at most $&most of their tolerance"
+  if not (most <= 1)
+    echo "void IREF early and late end in different states at common mode $&index"
+    let void = 1
+  end
+  let index = index + 1
+end
+
+if void = 0
+  let worst = vecmax(start_each)
+  echo "figure t_start_us $&worst"
 end
 .endc
 .end

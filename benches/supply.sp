@@ -31,11 +31,17 @@ VT0 TRIM0 0 0
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .options method=gear reltol=1e-4 itl1=1000
 .save i(vpin) i(vsp) i(vsn) v(outp) v(outn) v(vdda)
+.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
 
 .control
-let worst = 0
-let failed = 0
+* RESULTS PRESET
+* A source common mode that was never judged keeps 1e99 and voids the bench.
+let idle_each = unitvec(3) * 1e99
+let wrong_each = unitvec(3) * 1e99
+let index = 0
+
 foreach share 0 0.5 1
+  setplot const
   alterparam cmshare = $share
   reset
   tran 20n 40u uic
@@ -48,6 +54,8 @@ foreach share 0 0.5 1
   let vocm = (v(outp) + v(outn)) / 2
   meas tran vocm_high max vocm from=35u to=39.9u
   meas tran vocm_low min vocm from=35u to=39.9u
+  meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=35u to=39.9u
 
   * Current leaving the source pins is what the outputs source into the network from VDDA.
   let sourced = network_p + network_n
@@ -56,22 +64,45 @@ foreach share 0 0.5 1
   end
   let idle_ma = (total - sourced) * 1000
   echo "source_cm_share = $share idd_ma_run = $&idle_ma network_ua = $&sourced"
-  set wrong_run = 0
-  if abs((vocm_p + vocm_n) / 2 - supply / 2) > 0.1
-    set wrong_run = 1
+  echo "switches $&switch_n $&switch_p A"
+  let wrong = 0
+  if abs((vocm_p + vocm_n) / 2 - supply / 2) > 0.025
+    let wrong = 1
   end
   if vocm_high - vocm_low > 0.01
-    set wrong_run = 1
+    let wrong = 1
   end
-  if $wrong_run
-    let failed = 1
+  if (abs(switch_n) > 121u) | (abs(switch_p) > 121u) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
+    let wrong = 1
   end
-  if idle_ma > worst
-    let worst = idle_ma
-  end
+  let const.idle_each[const.index] = idle_ma
+  let const.wrong_each[const.index] = wrong
+  destroy $curplot
+  setplot const
+  let index = index + 1
 end
-if failed = 0
-  echo "idd_ma = $&worst"
+
+* VOID ON A MISSING OR WRONG STATE
+setplot const
+let void = 0
+let index = 0
+while index < 3
+  let idle_here = idle_each[index]
+  let wrong_here = wrong_each[index]
+  if not (abs(idle_here) < 1e98)
+    let void = 1
+  end
+  if not (wrong_here = 0)
+    let void = 1
+  end
+  let index = index + 1
+end
+if void = 0
+  let worst = vecmax(idle_each)
+  echo "figure idd_ma $&worst"
+else
+  print idle_each wrong_each
+  echo "void a source common mode was not judged or reached a wrong state"
 end
 .endc
 .end

@@ -41,14 +41,35 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .nodeset v(xdut.sump)={(2*cmshare+0.5)*vdd/3} v(xdut.sumn)={(2*cmshare+0.5)*vdd/3}
 .nodeset v(xdut.firstp)={vdd/2} v(xdut.firstn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .options method=gear reltol=1e-5 itl1=1000
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(vdda)
+.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
 
 .control
-let worst = -1000
+* RESULTS PRESET
+* A source common mode that was never judged keeps 1e99 and voids the bench.
+let thd_each = unitvec(3) * 1e99
+let wrong_each = unitvec(3) * 1e99
+let index = 0
+
 foreach share 0 0.5 1
+  setplot const
   alterparam cmshare = $share
   reset
   tran 4n 30u 10u 4n
+
+  * state over the record
+  let vocm_wave = (v(outp) + v(outn)) / 2
+  meas tran supply avg v(vdda) from=10u to=30u
+  meas tran vocm avg vocm_wave from=10u to=30u
+  meas tran switch_n_most max @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=10u to=30u
+  meas tran switch_p_most max @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=10u to=30u
+  let wrong = 0
+  if abs(vocm - supply / 2) > 0.025
+    let wrong = 1
+  end
+  if (abs(switch_n_most) > 121u) | (abs(switch_p_most) > 121u) | ((abs(switch_n_most) > 5u) & (abs(switch_p_most) > 5u))
+    let wrong = 1
+  end
 
   * harmonics 1 to 9 over the last two periods
   linearize v(outp) v(outn)
@@ -65,10 +86,38 @@ foreach share 0 0.5 1
   let thd_run = 10 * log10(harmonic_power) - 20 * log10(fundamental)
   let amplitude = 2 * fundamental
   echo "source_cm_share = $share thd_db_run = $&thd_run amplitude_v = $&amplitude"
-  if thd_run > worst
-    let worst = thd_run
+  echo "output common mode $&vocm V, switches at most $&switch_n_most $&switch_p_most A"
+  if abs(amplitude - 1) > 0.05
+    let wrong = 1
   end
+  let const.thd_each[const.index] = thd_run
+  let const.wrong_each[const.index] = wrong
+  destroy all
+  setplot const
+  let index = index + 1
 end
-echo "figure thd_db $&worst"
+
+* VOID ON A MISSING OR WRONG STATE
+setplot const
+let void = 0
+let index = 0
+while index < 3
+  let thd_here = thd_each[index]
+  let wrong_here = wrong_each[index]
+  if not (abs(thd_here) < 1e98)
+    let void = 1
+  end
+  if not (wrong_here = 0)
+    let void = 1
+  end
+  let index = index + 1
+end
+if void = 0
+  let worst = vecmax(thd_each)
+  echo "figure thd_db $&worst"
+else
+  print thd_each wrong_each
+  echo "void a source common mode was not judged or reached a wrong state"
+end
 .endc
 .end
