@@ -119,6 +119,40 @@ def test_repeated_reading_raises():
         trim.search(corrupt(Part(1.30), 3, repeat), VDD)
 
 
+# UNTRIMMED OFFSET
+# The untrimmed figure is the search's first reading, at code 0.
+
+@pytest.mark.parametrize("offset_mv", [2.10, -2.10, 5.00, -0.40])
+def test_untrimmed_offset_keeps_size_and_sign(offset_mv):
+    part = Part(offset_mv)
+    found = trim.search(part, VDD)
+    assert found.untrimmed_mv == pytest.approx(offset_mv, abs=1e-9)
+    assert found.offsets[0] == found.untrimmed_mv
+
+
+def test_missing_untrimmed_reading_raises():
+    with pytest.raises(trim.MissingReading):
+        trim.search(corrupt(Part(1.30), 1, lambda reading, code: None), VDD)
+
+
+def test_garbled_untrimmed_reading_raises():
+    def garble(reading, code):
+        return trim.Reading(reading.sequence, reading.plot, code, float("inf"), VDD / 2, VDD, 0.0)
+    with pytest.raises(trim.GarbledReading):
+        trim.search(corrupt(Part(1.30), 1, garble), VDD)
+
+
+@pytest.mark.parametrize("error", [trim.MissingReading("no reading at code 0"),
+                                   trim.GarbledReading("reading 1: trim_diff = '4.7x-03' is not a number")])
+def test_no_untrimmed_figure_from_a_bad_reading(monkeypatch, capsys, error):
+    def bench(environment, top=None):
+        raise error
+    monkeypatch.setattr(trim, "bench", bench)
+    assert trim.main({}) == 1
+    printed = capsys.readouterr()
+    assert "offset_untrimmed_mv" not in printed.out
+    assert type(error).__name__ in printed.err
+
 def test_wrong_code_raises():
     def shifted(reading, code):
         return trim.Reading(reading.sequence, reading.plot, code + 1, reading.difference, VDD / 2, VDD, 0.0)
