@@ -35,6 +35,7 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .save @n.xdut.xfold.xmcnp.nsg13_hv_nmos[ids] @n.xdut.xfold.xmcnn.nsg13_hv_nmos[ids]
 .save @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] @n.xdut.xout.xmdn.nsg13_hv_nmos[ids]
 .save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
+.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
 
 * SATURATION MARGIN
 * vds and vdss of the folded-cascode stack and the drivers; PSP reports both positive for PMOS too.
@@ -91,6 +92,8 @@ foreach share 0 0.5 1
   meas tran driver_n avg @n.xdut.xout.xmdn.nsg13_hv_nmos[ids] from=35u to=39.9u
   meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=35u to=39.9u
   meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=35u to=39.9u
+  meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=35u to=39.9u
 
   * gain from the pin voltages
   let vin = v(inp) - v(inn)
@@ -143,7 +146,7 @@ foreach share 0 0.5 1
   if (driver_p < 50u) | (driver_n < 50u)
     let wrong = 1
   end
-  if (abs(switch_n) > 121u) | (abs(switch_p) > 121u) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
+  if (abs(switch_n) > 1.1 * abs(tail_n)) | (abs(switch_p) > 1.1 * abs(tail_p)) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
     let wrong = 1
   end
   let margin_mv = margin_run * 1000

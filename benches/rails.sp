@@ -31,6 +31,7 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .save @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] @n.xdut.xout.xmdn.nsg13_hv_nmos[ids]
 .save @n.xdut.xfold.xmcmp.nsg13_hv_nmos[ids] @n.xdut.xfold.xmcmn.nsg13_hv_nmos[ids]
 .save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
+.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
 
 .control
 * RESULTS PRESET
@@ -57,6 +58,8 @@ foreach share 0 1
   meas tran sink_n avg @n.xdut.xfold.xmcmn.nsg13_hv_nmos[ids] from=25u to=29.9u
   meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=25u to=29.9u
   meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=25u to=29.9u
+  meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=25u to=29.9u
   let error = abs(vocm_mean - supply / 2) * 1000
   let driver_p_ua = driver_p * 1e6
   let driver_n_ua = driver_n * 1e6
@@ -69,7 +72,7 @@ foreach share 0 1
   if vocm_high - vocm_low > 0.01
     let wrong = 1
   end
-  if (abs(switch_n) > 121u) | (abs(switch_p) > 121u) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
+  if (abs(switch_n) > 1.1 * abs(tail_n)) | (abs(switch_p) > 1.1 * abs(tail_p)) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
     let wrong = 1
   end
   let const.error_each[const.index] = error

@@ -43,6 +43,7 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .options method=gear reltol=1e-4 itl1=1000
 .save v(inp) v(inn) v(outp) v(outn) v(vdda)
 .save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
+.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
 
 .control
 * RESULTS PRESET
@@ -63,6 +64,8 @@ foreach share 0 0.5 1
   meas tran idle_cm avg vocm from=0.5u to=0.95u
   meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=0.5u to=0.95u
   meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=0.5u to=0.95u
+  meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=0.5u to=0.95u
+  meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=0.5u to=0.95u
   meas tran base avg vout from=0.7u to=0.99u
   meas tran high avg vout from=1.8u to=1.99u
   meas tran low avg vout from=2.8u to=2.99u
@@ -87,7 +90,7 @@ foreach share 0 0.5 1
   if abs(idle_cm - supply / 2) > 0.025
     let wrong = 1
   end
-  if (abs(switch_n) > 121u) | (abs(switch_p) > 121u) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
+  if (abs(switch_n) > 1.1 * abs(tail_n)) | (abs(switch_p) > 1.1 * abs(tail_p)) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
     let wrong = 1
   end
   let const.rise_each[const.index] = rise_ns

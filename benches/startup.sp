@@ -154,8 +154,8 @@ while index < 6
     echo "void run $&index ends with a starved driver"
     let void = 1
   end
-  if (abs(slots[4]) > 121u) | (abs(slots[5]) > 121u)
-    echo "void run $&index ends with a switch above 1.1 Ib"
+  if (abs(slots[4]) > 1.1 * abs(slots[2])) | (abs(slots[5]) > 1.1 * abs(slots[3]))
+    echo "void run $&index ends with a switch above 1.1 times its tail"
     let void = 1
   end
   if (abs(slots[4]) > 5u) & (abs(slots[5]) > 5u)

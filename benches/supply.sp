@@ -32,6 +32,7 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .options method=gear reltol=1e-4 itl1=1000
 .save i(vpin) i(vsp) i(vsn) v(outp) v(outn) v(vdda)
 .save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
+.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
 
 .control
 * RESULTS PRESET
@@ -56,6 +57,8 @@ foreach share 0 0.5 1
   meas tran vocm_low min vocm from=35u to=39.9u
   meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=35u to=39.9u
   meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=35u to=39.9u
+  meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=35u to=39.9u
 
   * Current leaving the source pins is what the outputs source into the network from VDDA.
   let sourced = network_p + network_n
@@ -72,7 +75,7 @@ foreach share 0 0.5 1
   if vocm_high - vocm_low > 0.01
     let wrong = 1
   end
-  if (abs(switch_n) > 121u) | (abs(switch_p) > 121u) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
+  if (abs(switch_n) > 1.1 * abs(tail_n)) | (abs(switch_p) > 1.1 * abs(tail_p)) | ((abs(switch_n) > 5u) & (abs(switch_p) > 5u))
     let wrong = 1
   end
   let const.idle_each[const.index] = idle_ma

@@ -43,6 +43,7 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .options method=gear reltol=1e-5 itl1=1000
 .save v(outp) v(outn) v(vdda)
 .save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
+.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
 
 .control
 * RESULTS PRESET
@@ -63,13 +64,18 @@ foreach share 0 0.5 1
   meas tran vocm avg vocm_wave from=10u to=30u
   meas tran switch_n_most max @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=10u to=30u
   meas tran switch_p_most max @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=10u to=30u
+  meas tran tail_n_most max @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=10u to=30u
+  meas tran tail_p_most max @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=10u to=30u
   let wrong = 0
   if abs(vocm - supply / 2) > 0.025
     let wrong = 1
   end
-  if (abs(switch_n_most) > 121u) | (abs(switch_p_most) > 121u) | ((abs(switch_n_most) > 5u) & (abs(switch_p_most) > 5u))
+  if (abs(switch_n_most) > 1.1 * abs(tail_n_most)) | (abs(switch_p_most) > 1.1 * abs(tail_p_most)) | ((abs(switch_n_most) > 5u) & (abs(switch_p_most) > 5u))
     let wrong = 1
   end
+
+  echo "output common mode $&vocm V, switches at most $&switch_n_most $&switch_p_most A"
+  let const.wrong_each[const.index] = wrong
 
   * harmonics 1 to 9 over the last two periods
   linearize v(outp) v(outn)
@@ -86,12 +92,10 @@ foreach share 0 0.5 1
   let thd_run = 10 * log10(harmonic_power) - 20 * log10(fundamental)
   let amplitude = 2 * fundamental
   echo "source_cm_share = $share thd_db_run = $&thd_run amplitude_v = $&amplitude"
-  echo "output common mode $&vocm V, switches at most $&switch_n_most $&switch_p_most A"
   if abs(amplitude - 1) > 0.05
-    let wrong = 1
+    let const.wrong_each[const.index] = 1
   end
   let const.thd_each[const.index] = thd_run
-  let const.wrong_each[const.index] = wrong
   destroy all
   setplot const
   let index = index + 1

@@ -42,6 +42,7 @@ CPACE PACE 0 1p
 .options method=gear reltol=1e-4 itl1=1000
 .save v(cm) v(outp) v(outn) v(vdda)
 .save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
+.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
 
 .control
 * RESULTS PRESET
@@ -81,6 +82,8 @@ foreach run 0 1
   meas tran low min vocm from=40.5u to=50.5u
   meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=25u to=29.9u
   meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=25u to=29.9u
+  meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=25u to=29.9u
   meas tran after_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=48u to=50.5u
   meas tran after_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=48u to=50.5u
 
@@ -96,12 +99,13 @@ foreach run 0 1
   echo "level_v = $&level switch_currents_ua = $&switch_n $&switch_p output_cm_v = $&before residual_mv_run = $&residual"
   echo "after the pulse the switches carry $&after_n $&after_p A, idle window swing cm $&swing_cm V diff $&swing_diff V, largest step $&step_largest s"
 
-  * The intended state has its output common mode at VDDA/2, no switch above 1.1 Ib and never both on.
+  * The intended state has its output common mode at VDDA/2, no switch above 1.1 times its
+  * tail and never both switches on.
   let wrong = 0
   if abs(before - supply / 2) > 0.1
     let wrong = 1
   end
-  if (abs(switch_n) > 121u) | (abs(switch_p) > 121u) | (abs(after_n) > 121u) | (abs(after_p) > 121u)
+  if (abs(switch_n) > 1.1 * abs(tail_n)) | (abs(switch_p) > 1.1 * abs(tail_p)) | (abs(after_n) > 1.1 * abs(tail_n)) | (abs(after_p) > 1.1 * abs(tail_p))
     let wrong = 1
   end
   if ((abs(switch_n) > 5u) & (abs(switch_p) > 5u)) | ((abs(after_n) > 5u) & (abs(after_p) > 5u))

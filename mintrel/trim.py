@@ -20,6 +20,8 @@ COLD = -40.0
 HOT = 105.0
 
 COMMON_MODE_LIMIT = 0.025  # V from vdd/2
+SWITCH_SHARE = 1.1  # of its own tail, the most that either current switch may carry
+SWITCH_BOTH = 5e-6  # A, both switches above this is the latched state
 SATURATION = 0.25  # V of |OUTP-OUTN|, far beyond any trimmable offset
 SUPPLY_TOLERANCE = 0.001  # V
 LEVEL_SHARE = 0.1  # of vdd, summed over the six trim pins
@@ -88,6 +90,10 @@ class Reading:
     level: float  # summed distance of the trim pins from their rails, V
     status: str = "ok"  # ok, fallback or failed
     temperature: float | None = None
+    switch_n: float = 0.0  # A, drain current of each current switch
+    switch_p: float = 0.0
+    tail_n: float = 0.0  # A, drain current of each input pair's tail
+    tail_p: float = 0.0
 
     @property
     def offset_mv(self):
@@ -107,7 +113,8 @@ class Guard:
             raise MissingReading(f"no reading at code {code}")
         if reading.status != "ok":
             raise OperatingPointError(f"reading {reading.sequence} at code {code}: operating point {reading.status}")
-        numbers = (reading.difference, reading.common_mode, reading.supply, reading.level)
+        numbers = (reading.difference, reading.common_mode, reading.supply, reading.level, reading.switch_n,
+                   reading.switch_p, reading.tail_n, reading.tail_p)
         if not all(isinstance(number, (int, float)) and math.isfinite(number) for number in numbers):
             raise GarbledReading(f"reading {reading.sequence} at code {code} holds {numbers}")
         if reading.sequence in self.sequences:
@@ -126,6 +133,12 @@ class Guard:
         if abs(reading.common_mode - self.vdd / 2) > COMMON_MODE_LIMIT:
             raise OutOfRange(f"reading {reading.sequence} at code {code}: output common mode "
                              f"{reading.common_mode:.4f} V, more than {COMMON_MODE_LIMIT * 1e3:.0f} mV from vdd/2")
+        switches = (abs(reading.switch_n), abs(reading.switch_p))
+        tails = (abs(reading.tail_n), abs(reading.tail_p))
+        if any(switch > SWITCH_SHARE * tail for switch, tail in zip(switches, tails)) or min(switches) > SWITCH_BOTH:
+            raise OutOfRange(f"reading {reading.sequence} at code {code}: the switches carry {switches[0] * 1e6:.1f} "
+                             f"and {switches[1] * 1e6:.1f} uA from tails of {tails[0] * 1e6:.1f} and "
+                             f"{tails[1] * 1e6:.1f} uA, not the intended state")
         if abs(reading.difference) > SATURATION:
             raise OutOfRange(f"reading {reading.sequence} at code {code}: OUTP-OUTN = {reading.difference:.4f} V, "
                              "the amplifier is saturated")
@@ -211,7 +224,8 @@ _TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)")
 _FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|DC solution failed|"
                      r"[Tt]imestep too small|no such command|is not a valid|Undefined parameter|Unable to open|"
                      r"Could not find|[Tt]oo (few|many) parameters|[Uu]nknown subckt")
-_FIELDS = ("trim_seen", "trim_diff", "trim_cm", "trim_supply", "trim_level")
+_FIELDS = ("trim_seen", "trim_diff", "trim_cm", "trim_supply", "trim_level", "trim_nswitch", "trim_pswitch",
+           "trim_ntail", "trim_ptail")
 
 
 def problems(text):
@@ -261,7 +275,8 @@ def parse_reading(text, sequence, temperature=SEARCH_TEMPERATURE):
     if analysed != temperature:
         raise OutOfRange(f"reading {sequence} was analysed at {analysed:g} C, not {temperature:g} C")
     return Reading(sequence, tags[0][2], int(round(numbers["trim_seen"])), numbers["trim_diff"], numbers["trim_cm"],
-                   numbers["trim_supply"], numbers["trim_level"], status, analysed)
+                   numbers["trim_supply"], numbers["trim_level"], status, analysed, numbers["trim_nswitch"],
+                   numbers["trim_pswitch"], numbers["trim_ntail"], numbers["trim_ptail"])
 
 
 # BENCH DECK
@@ -332,6 +347,10 @@ _MEASURE = [
     "let trim_supply = v(vdda)",
     "let trim_level = " + " + ".join(f"abs(v(trim{index}) - v(vdda)*(v(trim{index}) gt trim_half))"
                                       for index in range(6)),
+    "let trim_nswitch = @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids]",
+    "let trim_pswitch = @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]",
+    "let trim_ntail = @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids]",
+    "let trim_ptail = @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]",
     "print " + " ".join(_FIELDS),
 ]
 

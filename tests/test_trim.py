@@ -296,3 +296,52 @@ def test_command_fails_without_netlist(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# SWITCH STATE
+# A switch may carry its whole tail, never more than 1.1 times it, and never both switches at once.
+
+@pytest.mark.parametrize("switches, tails", [
+    ((130e-6, 0.0), (110e-6, 119e-6)),
+    ((0.0, 131e-6), (110e-6, 119e-6)),
+    ((6e-6, 6e-6), (110e-6, 119e-6)),
+    ((-6e-6, 6e-6), (110e-6, 119e-6)),
+    ((60e-6, 0.0), (50e-6, 119e-6)),
+])
+def test_wrong_switch_state_raises(switches, tails):
+    part = Part(1.30)
+
+    def latched(code):
+        reading = part(code)
+        return trim.Reading(reading.sequence, reading.plot, code, reading.difference, VDD / 2, VDD, 0.0,
+                            switch_n=switches[0], switch_p=switches[1], tail_n=tails[0], tail_p=tails[1])
+    with pytest.raises(trim.OutOfRange):
+        trim.search(latched, VDD)
+
+
+@pytest.mark.parametrize("switches, tails", [
+    ((110e-6, 4e-6), (110e-6, 119e-6)),
+    ((4e-6, 123e-6), (110e-6, 119e-6)),
+    ((0.6e-6, 0.6e-6), (110e-6, 119e-6)),
+])
+def test_intended_switch_state_passes(switches, tails):
+    part = Part(1.30)
+
+    def steered(code):
+        reading = part(code)
+        return trim.Reading(reading.sequence, reading.plot, code, reading.difference, VDD / 2, VDD, 0.0,
+                            switch_n=switches[0], switch_p=switches[1], tail_n=tails[0], tail_p=tails[1])
+    assert trim.search(steered, VDD).code == -5
+
+
+def test_garbled_switch_current_raises():
+    text = READINGS["good"]["text"].replace("trim_nswitch = 0.0000000000e+00", "trim_nswitch = 0.00000x0000e+00")
+    with pytest.raises(trim.GarbledReading):
+        trim.parse_reading(text, 1)
+
+
+@pytest.mark.parametrize("line", ["trim_pswitch = 0.0000000000e+00\n", "trim_ntail = 0.0000000000e+00\n"])
+def test_missing_switch_or_tail_current_raises(line):
+    text = READINGS["good"]["text"].replace(line, "")
+    with pytest.raises(trim.MissingReading):
+        trim.parse_reading(text, 1)

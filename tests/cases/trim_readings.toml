@@ -30,13 +30,21 @@ ngspice 187 -> let trim_diff = v(outp) - v(outn)
 ngspice 188 -> let trim_cm = (v(outp) + v(outn))/2
 ngspice 189 -> let trim_supply = v(vdda)
 ngspice 190 -> let trim_level = abs(v(trim0) - v(vdda)*(v(trim0) gt trim_half)) + abs(v(trim1) - v(vdda)*(v(trim1) gt trim_half)) + abs(v(trim2) - v(vdda)*(v(trim2) gt trim_half)) + abs(v(trim3) - v(vdda)*(v(trim3) gt trim_half)) + abs(v(trim4) - v(vdda)*(v(trim4) gt trim_half)) + abs(v(trim5) - v(vdda)*(v(trim5) gt trim_half))
-ngspice 191 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 191 -> let trim_nswitch = @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids]
+ngspice 192 -> let trim_pswitch = @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
+ngspice 193 -> let trim_ntail = @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids]
+ngspice 194 -> let trim_ptail = @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
+ngspice 195 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 0.0000000000e+00
 trim_diff = 4.7722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
-ngspice 192 -> echo "trim_end 1"
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
+ngspice 196 -> echo "trim_end 1"
 '''
 
 [[reading]]
@@ -89,13 +97,21 @@ ngspice 1566 -> let trim_diff = v(outp) - v(outn)
 ngspice 1567 -> let trim_cm = (v(outp) + v(outn))/2
 ngspice 1568 -> let trim_supply = v(vdda)
 ngspice 1569 -> let trim_level = abs(v(trim0) - v(vdda)*(v(trim0) gt trim_half)) + abs(v(trim1) - v(vdda)*(v(trim1) gt trim_half)) + abs(v(trim2) - v(vdda)*(v(trim2) gt trim_half)) + abs(v(trim3) - v(vdda)*(v(trim3) gt trim_half)) + abs(v(trim4) - v(vdda)*(v(trim4) gt trim_half)) + abs(v(trim5) - v(vdda)*(v(trim5) gt trim_half))
-ngspice 1570 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 1570 -> let trim_nswitch = @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids]
+ngspice 1571 -> let trim_pswitch = @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
+ngspice 1572 -> let trim_ntail = @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids]
+ngspice 1573 -> let trim_ptail = @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
+ngspice 1574 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 0.0000000000e+00
 trim_diff = 4.8121038060e-03
 trim_cm = 1.6445537333e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1204164800e-02
-ngspice 1571 -> echo "trim_end 1"
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
+ngspice 1575 -> echo "trim_end 1"
 '''
 
 [[reading]]
@@ -182,7 +198,7 @@ Error: RHS " v(vdda)" invalid
 ngspice 1603 -> let trim_level = abs(v(trim0) - v(vdda)*(v(trim0) gt trim_half)) + abs(v(trim1) - v(vdda)*(v(trim1) gt trim_half)) + abs(v(trim2) - v(vdda)*(v(trim2) gt trim_half)) + abs(v(trim3) - v(vdda)*(v(trim3) gt trim_half)) + abs(v(trim4) - v(vdda)*(v(trim4) gt trim_half)) + abs(v(trim5) - v(vdda)*(v(trim5) gt trim_half))
 Warning from checkvalid: vector trim0 is not available or has zero length.
 Error: RHS " abs(v(trim0) - v(vdda)*(v(trim0) gt trim_half)) + abs(v(trim1) - v(vdda)*(v(trim1) gt trim_half)) + abs(v(trim2) - v(vdda)*(v(trim2) gt trim_half)) + abs(v(trim3) - v(vdda)*(v(trim3) gt trim_half)) + abs(v(trim4) - v(vdda)*(v(trim4) gt trim_half)) + abs(v(trim5) - v(vdda)*(v(trim5) gt trim_half))" invalid
-ngspice 1604 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 1604 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 Warning from checkvalid: vector trim_seen is not available or has zero length.
 ngspice 1605 -> echo "trim_end 2"
 '''
@@ -199,12 +215,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 4.77229.70214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -219,12 +239,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = nan
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -239,12 +263,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.5000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -259,11 +287,15 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -277,12 +309,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -296,12 +332,16 @@ ngspice 40 -> op
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -317,12 +357,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 1 $curplot"
 trim_reading 1 op1
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -339,12 +383,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op1
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -359,24 +407,32 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
-ngspice 40 -> op
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
+ngspice 43 -> op
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 
 No. of Data Rows : 1
-ngspice 41 -> echo "trim_reading 2 $curplot"
+ngspice 44 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 45 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -391,12 +447,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 trim_diff = 1.2722970214e-03
 '''
 
@@ -413,12 +473,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 5.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -433,12 +497,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = -4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -453,12 +521,16 @@ Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -473,12 +545,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6800000000e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -493,12 +569,16 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2100000000e+00
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 3.1335945278e-02
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''
 
 [[reading]]
@@ -514,10 +594,14 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 ngspice 41 -> echo "trim_reading 2 $curplot"
 trim_reading 2 op2
-ngspice 50 -> print trim_seen trim_diff trim_cm trim_supply trim_level
+ngspice 42 -> print trim_seen trim_diff trim_cm trim_supply trim_level trim_nswitch trim_pswitch trim_ntail trim_ptail
 trim_seen = 4.0000000000e+00
 trim_diff = 1.2722970214e-03
 trim_cm = 1.6445349997e+00
 trim_supply = 3.3000000000e+00
 trim_level = 1.1000000000e+00
+trim_nswitch = 0.0000000000e+00
+trim_pswitch = 0.0000000000e+00
+trim_ntail = 0.0000000000e+00
+trim_ptail = 0.0000000000e+00
 '''

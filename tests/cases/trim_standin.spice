@@ -33,9 +33,24 @@ XMN0 BIT0 TRIM5 OUTN VSSA sg13_hv_nmos w=10u l=0.45u
 * This resistor from TRIM5 to OUTN cancels that, so codes +0 and -0 meet.
 XRSIGN TRIM5 OUTN VSSA rppd w=0.5u l=204.7u b=0
 
+* CURRENT SWITCHES AND TAILS
+* All held off, so the search sees the intended state of the switches.
+XSWITCH VDDA VSSA standin_switch
+XPAIRS VDDA VSSA standin_tails
+
 * PIN LOADS
 XRINP INP VSSA VSSA rppd w=0.5u l=192u b=0
 XRINN INN VSSA VSSA rppd w=0.5u l=192u b=0
 XRIREF IREF VSSA VSSA rppd w=0.5u l=192u b=0
 
 .ends mintrel
+
+.subckt standin_switch VDDA VSSA
+XMSN VSSA VSSA VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+XMSP VDDA VDDA VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+.ends standin_switch
+
+.subckt standin_tails VDDA VSSA
+XMTN VSSA VSSA VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+XMTP VDDA VDDA VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+.ends standin_tails
