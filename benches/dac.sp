@@ -64,7 +64,7 @@ while code <= 31
   reset
   op
   let const.offset_each[const.index] = (v(outp) - v(outn)) / 2
-  let const.wrong_each[const.index] = vecmax(wrongstate(v(outp), v(outn), @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], v(vdda))
+  let const.wrong_each[const.index] = vecmax(wrongstate(v(outp), v(outn), @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], v(vdda)))
   destroy $curplot
   setplot const
   let index = index + 1

@@ -78,8 +78,8 @@ IL2 0 VPL dc 0 ac 0
 * INTENDED STATE
 * Output common mode within 25 mV of VDDA/2, no switch above 1.1 times its own tail, and never both
 * switches above 5 uA. A switch may carry its whole tail, and the PMOS lines run about 9 % above
-* Ib, so the limit follows the tail rather than a fixed 121 uA. The drivers' sources sit on VSSA, so their vds is the output voltage, which
-* can still be read after an ac analysis.
+* Ib, so the limit follows the tail rather than a fixed 121 uA. The drivers' sources sit on VSSA,
+* so their vds is the output voltage, which can still be read after an ac analysis.
 define wrongstate(outp, outn, nswitch, pswitch, ntail, ptail, supply) (abs((outp + outn) / 2 - supply / 2) > 0.025) | (abs(nswitch) > 1.1 * abs(ntail)) | (abs(pswitch) > 1.1 * abs(ptail)) | ((abs(nswitch) > 5u) & (abs(pswitch) > 5u))
 define switchloop(gsn, gnp, gnn, gsp, gpp, gpn) 9 * gsn / (gsn + gnp + gnn) * gsp / (gsp + gpp + gpn)
 
@@ -103,7 +103,7 @@ alterparam cmlevel = 0
 reset
 dc vcms 0 $&top $&step
 let up = switchloop(@n.xswitch.xmsn.nsg13_hv_nmos[gm], @n.xpairs.xmnp.nsg13_hv_nmos[gm], @n.xpairs.xmnn.nsg13_hv_nmos[gm], @n.xswitch.xmsp.nsg13_hv_pmos[gm], @n.xpairs.xmpp.nsg13_hv_pmos[gm], @n.xpairs.xmpn.nsg13_hv_pmos[gm])
-let wrong_up = wrongstate(v(outp), v(outn), @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply
+let wrong_up = wrongstate(v(outp), v(outn), @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
 if length(up) = const.points
   let const.switch_loop_up = vecmax(up)
   let const.sweep_wrong = mean(wrong_up) * length(wrong_up)
@@ -117,7 +117,7 @@ alterparam cmlevel = $&top
 reset
 dc vcms $&top 0 -$&step
 let down = switchloop(@n.xswitch.xmsn.nsg13_hv_nmos[gm], @n.xpairs.xmnp.nsg13_hv_nmos[gm], @n.xpairs.xmnn.nsg13_hv_nmos[gm], @n.xswitch.xmsp.nsg13_hv_pmos[gm], @n.xpairs.xmpp.nsg13_hv_pmos[gm], @n.xpairs.xmpn.nsg13_hv_pmos[gm])
-let wrong_down = wrongstate(v(outp), v(outn), @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply
+let wrong_down = wrongstate(v(outp), v(outn), @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
 if length(down) = const.points
   let const.switch_loop_down = vecmax(down)
   let const.sweep_wrong = const.sweep_wrong + mean(wrong_down) * length(wrong_down)
@@ -154,7 +154,7 @@ while index < points
   alter vip acmag = 1
   alter vin acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
   let va1 = (v(sumpa) - v(sumna)) / 2
   let vx1 = (v(sumpf) - v(sumnf)) / 2
   set voltage_plot = $curplot
@@ -163,7 +163,7 @@ while index < points
   alter iip acmag = 1
   alter iin acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
   let ia = -(i(vip) - i(vin)) / 2
   let tv = -{$voltage_plot}.vx1 / {$voltage_plot}.va1
   let ti = (1 - ia) / ia
@@ -187,7 +187,7 @@ while index < points
   alter vsp acmag = 0.5
   alter vsn acmag = 0.5
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
   let open_gain = (v(outp) - v(outn)) / (v(sumpa) - v(sumna))
   let open_gain_db = db(open_gain)
   meas ac dc_gain find open_gain_db at=1
@@ -201,14 +201,14 @@ while index < points
   * loop 1
   alter vl1 acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
   let va1 = v(cmctla)
   let vx1 = v(cmctl)
   set voltage_plot = $curplot
   alter vl1 acmag = 0
   alter il1 acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
   let ia = -i(vl1)
   let tv = -{$voltage_plot}.vx1 / {$voltage_plot}.va1
   let ti = (1 - ia) / ia
@@ -229,14 +229,14 @@ while index < points
   * loop 2
   alter vl2 acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
   let va1 = v(vpla)
   let vx1 = v(vpl)
   set voltage_plot = $curplot
   alter vl2 acmag = 0
   alter il2 acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
   let ia = -i(vl2)
   let tv = -{$voltage_plot}.vx1 / {$voltage_plot}.va1
   let ti = (1 - ia) / ia

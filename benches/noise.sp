@@ -47,8 +47,8 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 * INTENDED STATE
 * Output common mode within 25 mV of VDDA/2, no switch above 1.1 times its own tail, and never both
 * switches above 5 uA. A switch may carry its whole tail, and the PMOS lines run about 9 % above
-* Ib, so the limit follows the tail rather than a fixed 121 uA. The drivers' sources sit on VSSA, so their vds is the output voltage, which
-* can still be read after an ac or noise analysis.
+* Ib, so the limit follows the tail rather than a fixed 121 uA. The drivers' sources sit on VSSA,
+* so their vds is the output voltage, which can still be read after an ac or noise analysis.
 define wrongstate(outp, outn, nswitch, pswitch, ntail, ptail, supply) (abs((outp + outn) / 2 - supply / 2) > 0.025) | (abs(nswitch) > 1.1 * abs(ntail)) | (abs(pswitch) > 1.1 * abs(ptail)) | ((abs(nswitch) > 5u) & (abs(pswitch) > 5u))
 
 * RESULTS PRESET
@@ -66,19 +66,19 @@ foreach share 0 0.5 1
   reset
   op
   let const.supply = v(vdda)
-  let const.wrong_each[const.index] = vecmax(wrongstate(v(outp), v(outn), @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+  let const.wrong_each[const.index] = vecmax(wrongstate(v(outp), v(outn), @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
   destroy $curplot
 
   * closed-loop gain at the pins
   ac lin 1 100k 100k
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
   let const.gain_here = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
   destroy $curplot
 
   * output density divided by the gain at the pins
   * The device terms go to a file for the post, which lists each group's share.
   noise v(outp, outn) vsp lin 1 100k 100k 1
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
   let const.density_each[const.index] = vecmax(onoise_spectrum) / const.gain_here * 1e9
   write noise_share_$share
   setplot const
