@@ -30,9 +30,9 @@ VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 * IDLE WINDOW PACING
-* ngspice holds one maximum step for a whole transient, so this isolated 75 MHz source on 1 pF holds
+* ngspice holds one maximum step for a whole transient, so this isolated 100 MHz source on 1 pF holds
 * the steps under 1 ns from 40 to 42 us only. The deck measures the largest step in that window.
-VPACE PACE 0 sin(0 1 75meg 40u)
+VPACE PACE 0 sin(0 1 100meg 40u)
 CPACE PACE 0 1p
 
 .options method=gear reltol=1e-4 itl1=1000
@@ -173,6 +173,7 @@ while index < 6
   let index = index + 1
 end
 
+print vocm_each tail_n_each tail_p_each switch_n_each switch_p_each driver_p_each driver_n_each
 let index = 0
 while index < 3
   let late_index = index + 3

@@ -32,11 +32,11 @@ VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 * IDLE WINDOW PACING
-* ngspice holds one maximum step for a whole transient, so this isolated 75 MHz source on 1 pF holds
+* ngspice holds one maximum step for a whole transient, so this isolated 100 MHz source on 1 pF holds
 * the steps under 1 ns from 51 to 53 us only. The deck measures the largest step in that window. The
 * ramp run sets it to zero, since it runs on to 180 us.
 .param pacing=1
-VPACE PACE 0 sin(0 {pacing} 75meg 51u)
+VPACE PACE 0 sin(0 {pacing} 100meg 51u)
 CPACE PACE 0 1p
 
 .options method=gear reltol=1e-4 itl1=1000
