@@ -54,9 +54,9 @@ define wrongstate(outp, outn, nswitch, pswitch, ntail, ptail, supply) (abs((outp
 * RESULTS PRESET
 * Each source common mode must overwrite its slot, so one that was never judged keeps 1e99 and voids the bench.
 let density_each = unitvec(3) * 1e99
+let gain_each = unitvec(3) * 1e99
 let wrong_each = unitvec(3) * 1e99
 let supply = 0
-let gain_here = 0
 let index = 0
 set filetype = ascii
 
@@ -72,17 +72,18 @@ foreach share 0 0.5 1
   * closed-loop gain at the pins
   ac lin 1 100k 100k
   let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
-  let const.gain_here = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let const.gain_each[const.index] = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
   destroy $curplot
 
   * output density divided by the gain at the pins
   * The device terms go to a file for the post, which lists each group's share.
   noise v(outp, outn) vsp lin 1 100k 100k 1
   let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
-  let const.density_each[const.index] = vecmax(onoise_spectrum) / const.gain_here * 1e9
+  let const.density_each[const.index] = vecmax(onoise_spectrum) / const.gain_each[const.index] * 1e9
   write noise_share_$share
   setplot const
   let density_here = density_each[index]
+  let gain_here = gain_each[index]
   let wrong_here = wrong_each[index]
   echo "source_cm_share = $share en_nv_run = $&density_here pin_gain = $&gain_here wrong states $&wrong_here"
   echo "contributions cm_share_$share noise_share_$share"
@@ -96,8 +97,12 @@ let void = 0
 let index = 0
 while index < 3
   let density_here = density_each[index]
+  let gain_here = gain_each[index]
   let wrong_here = wrong_each[index]
   if not (abs(density_here) < 1e98)
+    let void = 1
+  end
+  if not (abs(gain_here) < 1e98)
     let void = 1
   end
   if not (wrong_here = 0)
@@ -109,7 +114,7 @@ if void = 0
   let worst = vecmax(density_each)
   echo "figure en_nv $&worst"
 else
-  print density_each wrong_each
+  print density_each gain_each wrong_each
   echo "void a source common mode has no density or reached a wrong state"
 end
 .endc
