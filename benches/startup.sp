@@ -30,9 +30,10 @@ VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 * IDLE WINDOW PACING
-* ngspice holds one maximum step for a whole transient, so this isolated 100 MHz source on 1 pF holds
+* ngspice holds one maximum step for a whole transient, so this isolated 93.7 MHz source on 1 pF holds
 * the steps under 1 ns from 40 to 42 us only. The deck measures the largest step in that window.
-VPACE PACE 0 sin(0 1 100meg 40u)
+* A 100 MHz source paced nothing at ss_3v0_m40c, because 20 ns steps sampled it at its zero crossings.
+VPACE PACE 0 sin(0 1 93.7meg 40u)
 CPACE PACE 0 1p
 
 .options method=gear reltol=1e-4 itl1=1000
