@@ -34,8 +34,8 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 * IDLE WINDOW PACING
 * ngspice holds one maximum step for a whole transient, so this isolated 93.7 MHz source on 1 pF holds
 * the steps under 1 ns from 51 to 53 us only. The deck measures the largest step in that window.
-* A 100 MHz source paced nothing at ss_3v0_m40c, because 20 ns steps sampled it at its zero crossings. The
-* ramp run sets it to zero, since it runs on to 180 us.
+* A 100 MHz source paced nothing at ss_3v0_m40c, because 20 ns steps sampled it at its zero crossings.
+* The ramp run sets it to zero, since it runs on to 180 us.
 .param pacing=1
 VPACE PACE 0 sin(0 {pacing} 93.7meg 51u)
 CPACE PACE 0 1p
