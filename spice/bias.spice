@@ -20,8 +20,8 @@ XN1 TAILP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
 XPD TAILP TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
 
 * TOP SOURCE GATE
-* 0.6 V of degeneration at 10 uA, the top sources carry 11.5 times this at 1/11.5 of the resistance.
-XRTOP VDDA STOP VSSA rppd w=1u l=230u
+* 0.55 V of degeneration at 10 uA, the top sources carry 11.5 times this at 1/11.5 of the resistance.
+XRTOP VDDA STOP VSSA rppd w=1u l=210u
 XPTOP VTOP VTOP STOP VDDA sg13_hv_pmos w=20u l=1u
 XN2 VTOP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
 
@@ -29,14 +29,14 @@ XN2 VTOP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
 * Replica of the top stack at 10 uA. XPCT is the top source unit at 1/7.7 of its W/L, so its
 * VSD settles near the top sources' saturation voltage plus 0.15 V and the real top sources keep that
 * margin at every corner. A fixed 1.15 V below VDDA left them in triode at 3.0 V.
-XRCP VDDA SCP VSSA rppd w=1u l=230u
+XRCP VDDA SCP VSSA rppd w=1u l=210u
 XPCT NCT VCP SCP VDDA sg13_hv_pmos w=2.6u l=1u
 XPCP VCP VCP NCT VDDA sg13_hv_pmos w=33.4u l=0.5u
 XN3 VCP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
 
 * NMOS CASCODE GATE
 XP2 VCN TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
-XNCN VCN VCN SCN VSSA sg13_hv_nmos w=5u l=0.5u
+XNCN VCN VCN SCN VSSA sg13_hv_nmos w=10u l=0.5u ng=2
 XRCN SCN VSSA VSSA rppd w=1u l=443u
 
 * N SWITCH REFERENCE

@@ -1,22 +1,22 @@
 .subckt folded_cascode FOLDTOPP FOLDTOPN FOLDBOTP FOLDBOTN FIRSTP FIRSTN VTOP VCP VCN CMCTL TRACKTOP TRACKBOT TAILN TAILP VDDA VSSA
 
 * TOP SOURCES
-* 115 uA each (I0 + Ib/2), 11.5 times the bias diode with 0.6 V across 5.2 kOhm, 320 um2 each.
+* 115 uA each (I0 + Ib/2), 11.5 times the bias diode with 0.55 V across 4.75 kOhm, 292 um2 each.
 * 0.9 V left the top sources and cascodes in triode at 3.0 V.
-XRTP VDDA STP VSSA rppd w=4u l=80u
-XRTN VDDA STN VSSA rppd w=4u l=80u
+XRTP VDDA STP VSSA rppd w=4u l=73u
+XRTN VDDA STN VSSA rppd w=4u l=73u
 XMTP FOLDTOPP VTOP STP VDDA sg13_hv_pmos w=230u l=1u ng=10
 XMTN FOLDTOPN VTOP STN VDDA sg13_hv_pmos w=230u l=1u ng=10
 
 * TOP TRACKING
 * Nine times the 22 uA leg of the NMOS 1:2.6 mirror, so 1.8 Ib joins each top node near VDDA.
-XRTRD VDDA STRD VSSA rppd w=1u l=105u
+XRTRD VDDA STRD VSSA rppd w=1u l=90u
 XMTRD TRACKTOP TRACKTOP STRD VDDA sg13_hv_pmos w=24u l=0.5u ng=2
 * Outputs are 9.31 diode widths, resistors of the same length. The outputs sit 0.65 V further from
 * VDDA than the diode and lose 3.4 % to channel-length modulation, which loop 1 had to make up at the
 * top rail with 50 mV of first-stage offset and 150 uA less in the drivers.
-XRTRP VDDA STRP VSSA rppd w=9.31u l=105u
-XRTRN VDDA STRN VSSA rppd w=9.31u l=105u
+XRTRP VDDA STRP VSSA rppd w=9.31u l=90u
+XRTRN VDDA STRN VSSA rppd w=9.31u l=90u
 XMTRP FOLDTOPP TRACKTOP STRP VDDA sg13_hv_pmos w=223u l=0.5u ng=20
 XMTRN FOLDTOPN TRACKTOP STRN VDDA sg13_hv_pmos w=223u l=0.5u ng=20
 
@@ -27,8 +27,10 @@ XMCPP FIRSTP VCP FOLDTOPP VDDA sg13_hv_pmos w=200u l=0.5u ng=20
 XMCPN FIRSTN VCP FOLDTOPN VDDA sg13_hv_pmos w=200u l=0.5u ng=20
 
 * NMOS CASCODES
-XMCNP FIRSTP VCN FOLDBOTP VSSA sg13_hv_nmos w=30u l=0.5u ng=6
-XMCNN FIRSTN VCN FOLDBOTN VSSA sg13_hv_nmos w=30u l=0.5u ng=6
+* Twice the first cut's width, so they keep 0.1 V over saturation at ss_3v0_105c with the first-stage
+* outputs near 1.65 V.
+XMCNP FIRSTP VCN FOLDBOTP VSSA sg13_hv_nmos w=60u l=0.5u ng=12
+XMCNN FIRSTN VCN FOLDBOTN VSSA sg13_hv_nmos w=60u l=0.5u ng=12
 
 * LOOP 1 FAST SINKS
 * Loop 1 sets the whole 128 uA of each bottom sink, a quarter of it here, one to one with the
