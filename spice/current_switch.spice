@@ -31,10 +31,7 @@ XMPT TRACKBOT NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 * P SWITCH
 XMSP PSWITCH VREFP PCS PCS sg13_hv_pmos w=396u l=0.5u ng=11
 
-* NMOS ONE TO 2.6
-* Five units in the diode and thirteen in the output, so the n pair reaches 3.6 Ib near VDDA. Its gm
-* rises faster with current than the p pair's, and with 3 Ib the unity-gain frequency peaked 23 %
-* above mid range in the p transition and its spread over source common mode reached 28 %.
+* NMOS ONE TO THREE
 XMND1 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND2 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND3 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
@@ -53,6 +50,8 @@ XMNO10 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO11 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO12 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO13 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO14 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO15 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNT TRACKTOP PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 
 * TAIL LAG
@@ -64,6 +63,13 @@ XRLP PSWITCH PSWITCHLAG VSSA rppd w=1u l=385u
 * held by 4 pF with 12.5 kOhm rather than by 100 kOhm alone.
 XRLN NSWITCH NSWITCHLAG VSSA rppd w=1u l=48u
 XCLN VDDA NSWITCHLAG cap_cmim w=52u l=52u
+
+* CROSS LOCKOUT
+* One mirror unit of each switch's current is taken from the other switch's reference, which is fed
+* with about 8 uA. A switch above about 40 uA so turns the other one off, and a state with both
+* switches on cannot hold. Near onset this also cancels most of the feedback through the 1:3 mirrors.
+XMLN VREFN PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMLP VREFP NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 
 * KEEP-ALIVE
 * 0.2 uA holds each mirror diode in weak inversion in the band where both switches are off, so its gate

@@ -8,16 +8,16 @@ XMTP FOLDTOPP VTOP STP VDDA sg13_hv_pmos w=230u l=1u ng=10
 XMTN FOLDTOPN VTOP STN VDDA sg13_hv_pmos w=230u l=1u ng=10
 
 * TOP TRACKING
-* Nine times the 22 uA leg of the NMOS 1:2.6 mirror, so 1.8 Ib joins each top node near VDDA.
+* Ten times the 22 uA leg of the NMOS 1:3 mirror, so 2 Ib joins each top node near VDDA.
 XRTRD VDDA STRD VSSA rppd w=1u l=158u
 XMTRD TRACKTOP TRACKTOP STRD VDDA sg13_hv_pmos w=24u l=0.5u ng=2
-* Outputs are 9.31 diode widths, resistors of the same length. The outputs sit 0.65 V further from
+* Outputs are 10.34 diode widths, resistors of the same length. The outputs sit 0.65 V further from
 * VDDA than the diode and lose 3.4 % to channel-length modulation, which loop 1 had to make up at the
 * top rail with 50 mV of first-stage offset and 150 uA less in the drivers.
-XRTRP VDDA STRP VSSA rppd w=9.31u l=158u
-XRTRN VDDA STRN VSSA rppd w=9.31u l=158u
-XMTRP FOLDTOPP TRACKTOP STRP VDDA sg13_hv_pmos w=223u l=0.5u ng=20
-XMTRN FOLDTOPN TRACKTOP STRN VDDA sg13_hv_pmos w=223u l=0.5u ng=20
+XRTRP VDDA STRP VSSA rppd w=10.34u l=158u
+XRTRN VDDA STRN VSSA rppd w=10.34u l=158u
+XMTRP FOLDTOPP TRACKTOP STRP VDDA sg13_hv_pmos w=248u l=0.5u ng=20
+XMTRN FOLDTOPN TRACKTOP STRN VDDA sg13_hv_pmos w=248u l=0.5u ng=20
 
 * PMOS CASCODES
 * 60 uA at mid range, 115 uA at the rails, gm/ID near 11 at l=0.5u.
