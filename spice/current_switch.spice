@@ -32,6 +32,7 @@ XMPT TRACKBOT NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 XMSP PSWITCH VREFP PCS PCS sg13_hv_pmos w=396u l=0.5u ng=11
 
 * NMOS ONE TO THREE
+* Units of Ib/5 as on the p side: five in the diode, fifteen add 3 Ib to the n tail, one drives the top tracking.
 XMND1 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND2 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND3 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
@@ -65,9 +66,9 @@ XRLN NSWITCH NSWITCHLAG VSSA rppd w=1u l=48u
 XCLN VDDA NSWITCHLAG cap_cmim w=52u l=52u
 
 * CROSS LOCKOUT
-* One mirror unit of each switch's current is taken from the other switch's reference, which is fed
-* with about 8 uA. A switch above about 40 uA so turns the other one off, and a state with both
-* switches on cannot hold. Near onset this also cancels most of the feedback through the 1:3 mirrors.
+* One mirror unit of each switch's current is drawn from the other switch's reference, which is fed
+* with about 8 uA, so a switch carrying more than about 40 uA holds the other one off. Without it the
+* loop through both 1:3 mirrors had a second stable state with both switches near 700 uA (ss_3v0_m40c).
 XMLN VREFN PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMLP VREFP NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 
