@@ -31,10 +31,8 @@ XMPT TRACKBOT NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 * P SWITCH
 XMSP PSWITCH VREFP PCS PCS sg13_hv_pmos w=396u l=0.5u ng=11
 
-* NMOS ONE TO 2.6
-* Five units in the diode and thirteen in the output, so the n pair reaches 3.6 Ib near VDDA. Its gm
-* rises faster with current than the p pair's, and with 3 Ib the unity-gain frequency peaked 23 %
-* above mid range in the p transition and its spread over source common mode reached 28 %.
+* NMOS ONE TO THREE
+* Units of Ib/5 as on the p side: five in the diode, fifteen add 3 Ib to the n tail, one drives the top tracking.
 XMND1 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND2 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMND3 PSWITCH PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
@@ -53,6 +51,8 @@ XMNO10 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO11 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO12 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNO13 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO14 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMNO15 NCS PSWITCHLAG VSSA VSSA sg13_hv_nmos w=8u l=1u
 XMNT TRACKTOP PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
 
 * TAIL LAG
@@ -64,6 +64,13 @@ XRLP PSWITCH PSWITCHLAG VSSA rppd w=1u l=385u
 * held by 4 pF with 12.5 kOhm rather than by 100 kOhm alone.
 XRLN NSWITCH NSWITCHLAG VSSA rppd w=1u l=48u
 XCLN VDDA NSWITCHLAG cap_cmim w=52u l=52u
+
+* CROSS LOCKOUT
+* One mirror unit of each switch's current is drawn from the other switch's reference, which is fed
+* with about 8 uA, so a switch carrying more than about 40 uA holds the other one off. Without it the
+* loop through both 1:3 mirrors had a second stable state with both switches near 700 uA (ss_3v0_m40c).
+XMLN VREFN PSWITCH VSSA VSSA sg13_hv_nmos w=8u l=1u
+XMLP VREFP NSWITCH VDDA VDDA sg13_hv_pmos w=30u l=1u
 
 * KEEP-ALIVE
 * 0.2 uA holds each mirror diode in weak inversion in the band where both switches are off, so its gate
