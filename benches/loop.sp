@@ -57,9 +57,9 @@ IL2 0 VPL dc 0 ac 0
 * the transient operating point, which fails the bench. These are the design levels of the bias,
 * cascode, summing and first-stage lines.
 .nodeset v(tailn)=0.8 v(tailp)={vdd-0.87} v(vrefn)=0.96 v(vrefp)={vdd-0.89}
-.nodeset v(vtop)={vdd-2.13} v(vcp)={vdd-2.35} v(vcn)=2.22
-.nodeset v(foldtopp)={vdd-1.18} v(foldtopn)={vdd-1.18} v(foldbotp)=1.23 v(foldbotn)=1.23
-.nodeset v(cmctl)=1.2 v(cmctla)=1.2 v(vpl)={vdd-1.3} v(vpla)={vdd-1.3}
+.nodeset v(vtop)={vdd-1.64} v(vcp)={vdd-1.99} v(vcn)=2.22
+.nodeset v(foldtopp)={vdd-0.94} v(foldtopn)={vdd-0.94} v(foldbotp)=1.23 v(foldbotn)=1.23
+.nodeset v(cmctl)=1.66 v(cmctla)=1.66 v(vpl)={vdd-1.3} v(vpla)={vdd-1.3}
 .nodeset v(sumpa)={(2*cmlevel+vdd/2)/3} v(sumna)={(2*cmlevel+vdd/2)/3} v(sumpf)={(2*cmlevel+vdd/2)/3} v(sumnf)={(2*cmlevel+vdd/2)/3}
 .nodeset v(firstp)={vdd/2} v(firstn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .options method=gear reltol=1e-4 itl1=1000

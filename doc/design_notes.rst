@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each note records a failure met while building the first cut at the typical corner, its cause and
-the fix. Figures are from the schematic with estimated wire loads, at tt, 3.3 V and 27 C, unless a
-note says otherwise.
+Each note records a failure met while building the macro, its cause and the fix. The notes up to
+the supply note come from the first cut at the typical corner, the later ones from the corners and
+the layout. Figures are from the schematic with estimated wire loads, at tt, 3.3 V and 27 C, unless
+a note says otherwise.
 
 Mirrors twelve percent high
 ---------------------------
@@ -148,3 +149,63 @@ After the rails fixes the supply bench read 2.012 mA at source common mode 0, wh
 mirror and the bottom tracking sources add about 0.45 mA. As the plan sets out, the driver current
 went first. The replica's feed is now five PMOS of 0.95 unit width, so each driver stands at 385
 uA, and the supply bench reads 1.965 mA.
+
+Top stack in triode at 3.0 V
+----------------------------
+
+At ss_3v0_105c the function bench read a gain of 1.939 and the loop bench an open-loop gain of 40 to
+59 dB. The top sources and the PMOS cascodes were in triode (operating point at source common mode
+0: -55 and -154 mV of saturation margin). The top stack took 1.0 V of rppd degeneration at wcs, the
+cascode gate sat a fixed 1.15 V below VDDA, and the first-stage outputs sat at 1.73 V (1.82 V at
+ss_3v0_m40c), one follower and one driver VGS above ground. That left 1.27 V for degeneration and two
+saturated devices.
+
+We re-split the 3.0 V stack:
+
+- top degeneration 0.55 V and top tracking degeneration 0.5 V, so that both sit at one source level
+  with 2 Ib in the tracking outputs,
+- PMOS cascode gate from a replica of the top stack at 10 uA (XPCT, the top source unit at 1/7.7 of
+  its W/L, under the cascode unit XPCP), so the top sources keep about 0.15 V over saturation as
+  process and temperature move their saturation voltage,
+- PMOS cascodes at 200 um and NMOS cascodes at 60 um, which lowers their saturation voltages,
+- followers at 80 um, near weak inversion, which lowers the first-stage outputs by about 0.1 V.
+
+The function bench now reads 1.9989 at ss_3v0_105c, and its least saturation margin of the stack and
+the drivers is 108 to 135 mV at the four corners. The margin is smallest at ff_3v6_m40c, in the top
+tracking outputs at source common mode VDDA.
+
+Noise at ss_3v0_105c
+--------------------
+
+After the stack was re-split the noise bench read 25.8 nV/rtHz at ss_3v0_105c and source common mode
+0. A .noise run with each device's share showed the p pair (alone at 4 Ib) at 15.4 nV/rtHz, the
+bottom tracking outputs at 10.5 nV/rtHz (almost all flicker, 0.5 um long devices carrying 220 uA),
+and the feedback resistors at about 12 nV/rtHz, all input-referred. The loop 1 sinks already had
+0.66 V of degeneration instead of 0.3 V. We drew the bottom tracking outputs and their diode at four
+times the area with the same W/L, which left 24.3 nV/rtHz at source common mode 0 and 24.0 at VDDA.
+The margin is small because the top degeneration had to come down to 0.55 V for headroom.
+
+Operating points that fall back at the cold corners
+---------------------------------------------------
+
+This failure is open. At ff_3v6_m40c and ss_3v0_m40c Newton, gmin stepping and source stepping
+fail at most source common modes, and ngspice falls back to its transient operating point. The
+fallback reaches the intended state (both outputs at VDDA/2, one switch on at the rails, both off in
+the middle), and so does every start-up transient, but the benches refuse any operating point that
+fell back, so the loop, noise and DAC benches print no figure there. At ss_3v0_105c about one step
+in ten falls back in the loop bench.
+
+What we tried, each on single operating points at ff_3v6_m40c:
+
+- ideal resistors in place of one group of rppd units (input, feedback or zero-nulling): single
+  points converged, others did not,
+- rshunt, a smaller gmin, more gmin and source steps, itl1=5000: no change in the count,
+- nodesets at the design levels read from a start-up transient: no change at ff_3v6_m40c,
+  while at tt they converge as before,
+- a converged operating point at 27 C as the start for -40 C: ngspice starts each operating point
+  afresh, so this did not help.
+
+The singular-matrix notes name nodes that join an rppd unit to a capacitor (the zero-nulling node,
+the steering lag) and internal nodes of rppd units, and the rppd models warn of bodies driven past
+their vmax, so the iterates run far outside the rails. The cross lockout removed the latched state
+that the fallback used to find, but not the failure to converge. The cause is not found yet.

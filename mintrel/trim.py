@@ -290,9 +290,9 @@ def _bit(index):
 MACRO_OPTIONS = [
     ".options method=gear reltol=1e-4 itl1=1000",
     ".nodeset v(xdut.tailn)=0.8 v(xdut.tailp)={vdd-0.87} v(xdut.vrefn)=0.96 v(xdut.vrefp)={vdd-0.89}",
-    ".nodeset v(xdut.vtop)={vdd-2.13} v(xdut.vcp)={vdd-2.35} v(xdut.vcn)=2.22",
-    ".nodeset v(xdut.foldtopp)={vdd-1.18} v(xdut.foldtopn)={vdd-1.18} v(xdut.foldbotp)=1.23 v(xdut.foldbotn)=1.23",
-    ".nodeset v(xdut.cmctl)=1.2 v(xdut.vpl)={vdd-1.3}",
+    ".nodeset v(xdut.vtop)={vdd-1.64} v(xdut.vcp)={vdd-1.99} v(xdut.vcn)=2.22",
+    ".nodeset v(xdut.foldtopp)={vdd-0.94} v(xdut.foldtopn)={vdd-0.94} v(xdut.foldbotp)=1.23 v(xdut.foldbotn)=1.23",
+    ".nodeset v(xdut.cmctl)=1.66 v(xdut.vpl)={vdd-1.3}",
     ".nodeset v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2}",
     ".nodeset v(xdut.firstp)={vdd/2} v(xdut.firstn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}",
 ]
