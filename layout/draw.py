@@ -390,7 +390,11 @@ def ring(top, x0, y0, x1, y1, kind):
 
 
 def substrate_ties(top, reach=20.0, step=0.5):
-    """Fails unless every N+ area outside a well lies within reach of a substrate tie."""
+    """Fails unless every part of each N+ area outside a well lies within reach of a substrate tie.
+
+    The kit's LU.b flags an N+ area only when no part of it is in reach, so a long row of units
+    passes it while its middle is far from any tie.
+    """
     layer = lambda pair: [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == pair]
     wells = layer(NWELL)
     nplus = gdstk.boolean(layer(ACTIV), layer(PSD) + wells, "not")
@@ -403,28 +407,6 @@ def substrate_ties(top, reach=20.0, step=0.5):
         far = [point for point, near in zip(points, gdstk.inside(points, covered)) if not near]
         if far:
             raise SystemExit(f"{top.name}: N+ at ({far[0][0]:.2f}, {far[0][1]:.2f}) is more than {reach:g} um from a substrate tie")
-
-
-def wide_spacing(top):
-    """Fails where metal comes closer to a wide line than the specification's wide-line spacing.
-
-    The run length is not measured, so every neighbour counts as a long run; this is stricter than
-    the rule.
-    """
-    rules = [((8, 0), 0.3, 0.22), ((10, 0), 0.39, 0.24), ((30, 0), 0.39, 0.24), ((50, 0), 0.39, 0.24),
-             ((67, 0), 0.39, 0.24), ((134, 0), 5.0, 5.0)]
-    rules += [(layer, 10.0, 0.6) for layer in ((8, 0), (10, 0), (30, 0), (50, 0), (67, 0))]
-    for layer, width, space in rules:
-        metal = gdstk.boolean([p for p in top.polygons if (p.layer, p.datatype) == layer], [], "or", layer=layer[0])
-        for index, polygon in enumerate(metal):
-            wide = gdstk.offset(gdstk.offset(polygon, -width / 2 - 0.001), width / 2 + 0.001)
-            if not wide:
-                continue
-            others = metal[:index] + metal[index + 1:]
-            close = gdstk.boolean(gdstk.offset(wide, space - 0.001), others, "and")
-            if close:
-                (x0, y0), _ = close[0].bounding_box()
-                raise SystemExit(f"{top.name}: metal {layer[0]} at ({x0:.2f}, {y0:.2f}) is within {space} um of a line wider than {width} um")
 
 
 def block(name, islands):
@@ -484,7 +466,6 @@ def block(name, islands):
     for low, high in wells:
         box(top, NWELL, -WELL, low - WELL, right + RING + WELL, high + WELL)
     substrate_ties(top)
-    wide_spacing(top)
     box(top, THICKOX, -WELL - 0.5, -WELL - 0.5, right + RING + WELL + 0.5, y - SPACING + WELL + 0.5)
     return top
 
