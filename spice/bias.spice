@@ -16,7 +16,9 @@ XCF TAILN VSSA cap_cmim w=36u l=36u
 
 * PMOS UNIT LINE
 * Unit PMOS w=30u l=2u at 10 uA: gm/ID near 8, VSG about 0.95 V.
-XN1 TAILP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
+* XN1 works at a VDS near VDDA - 0.9 V against the reference diode's 0.6 V, which ran the whole PMOS
+* line 9 to 12 % high at full width, so it is drawn at 0.92 of a unit.
+XN1 TAILP TAILN VSSA VSSA sg13_hv_nmos w=9.2u l=2u
 XPD TAILP TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
 
 * TOP SOURCE GATE

@@ -2,8 +2,8 @@
 
 * DRIVER REPLICA
 * One eighth of follower and driver; the driver's drain is the follower's gate, so its VDS lands near VDDA/2.
-* The feed is five PMOS of 0.95 unit width, 48 uA, so each driver stands at 385 uA. At full units the
-* drivers ran 404 uA and the supply 12 uA over its row, and the plan takes the driver current first.
+* The feed is five PMOS of 0.95 unit width, 47.5 uA, so each driver stands near 395 uA, inside the
+* 300 to 500 uA that mismatch at the rails allows.
 XPRF1 VREP TAILP VDDA VDDA sg13_hv_pmos w=28.5u l=2u
 XPRF2 VREP TAILP VDDA VDDA sg13_hv_pmos w=28.5u l=2u
 XPRF3 VREP TAILP VDDA VDDA sg13_hv_pmos w=28.5u l=2u

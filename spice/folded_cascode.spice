@@ -13,13 +13,13 @@ XMTN FOLDTOPN VTOP STN VDDA sg13_hv_pmos w=230u l=1u ng=10
 * of degeneration like the top sources.
 XRTRD VDDA STRD VSSA rppd w=1u l=90u
 XMTRD TRACKTOP TRACKTOP STRD VDDA sg13_hv_pmos w=24u l=0.5u ng=2
-* Outputs are 10.34 diode widths, resistors of the same length. The outputs sit 0.65 V further from
-* VDDA than the diode and lose 3.4 % to channel-length modulation, which loop 1 had to make up at the
-* top rail with 50 mV of first-stage offset and 150 uA less in the drivers.
-XRTRP VDDA STRP VSSA rppd w=10.34u l=90u
-XRTRN VDDA STRN VSSA rppd w=10.34u l=90u
-XMTRP FOLDTOPP TRACKTOP STRP VDDA sg13_hv_pmos w=248u l=0.5u ng=20
-XMTRN FOLDTOPN TRACKTOP STRN VDDA sg13_hv_pmos w=248u l=0.5u ng=20
+* Outputs are 9.85 diode widths, resistors of the same length. The outputs work at a smaller VSD than
+* the diode and carry about 5 % more per width, which loop 1 had to take up at the top rail with 90 uA
+* more in the drivers at 10 diode widths.
+XRTRP VDDA STRP VSSA rppd w=9.85u l=90u
+XRTRN VDDA STRN VSSA rppd w=9.85u l=90u
+XMTRP FOLDTOPP TRACKTOP STRP VDDA sg13_hv_pmos w=236u l=0.5u ng=20
+XMTRN FOLDTOPN TRACKTOP STRN VDDA sg13_hv_pmos w=236u l=0.5u ng=20
 
 * PMOS CASCODES
 * 60 uA at mid range, 115 uA at the rails, gm/ID near 14 at l=0.5u. The width keeps their saturation

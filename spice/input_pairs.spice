@@ -7,8 +7,10 @@ XMNN FOLDTOPN SUMN NCS VSSA sg13_hv_nmos w=68u l=6u ng=4
 
 * P PAIR
 * Own n-well with the bulk on its common source, so the pair keeps its headroom near VDDA.
-XMPP FOLDBOTP SUMP PCS PCS sg13_hv_pmos w=130u l=3u ng=4
-XMPN FOLDBOTN SUMN PCS PCS sg13_hv_pmos w=130u l=3u ng=4
+* 140u/2.85u puts gm_p 8 to 13 % above gm_n, which balances the n pair's steeper gm rise with current
+* (2.2 times at 4 Ib against 2.05) and holds the unity-gain spread under 25 %.
+XMPP FOLDBOTP SUMP PCS PCS sg13_hv_pmos w=140u l=2.85u ng=4
+XMPN FOLDBOTN SUMN PCS PCS sg13_hv_pmos w=140u l=2.85u ng=4
 
 * TAILS
 * Eleven bias units each, 110 uA with about 0.17 V of compliance.
