@@ -1,5 +1,6 @@
 Mintrel trim steps: output offset over the 63 codes, inputs shorted at VDDA/2
 .include spice/mintrel.spice
+.include benches/sense.spice
 
 * SUPPLY AND REFERENCE
 VDD VDDA 0 {vdd}
@@ -34,6 +35,13 @@ RT0 D0 TRIM0 1k
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 
+* SENSE REPLICAS
+* Switches and tails at the sizes of XMSN and XMSP in current_switch and XMTN and XMTP in input_pairs
+XSENSE_SWITCH_MSN xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11
+XSENSE_SWITCH_MSP xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11
+XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
+XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
+
 * STARTING GUESS
 * Newton from zero loses its way in the two CMFB loops at some source common modes and ends in
 * the transient operating point, which fails the bench. These are the design levels of the bias,
@@ -64,7 +72,7 @@ while code <= 31
   reset
   op
   let const.offset_each[const.index] = (v(outp) - v(outn)) / 2
-  let const.wrong_each[const.index] = vecmax(wrongstate(v(outp), v(outn), @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], v(vdda)))
+  let const.wrong_each[const.index] = vecmax(wrongstate(v(outp), v(outn), @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], v(vdda)))
   destroy $curplot
   setplot const
   let index = index + 1

@@ -1,5 +1,6 @@
 Mintrel function: closed-loop gain at source common mode 0, VDDA/2 and VDDA
 .include spice/mintrel.spice
+.include benches/sense.spice
 
 * SUPPLY AND REFERENCE
 VDD VDDA 0 pwl(0 0 10u {vdd})
@@ -29,30 +30,53 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
+
+* SENSE REPLICAS
+* Switches and tails at the sizes of XMSN and XMSP in current_switch and XMTN and XMTP in input_pairs
+XSENSE_SWITCH_MSN xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11
+XSENSE_SWITCH_MSP xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11
+XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
+XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
+* Folded-cascode stack at the sizes of the same devices in folded_cascode
+XSENSE_FOLD_MTP xdut.foldtopp xdut.vtop xdut.xfold.stp vdda sense_pmos w=230u l=1u ng=10
+XSENSE_FOLD_MTN xdut.foldtopn xdut.vtop xdut.xfold.stn vdda sense_pmos w=230u l=1u ng=10
+XSENSE_FOLD_MTRP xdut.foldtopp xdut.tracktop xdut.xfold.strp vdda sense_pmos w=223u l=0.5u ng=20
+XSENSE_FOLD_MTRN xdut.foldtopn xdut.tracktop xdut.xfold.strn vdda sense_pmos w=223u l=0.5u ng=20
+XSENSE_FOLD_MCPP xdut.firstp xdut.vcp xdut.foldtopp vdda sense_pmos w=200u l=0.5u ng=20
+XSENSE_FOLD_MCPN xdut.firstn xdut.vcp xdut.foldtopn vdda sense_pmos w=200u l=0.5u ng=20
+XSENSE_FOLD_MCNP xdut.firstp xdut.vcn xdut.foldbotp 0 sense_nmos w=60u l=0.5u ng=12
+XSENSE_FOLD_MCNN xdut.firstn xdut.vcn xdut.foldbotn 0 sense_nmos w=60u l=0.5u ng=12
+XSENSE_FOLD_MCMP xdut.foldbotp xdut.cmctl xdut.xfold.scmp 0 sense_nmos w=18u l=1u ng=3
+XSENSE_FOLD_MCMN xdut.foldbotn xdut.cmctl xdut.xfold.scmn 0 sense_nmos w=18u l=1u ng=3
+XSENSE_FOLD_MCSP xdut.foldbotp xdut.xfold.cmslow xdut.xfold.scsp 0 sense_nmos w=54u l=1u ng=9
+XSENSE_FOLD_MCSN xdut.foldbotn xdut.xfold.cmslow xdut.xfold.scsn 0 sense_nmos w=54u l=1u ng=9
+XSENSE_FOLD_MTBP xdut.foldbotp xdut.trackbot xdut.xfold.stbp 0 sense_nmos w=116.4u l=1u ng=20
+XSENSE_FOLD_MTBN xdut.foldbotn xdut.trackbot xdut.xfold.stbn 0 sense_nmos w=116.4u l=1u ng=20
+
 .options method=gear reltol=1e-4 itl1=1000
 .save v(inp) v(inn) v(outp) v(outn) v(vdda) v(xdut.firstp) v(xdut.firstn)
-.save @n.xdut.xfold.xmcpp.nsg13_hv_pmos[ids] @n.xdut.xfold.xmcpn.nsg13_hv_pmos[ids]
-.save @n.xdut.xfold.xmcnp.nsg13_hv_nmos[ids] @n.xdut.xfold.xmcnn.nsg13_hv_nmos[ids]
+.save @n.xsense_fold_mcpp.xm.nsg13_hv_pmos[ids] @n.xsense_fold_mcpn.xm.nsg13_hv_pmos[ids]
+.save @n.xsense_fold_mcnp.xm.nsg13_hv_nmos[ids] @n.xsense_fold_mcnn.xm.nsg13_hv_nmos[ids]
 .save @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] @n.xdut.xout.xmdn.nsg13_hv_nmos[ids]
-.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
-.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
+.save @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]
+.save @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]
 
 * SATURATION MARGIN
 * vds and vdss of the folded-cascode stack and the drivers; PSP reports both positive for PMOS too.
-.save @n.xdut.xfold.xmtp.nsg13_hv_pmos[vds] @n.xdut.xfold.xmtp.nsg13_hv_pmos[vdss]
-.save @n.xdut.xfold.xmtn.nsg13_hv_pmos[vds] @n.xdut.xfold.xmtn.nsg13_hv_pmos[vdss]
-.save @n.xdut.xfold.xmtrp.nsg13_hv_pmos[vds] @n.xdut.xfold.xmtrp.nsg13_hv_pmos[vdss]
-.save @n.xdut.xfold.xmtrn.nsg13_hv_pmos[vds] @n.xdut.xfold.xmtrn.nsg13_hv_pmos[vdss]
-.save @n.xdut.xfold.xmtbp.nsg13_hv_nmos[vds] @n.xdut.xfold.xmtbp.nsg13_hv_nmos[vdss]
-.save @n.xdut.xfold.xmtbn.nsg13_hv_nmos[vds] @n.xdut.xfold.xmtbn.nsg13_hv_nmos[vdss]
-.save @n.xdut.xfold.xmcpp.nsg13_hv_pmos[vds] @n.xdut.xfold.xmcpp.nsg13_hv_pmos[vdss]
-.save @n.xdut.xfold.xmcpn.nsg13_hv_pmos[vds] @n.xdut.xfold.xmcpn.nsg13_hv_pmos[vdss]
-.save @n.xdut.xfold.xmcnp.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcnp.nsg13_hv_nmos[vdss]
-.save @n.xdut.xfold.xmcnn.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcnn.nsg13_hv_nmos[vdss]
-.save @n.xdut.xfold.xmcmp.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcmp.nsg13_hv_nmos[vdss]
-.save @n.xdut.xfold.xmcmn.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcmn.nsg13_hv_nmos[vdss]
-.save @n.xdut.xfold.xmcsp.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcsp.nsg13_hv_nmos[vdss]
-.save @n.xdut.xfold.xmcsn.nsg13_hv_nmos[vds] @n.xdut.xfold.xmcsn.nsg13_hv_nmos[vdss]
+.save @n.xsense_fold_mtp.xm.nsg13_hv_pmos[vds] @n.xsense_fold_mtp.xm.nsg13_hv_pmos[vdss]
+.save @n.xsense_fold_mtn.xm.nsg13_hv_pmos[vds] @n.xsense_fold_mtn.xm.nsg13_hv_pmos[vdss]
+.save @n.xsense_fold_mtrp.xm.nsg13_hv_pmos[vds] @n.xsense_fold_mtrp.xm.nsg13_hv_pmos[vdss]
+.save @n.xsense_fold_mtrn.xm.nsg13_hv_pmos[vds] @n.xsense_fold_mtrn.xm.nsg13_hv_pmos[vdss]
+.save @n.xsense_fold_mtbp.xm.nsg13_hv_nmos[vds] @n.xsense_fold_mtbp.xm.nsg13_hv_nmos[vdss]
+.save @n.xsense_fold_mtbn.xm.nsg13_hv_nmos[vds] @n.xsense_fold_mtbn.xm.nsg13_hv_nmos[vdss]
+.save @n.xsense_fold_mcpp.xm.nsg13_hv_pmos[vds] @n.xsense_fold_mcpp.xm.nsg13_hv_pmos[vdss]
+.save @n.xsense_fold_mcpn.xm.nsg13_hv_pmos[vds] @n.xsense_fold_mcpn.xm.nsg13_hv_pmos[vdss]
+.save @n.xsense_fold_mcnp.xm.nsg13_hv_nmos[vds] @n.xsense_fold_mcnp.xm.nsg13_hv_nmos[vdss]
+.save @n.xsense_fold_mcnn.xm.nsg13_hv_nmos[vds] @n.xsense_fold_mcnn.xm.nsg13_hv_nmos[vdss]
+.save @n.xsense_fold_mcmp.xm.nsg13_hv_nmos[vds] @n.xsense_fold_mcmp.xm.nsg13_hv_nmos[vdss]
+.save @n.xsense_fold_mcmn.xm.nsg13_hv_nmos[vds] @n.xsense_fold_mcmn.xm.nsg13_hv_nmos[vdss]
+.save @n.xsense_fold_mcsp.xm.nsg13_hv_nmos[vds] @n.xsense_fold_mcsp.xm.nsg13_hv_nmos[vdss]
+.save @n.xsense_fold_mcsn.xm.nsg13_hv_nmos[vds] @n.xsense_fold_mcsn.xm.nsg13_hv_nmos[vdss]
 .save @n.xdut.xout.xmdp.nsg13_hv_nmos[vds] @n.xdut.xout.xmdp.nsg13_hv_nmos[vdss]
 .save @n.xdut.xout.xmdn.nsg13_hv_nmos[vds] @n.xdut.xout.xmdn.nsg13_hv_nmos[vdss]
 
@@ -84,16 +108,16 @@ foreach share 0 0.5 1
   meas tran vocm_high max vocm from=35u to=39.9u
   meas tran vocm_low min vocm from=35u to=39.9u
   meas tran first_p avg v(xdut.firstp) from=35u to=39.9u
-  meas tran cascode_top_p avg @n.xdut.xfold.xmcpp.nsg13_hv_pmos[ids] from=35u to=39.9u
-  meas tran cascode_top_n avg @n.xdut.xfold.xmcpn.nsg13_hv_pmos[ids] from=35u to=39.9u
-  meas tran cascode_bottom_p avg @n.xdut.xfold.xmcnp.nsg13_hv_nmos[ids] from=35u to=39.9u
-  meas tran cascode_bottom_n avg @n.xdut.xfold.xmcnn.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran cascode_top_p avg @n.xsense_fold_mcpp.xm.nsg13_hv_pmos[ids] from=35u to=39.9u
+  meas tran cascode_top_n avg @n.xsense_fold_mcpn.xm.nsg13_hv_pmos[ids] from=35u to=39.9u
+  meas tran cascode_bottom_p avg @n.xsense_fold_mcnp.xm.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran cascode_bottom_n avg @n.xsense_fold_mcnn.xm.nsg13_hv_nmos[ids] from=35u to=39.9u
   meas tran driver_p avg @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] from=35u to=39.9u
   meas tran driver_n avg @n.xdut.xout.xmdn.nsg13_hv_nmos[ids] from=35u to=39.9u
-  meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=35u to=39.9u
-  meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=35u to=39.9u
-  meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=35u to=39.9u
-  meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=35u to=39.9u
+  meas tran switch_n avg @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran switch_p avg @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids] from=35u to=39.9u
+  meas tran tail_n avg @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran tail_p avg @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids] from=35u to=39.9u
 
   * gain from the pin voltages
   let vin = v(inp) - v(inn)
@@ -106,8 +130,8 @@ foreach share 0 0.5 1
   let cm_error = abs((vocm_p + vocm_n) / 2 - supply / 2) * 1000
 
   * least VDS - VDSAT in the idle state and on both sides of the step
-  foreach device xfold.xmtp.nsg13_hv_pmos xfold.xmtn.nsg13_hv_pmos xfold.xmtrp.nsg13_hv_pmos xfold.xmtrn.nsg13_hv_pmos xfold.xmtbp.nsg13_hv_nmos xfold.xmtbn.nsg13_hv_nmos xfold.xmcpp.nsg13_hv_pmos xfold.xmcpn.nsg13_hv_pmos xfold.xmcnp.nsg13_hv_nmos xfold.xmcnn.nsg13_hv_nmos xfold.xmcmp.nsg13_hv_nmos xfold.xmcmn.nsg13_hv_nmos xfold.xmcsp.nsg13_hv_nmos xfold.xmcsn.nsg13_hv_nmos xout.xmdp.nsg13_hv_nmos xout.xmdn.nsg13_hv_nmos
-    set saved = "@n.xdut.$device"
+  foreach device xsense_fold_mtp.xm.nsg13_hv_pmos xsense_fold_mtn.xm.nsg13_hv_pmos xsense_fold_mtrp.xm.nsg13_hv_pmos xsense_fold_mtrn.xm.nsg13_hv_pmos xsense_fold_mtbp.xm.nsg13_hv_nmos xsense_fold_mtbn.xm.nsg13_hv_nmos xsense_fold_mcpp.xm.nsg13_hv_pmos xsense_fold_mcpn.xm.nsg13_hv_pmos xsense_fold_mcnp.xm.nsg13_hv_nmos xsense_fold_mcnn.xm.nsg13_hv_nmos xsense_fold_mcmp.xm.nsg13_hv_nmos xsense_fold_mcmn.xm.nsg13_hv_nmos xsense_fold_mcsp.xm.nsg13_hv_nmos xsense_fold_mcsn.xm.nsg13_hv_nmos xdut.xout.xmdp.nsg13_hv_nmos xdut.xout.xmdn.nsg13_hv_nmos
+    set saved = "@n.$device"
     let margin_wave = {$saved}[vds] - {$saved}[vdss]
     let margin_idle = 1e99
     let margin_high = 1e99

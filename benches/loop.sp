@@ -1,5 +1,5 @@
 Mintrel loop gain: differential and common-mode loops over the source common-mode sweep
-
+.include benches/sense.spice
 
 * SUPPLY AND REFERENCE
 VDD VDDA 0 {vdd}
@@ -38,6 +38,18 @@ XCMFB FIRSTP FIRSTN OUTP OUTN CMCTL VPL TAILN TAILP VDDA 0 cmfb
 XDAC FOLDTOPP FOLDTOPN TAILN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 trim_dac
 XFEEDBACK INP INN SUMPF SUMNF OUTP OUTN 0 feedback
 
+* SENSE REPLICAS
+* Switches and tails at the sizes of XMSN and XMSP in current_switch and XMTN and XMTP in input_pairs
+XSENSE_SWITCH_MSN xswitch.nswitch vrefn ncs 0 sense_nmos w=165u l=0.5u ng=11
+XSENSE_SWITCH_MSP xswitch.pswitch vrefp pcs pcs sense_pmos w=396u l=0.5u ng=11
+XSENSE_PAIRS_MTN ncs tailn 0 0 sense_nmos w=110u l=2u ng=11
+XSENSE_PAIRS_MTP pcs tailp vdda vdda sense_pmos w=330u l=2u ng=11
+* Input pairs at the sizes of XMNP, XMNN, XMPP and XMPN in input_pairs
+XSENSE_PAIRS_MNP foldtopp sump ncs 0 sense_nmos w=68u l=6u ng=4
+XSENSE_PAIRS_MNN foldtopn sumn ncs 0 sense_nmos w=68u l=6u ng=4
+XSENSE_PAIRS_MPP foldbotp sump pcs pcs sense_pmos w=130u l=3u ng=4
+XSENSE_PAIRS_MPN foldbotn sumn pcs pcs sense_pmos w=130u l=3u ng=4
+
 * DIFFERENTIAL BREAK AT THE SUMMING NODES
 VIP SUMPA SUMPF dc 0 ac 0
 VIN SUMNA SUMNF dc 0 ac 0 180
@@ -68,11 +80,11 @@ IL2 0 VPL dc 0 ac 0
 * Only what the figures and the state checks read, so that the plots stay small.
 .save v(vdda) v(cm) v(outp) v(outn) v(sumpa) v(sumna) v(sumpf) v(sumnf)
 .save v(cmctla) v(cmctl) v(vpla) v(vpl) i(vip) i(vin) i(vl1) i(vl2)
-.save @n.xswitch.xmsn.nsg13_hv_nmos[gm] @n.xswitch.xmsp.nsg13_hv_pmos[gm]
-.save @n.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xswitch.xmsp.nsg13_hv_pmos[ids]
-.save @n.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xpairs.xmtp.nsg13_hv_pmos[ids]
-.save @n.xpairs.xmnp.nsg13_hv_nmos[gm] @n.xpairs.xmnn.nsg13_hv_nmos[gm]
-.save @n.xpairs.xmpp.nsg13_hv_pmos[gm] @n.xpairs.xmpn.nsg13_hv_pmos[gm]
+.save @n.xsense_switch_msn.xm.nsg13_hv_nmos[gm] @n.xsense_switch_msp.xm.nsg13_hv_pmos[gm]
+.save @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]
+.save @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]
+.save @n.xsense_pairs_mnp.xm.nsg13_hv_nmos[gm] @n.xsense_pairs_mnn.xm.nsg13_hv_nmos[gm]
+.save @n.xsense_pairs_mpp.xm.nsg13_hv_pmos[gm] @n.xsense_pairs_mpn.xm.nsg13_hv_pmos[gm]
 
 .control
 * INTENDED STATE
@@ -102,8 +114,8 @@ let top = (points - 1) * step
 alterparam cmlevel = 0
 reset
 dc vcms 0 $&top $&step
-let up = switchloop(@n.xswitch.xmsn.nsg13_hv_nmos[gm], @n.xpairs.xmnp.nsg13_hv_nmos[gm], @n.xpairs.xmnn.nsg13_hv_nmos[gm], @n.xswitch.xmsp.nsg13_hv_pmos[gm], @n.xpairs.xmpp.nsg13_hv_pmos[gm], @n.xpairs.xmpn.nsg13_hv_pmos[gm])
-let wrong_up = wrongstate(v(outp), v(outn), @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+let up = switchloop(@n.xsense_switch_msn.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnp.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnn.xm.nsg13_hv_nmos[gm], @n.xsense_switch_msp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpn.xm.nsg13_hv_pmos[gm])
+let wrong_up = wrongstate(v(outp), v(outn), @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply)
 if length(up) = const.points
   let const.switch_loop_up = vecmax(up)
   let const.sweep_wrong = mean(wrong_up) * length(wrong_up)
@@ -116,8 +128,8 @@ setplot const
 alterparam cmlevel = $&top
 reset
 dc vcms $&top 0 -$&step
-let down = switchloop(@n.xswitch.xmsn.nsg13_hv_nmos[gm], @n.xpairs.xmnp.nsg13_hv_nmos[gm], @n.xpairs.xmnn.nsg13_hv_nmos[gm], @n.xswitch.xmsp.nsg13_hv_pmos[gm], @n.xpairs.xmpp.nsg13_hv_pmos[gm], @n.xpairs.xmpn.nsg13_hv_pmos[gm])
-let wrong_down = wrongstate(v(outp), v(outn), @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply)
+let down = switchloop(@n.xsense_switch_msn.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnp.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnn.xm.nsg13_hv_nmos[gm], @n.xsense_switch_msp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpn.xm.nsg13_hv_pmos[gm])
+let wrong_down = wrongstate(v(outp), v(outn), @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply)
 if length(down) = const.points
   let const.switch_loop_down = vecmax(down)
   let const.sweep_wrong = const.sweep_wrong + mean(wrong_down) * length(wrong_down)
@@ -154,7 +166,7 @@ while index < points
   alter vip acmag = 1
   alter vin acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply))
   let va1 = (v(sumpa) - v(sumna)) / 2
   let vx1 = (v(sumpf) - v(sumnf)) / 2
   set voltage_plot = $curplot
@@ -163,7 +175,7 @@ while index < points
   alter iip acmag = 1
   alter iin acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply))
   let ia = -(i(vip) - i(vin)) / 2
   let tv = -{$voltage_plot}.vx1 / {$voltage_plot}.va1
   let ti = (1 - ia) / ia
@@ -187,7 +199,7 @@ while index < points
   alter vsp acmag = 0.5
   alter vsn acmag = 0.5
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply))
   let open_gain = (v(outp) - v(outn)) / (v(sumpa) - v(sumna))
   let open_gain_db = db(open_gain)
   meas ac dc_gain find open_gain_db at=1
@@ -201,14 +213,14 @@ while index < points
   * loop 1
   alter vl1 acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply))
   let va1 = v(cmctla)
   let vx1 = v(cmctl)
   set voltage_plot = $curplot
   alter vl1 acmag = 0
   alter il1 acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply))
   let ia = -i(vl1)
   let tv = -{$voltage_plot}.vx1 / {$voltage_plot}.va1
   let ti = (1 - ia) / ia
@@ -229,14 +241,14 @@ while index < points
   * loop 2
   alter vl2 acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply))
   let va1 = v(vpla)
   let vx1 = v(vpl)
   set voltage_plot = $curplot
   alter vl2 acmag = 0
   alter il2 acmag = 1
   ac dec 20 1 1g
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xout.xmdp.nsg13_hv_nmos[vds], @n.xout.xmdn.nsg13_hv_nmos[vds], @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply))
   let ia = -i(vl2)
   let tv = -{$voltage_plot}.vx1 / {$voltage_plot}.va1
   let ti = (1 - ia) / ia

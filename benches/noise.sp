@@ -1,5 +1,6 @@
 Mintrel noise: input-referred density at 100 kHz from .noise, three source common modes
 .include spice/mintrel.spice
+.include benches/sense.spice
 
 * SUPPLY AND REFERENCE
 VDD VDDA 0 {vdd}
@@ -30,6 +31,13 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
+
+* SENSE REPLICAS
+* Switches and tails at the sizes of XMSN and XMSP in current_switch and XMTN and XMTP in input_pairs
+XSENSE_SWITCH_MSN xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11
+XSENSE_SWITCH_MSP xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11
+XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
+XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
 
 * STARTING GUESS
 * Newton from zero loses its way in the two CMFB loops at some source common modes and ends in
@@ -66,19 +74,19 @@ foreach share 0 0.5 1
   reset
   op
   let const.supply = v(vdda)
-  let const.wrong_each[const.index] = vecmax(wrongstate(v(outp), v(outn), @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
+  let const.wrong_each[const.index] = vecmax(wrongstate(v(outp), v(outn), @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply))
   destroy $curplot
 
   * closed-loop gain at the pins
   ac lin 1 100k 100k
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply))
   let const.gain_each[const.index] = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
   destroy $curplot
 
   * output density divided by the gain at the pins
   * The device terms go to a file for the post, which lists each group's share.
   noise v(outp, outn) vsp lin 1 100k 100k 1
-  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids], @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids], @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids], @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids], const.supply))
+  let const.wrong_each[const.index] = const.wrong_each[const.index] + vecmax(wrongstate(@n.xdut.xout.xmdp.nsg13_hv_nmos[vds], @n.xdut.xout.xmdn.nsg13_hv_nmos[vds], @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply))
   let const.density_each[const.index] = vecmax(onoise_spectrum) / const.gain_each[const.index] * 1e9
   write noise_share_$share
   setplot const

@@ -1,5 +1,6 @@
 Mintrel output common mode and driver current at source common mode 0 and VDDA
 .include spice/mintrel.spice
+.include benches/sense.spice
 
 * SUPPLY AND REFERENCE
 VDD VDDA 0 pwl(0 0 10u {vdd})
@@ -26,12 +27,23 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
+
+* SENSE REPLICAS
+* Switches and tails at the sizes of XMSN and XMSP in current_switch and XMTN and XMTP in input_pairs
+XSENSE_SWITCH_MSN xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11
+XSENSE_SWITCH_MSP xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11
+XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
+XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
+* Loop 1 fast sinks at the sizes of XMCMP and XMCMN in folded_cascode
+XSENSE_FOLD_MCMP xdut.foldbotp xdut.cmctl xdut.xfold.scmp 0 sense_nmos w=18u l=1u ng=3
+XSENSE_FOLD_MCMN xdut.foldbotn xdut.cmctl xdut.xfold.scmn 0 sense_nmos w=18u l=1u ng=3
+
 .options method=gear reltol=1e-4 itl1=1000
 .save v(outp) v(outn) v(vdda) v(xdut.cmctl)
 .save @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] @n.xdut.xout.xmdn.nsg13_hv_nmos[ids]
-.save @n.xdut.xfold.xmcmp.nsg13_hv_nmos[ids] @n.xdut.xfold.xmcmn.nsg13_hv_nmos[ids]
-.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
-.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
+.save @n.xsense_fold_mcmp.xm.nsg13_hv_nmos[ids] @n.xsense_fold_mcmn.xm.nsg13_hv_nmos[ids]
+.save @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]
+.save @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]
 
 .control
 * RESULTS PRESET
@@ -54,12 +66,12 @@ foreach share 0 1
   meas tran vocm_low min vocm from=25u to=29.9u
   meas tran driver_p avg @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] from=25u to=29.9u
   meas tran driver_n avg @n.xdut.xout.xmdn.nsg13_hv_nmos[ids] from=25u to=29.9u
-  meas tran sink_p avg @n.xdut.xfold.xmcmp.nsg13_hv_nmos[ids] from=25u to=29.9u
-  meas tran sink_n avg @n.xdut.xfold.xmcmn.nsg13_hv_nmos[ids] from=25u to=29.9u
-  meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=25u to=29.9u
-  meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=25u to=29.9u
-  meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=25u to=29.9u
-  meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=25u to=29.9u
+  meas tran sink_p avg @n.xsense_fold_mcmp.xm.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran sink_n avg @n.xsense_fold_mcmn.xm.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran switch_n avg @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran switch_p avg @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids] from=25u to=29.9u
+  meas tran tail_n avg @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran tail_p avg @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids] from=25u to=29.9u
   let error = abs(vocm_mean - supply / 2) * 1000
   let driver_p_ua = driver_p * 1e6
   let driver_n_ua = driver_n * 1e6

@@ -1,5 +1,6 @@
 Mintrel start-up: 10 us VDDA ramp, IREF before and after VDDA, three source common modes
 .include spice/mintrel.spice
+.include benches/sense.spice
 
 * SUPPLY AND REFERENCE
 .param late=0
@@ -29,6 +30,13 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
+
+* SENSE REPLICAS
+* Switches and tails at the sizes of XMSN and XMSP in current_switch and XMTN and XMTP in input_pairs
+XSENSE_SWITCH_MSN xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11
+XSENSE_SWITCH_MSP xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11
+XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
+XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
 * IDLE WINDOW PACING
 * ngspice holds one maximum step for a whole transient, so this isolated 93.7 MHz source on 1 pF holds
 * the steps under 1 ns from 40 to 42 us only. The deck measures the largest step in that window.
@@ -38,9 +46,9 @@ CPACE PACE 0 1p
 
 .options method=gear reltol=1e-4 itl1=1000
 .save v(outp) v(outn) v(vdda) i(vpin)
-.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
+.save @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]
 .save @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] @n.xdut.xout.xmdn.nsg13_hv_nmos[ids]
-.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
+.save @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]
 
 .control
 * RESULTS PRESET
@@ -71,12 +79,12 @@ foreach late 0 1
     meas tran supply_run avg v(vdda) from=38u to=39.9u
     meas tran final_p avg v(outp) from=38u to=39.9u
     meas tran final_n avg v(outn) from=38u to=39.9u
-    meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=38u to=39.9u
-    meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=38u to=39.9u
+    meas tran tail_n avg @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] from=38u to=39.9u
+    meas tran tail_p avg @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids] from=38u to=39.9u
     meas tran driver_p avg @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] from=38u to=39.9u
     meas tran driver_n avg @n.xdut.xout.xmdn.nsg13_hv_nmos[ids] from=38u to=39.9u
-    meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=38u to=39.9u
-    meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=38u to=39.9u
+    meas tran switch_n avg @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] from=38u to=39.9u
+    meas tran switch_p avg @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids] from=38u to=39.9u
 
     * start-up time
     let error_p = abs(v(outp) - final_p) - 0.01

@@ -1,5 +1,6 @@
 Mintrel supply current: settled idle current less the network current, three source common modes
 .include spice/mintrel.spice
+.include benches/sense.spice
 
 * SUPPLY AND REFERENCE
 VDD SUPPLY 0 pwl(0 0 10u {vdd})
@@ -29,10 +30,18 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
+
+* SENSE REPLICAS
+* Switches and tails at the sizes of XMSN and XMSP in current_switch and XMTN and XMTP in input_pairs
+XSENSE_SWITCH_MSN xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11
+XSENSE_SWITCH_MSP xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11
+XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
+XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
+
 .options method=gear reltol=1e-4 itl1=1000
 .save i(vpin) i(vsp) i(vsn) v(outp) v(outn) v(vdda)
-.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
-.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
+.save @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]
+.save @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]
 
 .control
 * RESULTS PRESET
@@ -55,10 +64,10 @@ foreach share 0 0.5 1
   let vocm = (v(outp) + v(outn)) / 2
   meas tran vocm_high max vocm from=35u to=39.9u
   meas tran vocm_low min vocm from=35u to=39.9u
-  meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=35u to=39.9u
-  meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=35u to=39.9u
-  meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=35u to=39.9u
-  meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=35u to=39.9u
+  meas tran switch_n avg @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran switch_p avg @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids] from=35u to=39.9u
+  meas tran tail_n avg @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] from=35u to=39.9u
+  meas tran tail_p avg @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids] from=35u to=39.9u
 
   * Current leaving the source pins is what the outputs source into the network from VDDA.
   let sourced = network_p + network_n

@@ -1,5 +1,6 @@
 Mintrel distortion: 2 Vpp differential output at 100 kHz, three source common modes
 .include spice/mintrel.spice
+.include benches/sense.spice
 
 * SUPPLY AND REFERENCE
 VDD VDDA 0 {vdd}
@@ -30,6 +31,13 @@ VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 
+* SENSE REPLICAS
+* Switches and tails at the sizes of XMSN and XMSP in current_switch and XMTN and XMTP in input_pairs
+XSENSE_SWITCH_MSN xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11
+XSENSE_SWITCH_MSP xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11
+XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
+XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
+
 * STARTING GUESS
 * Newton from zero loses its way in the two CMFB loops at some source common modes and ends in
 * the transient operating point, which fails the bench. These are the design levels of the bias,
@@ -42,8 +50,8 @@ XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 .nodeset v(xdut.firstp)={vdd/2} v(xdut.firstn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .options method=gear reltol=1e-5 itl1=1000
 .save v(outp) v(outn) v(vdda)
-.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
-.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
+.save @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]
+.save @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]
 
 .control
 * RESULTS PRESET
@@ -62,10 +70,10 @@ foreach share 0 0.5 1
   let vocm_wave = (v(outp) + v(outn)) / 2
   meas tran supply avg v(vdda) from=10u to=30u
   meas tran vocm avg vocm_wave from=10u to=30u
-  meas tran switch_n_most max @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=10u to=30u
-  meas tran switch_p_most max @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=10u to=30u
-  meas tran tail_n_most max @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=10u to=30u
-  meas tran tail_p_most max @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=10u to=30u
+  meas tran switch_n_most max @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] from=10u to=30u
+  meas tran switch_p_most max @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids] from=10u to=30u
+  meas tran tail_n_most max @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] from=10u to=30u
+  meas tran tail_p_most max @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids] from=10u to=30u
   let wrong = 0
   if abs(vocm - supply / 2) > 0.025
     let wrong = 1

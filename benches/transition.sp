@@ -1,5 +1,6 @@
 Mintrel common-mode pulse in the middle of both switch transitions
 .include spice/mintrel.spice
+.include benches/sense.spice
 
 * SUPPLY AND REFERENCE
 VDD VDDA 0 pwl(0 0 10u {vdd})
@@ -31,6 +32,13 @@ VT1 TRIM1 0 0
 VT0 TRIM0 0 0
 
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
+
+* SENSE REPLICAS
+* Switches and tails at the sizes of XMSN and XMSP in current_switch and XMTN and XMTP in input_pairs
+XSENSE_SWITCH_MSN xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11
+XSENSE_SWITCH_MSP xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11
+XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
+XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
 * IDLE WINDOW PACING
 * ngspice holds one maximum step for a whole transient, so this isolated 93.7 MHz source on 1 pF holds
 * the steps under 1 ns from 51 to 53 us only. The deck measures the largest step in that window.
@@ -42,8 +50,8 @@ CPACE PACE 0 1p
 
 .options method=gear reltol=1e-4 itl1=1000
 .save v(cm) v(outp) v(outn) v(vdda)
-.save @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]
-.save @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]
+.save @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]
+.save @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]
 
 .control
 * RESULTS PRESET
@@ -58,8 +66,8 @@ alterparam ramp = 1
 alterparam pacing = 0
 reset
 tran 50n 180u uic
-meas tran time_n when @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] = 55u td=31u fall=1
-meas tran time_p when @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] = 55u td=31u rise=1
+meas tran time_n when @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] = 55u td=31u fall=1
+meas tran time_p when @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids] = 55u td=31u rise=1
 meas tran level_n find v(cm) at=time_n
 meas tran level_p find v(cm) at=time_p
 let const.levels[0] = level_n
@@ -81,12 +89,12 @@ foreach run 0 1
   meas tran before avg vocm from=25u to=29.9u
   meas tran high max vocm from=40.5u to=50.5u
   meas tran low min vocm from=40.5u to=50.5u
-  meas tran switch_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=25u to=29.9u
-  meas tran switch_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=25u to=29.9u
-  meas tran tail_n avg @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids] from=25u to=29.9u
-  meas tran tail_p avg @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids] from=25u to=29.9u
-  meas tran after_n avg @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] from=48u to=50.5u
-  meas tran after_p avg @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids] from=48u to=50.5u
+  meas tran switch_n avg @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran switch_p avg @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids] from=25u to=29.9u
+  meas tran tail_n avg @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran tail_p avg @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids] from=25u to=29.9u
+  meas tran after_n avg @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] from=48u to=50.5u
+  meas tran after_p avg @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids] from=48u to=50.5u
 
   * idle window at steps under 1 ns
   meas tran swing_cm pp vocm from=51.05u to=53u

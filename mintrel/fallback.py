@@ -20,16 +20,17 @@ CONTRIBUTIONS = re.compile(r"^contributions (\S+) (\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 
 # NOISE GROUPS
-# Matched in order on BLOCK.INSTANCE inside the macro; what no pattern takes is the rest.
-GROUPS = [
-    ("input pairs", r"xpairs\.xm[np][pn]"),
-    ("top sources", r"xfold\.x[mr]t[pn]"),
-    ("tracking sources", r"xfold\.x(mtr|rtr|mtb|rtb|mk[tb])\w*"),
-    ("loop 1 sinks", r"xfold\.x(mcm|rcm|mcs|rcs|ccs)\w*"),
-    ("cascodes", r"xfold\.xmc[pn][pn]"),
-    ("feedback resistors", r"xfeedback\.xr\w+"),
-    ("output stage", r"xout\.\w+"),
-]
+# By block instance inside the macro, because the devices of a drawn block are renumbered on extraction.
+GROUPS = {
+    "xpairs": "input pairs",
+    "xswitch": "current switch",
+    "xfold": "folded cascode",
+    "xdac": "trim DAC",
+    "xfeedback": "feedback resistors",
+    "xout": "output stage",
+    "xcmfb": "CMFB",
+    "xbias": "bias",
+}
 REST = "rest"
 
 
@@ -85,13 +86,13 @@ def read_raw(text: str) -> dict[str, float]:
     return dict(zip(names, values))
 
 
-def instance(name: str) -> str:
-    """BLOCK.INSTANCE inside the macro of a device's noise vector, or the bench device's own name."""
+def block(name: str) -> str:
+    """The block instance inside the macro of a device's noise vector, or the bench's own instance."""
     parts = name.removeprefix("onoise_").split(".")
-    if len(parts) >= 4 and parts[1] == "xdut":
-        return ".".join(parts[2:4])
-    if len(parts) >= 3 and parts[1].startswith("x"):
-        return ".".join(parts[1:3])
+    if len(parts) >= 3 and parts[1] == "xdut":
+        return parts[2]
+    if len(parts) >= 2 and parts[1].startswith("x"):
+        return parts[1]
     return parts[0]
 
 
@@ -102,11 +103,9 @@ def shares(vectors: dict[str, float]) -> dict[str, float]:
     devices = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
     # A device's parts (flicker, thermal, junctions) are named after its total with a suffix.
     totals = [name for name in devices if not any(name != other and name.startswith(other + "_") for other in devices)]
-    power = {group: 0.0 for group, _ in GROUPS} | {REST: 0.0}
+    power = {group: 0.0 for group in GROUPS.values()} | {REST: 0.0}
     for name in totals:
-        where = instance(name)
-        group = next((group for group, pattern in GROUPS if re.fullmatch(pattern, where)), REST)
-        power[group] += vectors[name] ** 2
+        power[GROUPS.get(block(name), REST)] += vectors[name] ** 2
     total = vectors["onoise_spectrum"] ** 2
     if not total > 0:
         raise GarbledFigure(f"output noise of {vectors['onoise_spectrum']}")

@@ -298,16 +298,31 @@ MACRO_OPTIONS = [
 ]
 
 
+# Switch and tail currents come from replicas of XMSN and XMSP (current_switch) and XMTN and XMTP
+# (input_pairs) at their sizes, because the extracted blocks keep no device names.
+SENSE = ROOT / "benches" / "sense.spice"
+REPLICAS = [
+    "xsense_switch_msn xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11",
+    "xsense_switch_msp xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11",
+    "xsense_pairs_mtn xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11",
+    "xsense_pairs_mtp xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11",
+]
+
+
 def write_deck(path, header, netlist, top, guesses=()):
     lines = [
         "* mintrel production trim bench",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{top}"',
+        f'.include "{SENSE}"',
         ".param trim_code=0",
         "",
         "xdut inp inn outp outn iref trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 mintrel",
         *guesses,
+        "",
+        "* SENSE REPLICAS",
+        *REPLICAS,
         "",
         "* SUPPLY AND SHORTED INPUTS",
         "vsupply vdda 0 {vdd}",
@@ -347,10 +362,10 @@ _MEASURE = [
     "let trim_supply = v(vdda)",
     "let trim_level = " + " + ".join(f"abs(v(trim{index}) - v(vdda)*(v(trim{index}) gt trim_half))"
                                       for index in range(6)),
-    "let trim_nswitch = @n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids]",
-    "let trim_pswitch = @n.xdut.xswitch.xmsp.nsg13_hv_pmos[ids]",
-    "let trim_ntail = @n.xdut.xpairs.xmtn.nsg13_hv_nmos[ids]",
-    "let trim_ptail = @n.xdut.xpairs.xmtp.nsg13_hv_pmos[ids]",
+    "let trim_nswitch = @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids]",
+    "let trim_pswitch = @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]",
+    "let trim_ntail = @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids]",
+    "let trim_ptail = @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]",
     "print " + " ".join(_FIELDS),
 ]
 

@@ -96,16 +96,19 @@ def test_noise_shares_follow_the_devices():
 
 
 @pytest.mark.parametrize("where, group", [
-    ("onoise_n.xdut.xfold.xmtp.nsg13_hv_pmos", "top sources"),
-    ("onoise_n.xdut.xfold.xrtn.nr1", "top sources"),
-    ("onoise_n.xdut.xfold.xmtrp.nsg13_hv_pmos", "tracking sources"),
-    ("onoise_n.xdut.xfold.xrtbd.nr1", "tracking sources"),
-    ("onoise_n.xdut.xfold.xmcsn.nsg13_hv_nmos", "loop 1 sinks"),
-    ("onoise_n.xdut.xfold.xrcmp.nr1", "loop 1 sinks"),
-    ("onoise_n.xdut.xfold.xmcpn.nsg13_hv_pmos", "cascodes"),
+    ("onoise_n.xdut.xpairs.xmnp.nsg13_hv_nmos", "input pairs"),
+    ("onoise_n.xdut.xpairs.x17.nsg13_hv_pmos", "input pairs"),
+    ("onoise_n.xdut.xswitch.x3.nsg13_hv_nmos", "current switch"),
+    ("onoise_n.xdut.xfold.xmtp.nsg13_hv_pmos", "folded cascode"),
+    ("onoise_n.xdut.xfold.x40.nr1", "folded cascode"),
+    ("onoise_n.xdut.xdac.x101.nsg13_hv_nmos", "trim DAC"),
+    ("onoise_n.xdut.xfeedback.xrfp1.nr1", "feedback resistors"),
     ("onoise_n.xdut.xout.xmdp.nsg13_hv_nmos", "output stage"),
-    ("onoise_n.xdut.xswitch.xmsn.nsg13_hv_nmos", "rest"),
-    ("onoise_n.xdut.xpairs.xmtn.nsg13_hv_nmos", "rest"),
+    ("onoise_n.xdut.xcmfb.xmdet.nsg13_hv_nmos", "CMFB"),
+    ("onoise_n.xdut.xbias.xmref.nsg13_hv_nmos", "bias"),
+    ("onoise_n.xsense_switch_msn.xm.nsg13_hv_nmos", "rest"),
+    ("onoise_n.xpairs.x5.nsg13_hv_nmos", "input pairs"),
+    ("onoise_rsp", "rest"),
 ])
 def test_noise_groups(where, group):
     vectors = {"onoise_spectrum": 2e-9, where: 2e-9}

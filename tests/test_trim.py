@@ -289,6 +289,16 @@ def test_standin_fallback_fails(tmp_path, capsys):
     assert "OperatingPointError" in printed.err
 
 
+def test_standin_without_switch_net_fails(tmp_path, capsys):
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text(STANDIN.read_text().replace("NSWITCH", "NDRAIN"))
+    setting = environment(tmp_path)
+    assert trim.main(setting, top=renamed) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "OperatingPointError" in printed.err
+
+
 def test_command_fails_without_netlist(tmp_path):
     setting = environment(tmp_path)
     setting["SIGNOFF_NETLIST"] = str(tmp_path / "absent.spice")

@@ -34,9 +34,10 @@ XMN0 BIT0 TRIM5 OUTN VSSA sg13_hv_nmos w=10u l=0.45u
 XRSIGN TRIM5 OUTN VSSA rppd w=0.5u l=204.7u b=0
 
 * CURRENT SWITCHES AND TAILS
-* All held off, so the search sees the intended state of the switches.
-XSWITCH VDDA VSSA standin_switch
-XPAIRS VDDA VSSA standin_tails
+* Tails on through their resistors and switches held off, so the search sees the intended state.
+* The devices have the macro's sizes, which the bench's replicas copy.
+XSWITCH NCS PCS VREFN VREFP VDDA VSSA standin_switch
+XPAIRS NCS PCS TAILN TAILP VDDA VSSA standin_tails
 
 * PIN LOADS
 XRINP INP VSSA VSSA rppd w=0.5u l=192u b=0
@@ -45,12 +46,20 @@ XRIREF IREF VSSA VSSA rppd w=0.5u l=192u b=0
 
 .ends mintrel
 
-.subckt standin_switch VDDA VSSA
-XMSN VSSA VSSA VSSA VSSA sg13_hv_nmos w=1u l=0.5u
-XMSP VDDA VDDA VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+.subckt standin_switch NCS PCS VREFN VREFP VDDA VSSA
+XMSN NSWITCH VREFN NCS VSSA sg13_hv_nmos w=165u l=0.5u ng=11
+XMSP PSWITCH VREFP PCS PCS sg13_hv_pmos w=396u l=0.5u ng=11
+XRNSWITCH NSWITCH VSSA VSSA rppd w=0.5u l=192u b=0
+XRPSWITCH PSWITCH VDDA VSSA rppd w=0.5u l=192u b=0
+XRVREFN VREFN VSSA VSSA rppd w=0.5u l=192u b=0
+XRVREFP VREFP VDDA VSSA rppd w=0.5u l=192u b=0
 .ends standin_switch
 
-.subckt standin_tails VDDA VSSA
-XMTN VSSA VSSA VSSA VSSA sg13_hv_nmos w=1u l=0.5u
-XMTP VDDA VDDA VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+.subckt standin_tails NCS PCS TAILN TAILP VDDA VSSA
+XMTN NCS TAILN VSSA VSSA sg13_hv_nmos w=110u l=2u ng=11
+XMTP PCS TAILP VDDA VDDA sg13_hv_pmos w=330u l=2u ng=11
+XRNCS VDDA NCS VSSA rppd w=0.5u l=192u b=0
+XRPCS PCS VSSA VSSA rppd w=0.5u l=192u b=0
+XRTAILN VDDA TAILN VSSA rppd w=0.5u l=192u b=0
+XRTAILP TAILP VSSA VSSA rppd w=0.5u l=192u b=0
 .ends standin_tails
