@@ -37,6 +37,7 @@ XSENSE_SWITCH_MSN xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l
 XSENSE_SWITCH_MSP xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11
 XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
 XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
+
 * IDLE WINDOW PACING
 * ngspice holds one maximum step for a whole transient, so this isolated 93.7 MHz source on 1 pF holds
 * the steps under 1 ns from 40 to 42 us only. The deck measures the largest step in that window.
