@@ -29,8 +29,12 @@ VT0 TRIM0 0 0
 XDUT INP INN OUTP OUTN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA 0 mintrel
 
 * SENSE REPLICAS
-* Switches and tails at the sizes of XMSN and XMSP in current_switch and XMTN and XMTP in input_pairs
-XSENSE_SWITCH_MSN xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11
+* The n switch current is read from a copy of its PMOS diode, the five units XMPD1 to XMPD5 in
+* current_switch, which carry it and the 0.2 uA keep-alive. A copy of the switch itself misses the
+* switch's own mismatch draw by 4 % rms at full tail, which would void about one sample in a hundred
+* against the limit of 1.1 times the tail.
+XSENSE_SWITCH_MPD xdut.xswitch.nswitch xdut.xswitch.nswitch vdda vdda sense_pmos w=150u l=1u ng=5
+* P switch and tails at the sizes of XMSP in current_switch and XMTN and XMTP in input_pairs
 XSENSE_SWITCH_MSP xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11
 XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
 XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
@@ -42,7 +46,7 @@ XSENSE_FOLD_MCMN xdut.foldbotn xdut.cmctl xdut.xfold.scmn 0 sense_nmos w=18u l=1
 .save v(outp) v(outn) v(vdda) v(xdut.cmctl)
 .save @n.xdut.xout.xmdp.nsg13_hv_nmos[ids] @n.xdut.xout.xmdn.nsg13_hv_nmos[ids]
 .save @n.xsense_fold_mcmp.xm.nsg13_hv_nmos[ids] @n.xsense_fold_mcmn.xm.nsg13_hv_nmos[ids]
-.save @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]
+.save @n.xsense_switch_mpd.xm.nsg13_hv_pmos[ids] @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]
 .save @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]
 
 .control
@@ -68,7 +72,7 @@ foreach share 0 1
   meas tran driver_n avg @n.xdut.xout.xmdn.nsg13_hv_nmos[ids] from=25u to=29.9u
   meas tran sink_p avg @n.xsense_fold_mcmp.xm.nsg13_hv_nmos[ids] from=25u to=29.9u
   meas tran sink_n avg @n.xsense_fold_mcmn.xm.nsg13_hv_nmos[ids] from=25u to=29.9u
-  meas tran switch_n avg @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] from=25u to=29.9u
+  meas tran switch_n avg @n.xsense_switch_mpd.xm.nsg13_hv_pmos[ids] from=25u to=29.9u
   meas tran switch_p avg @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids] from=25u to=29.9u
   meas tran tail_n avg @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids] from=25u to=29.9u
   meas tran tail_p avg @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids] from=25u to=29.9u

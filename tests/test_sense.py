@@ -74,12 +74,17 @@ def replica_checks(text):
         block, device = name.removeprefix("xsense_").split("_")
         where, cell = BLOCKS[block]
         path = next(path for path in scopes if path[-1] == where)
-        real = next(words for words in cells[cell]["lines"] if words[0] == "x" + device)
-        real_nets, real_model, real_parameters = instance(real)
+        # A replica of repeated units (XMPD1 to XMPD5) stands for all of them at once.
+        units = [instance(words) for words in cells[cell]["lines"] if re.fullmatch(f"x{device}\\d*", words[0])]
+        assert units, f"{name} copies no device of {cell}"
+        real_nets, real_model, real_parameters = units[0]
+        assert all(unit[:2] == (real_nets, real_model) for unit in units), f"{name} copies units that differ"
+        assert len({unit[2].get("l") for unit in units}) == 1, f"{name} copies units of different lengths"
         yield name, {
             "model": (model, real_model.replace("sg13_hv_", "sense_")),
             "nets": (nets, [resolve(net, path, scopes) for net in real_nets]),
-            **{key: (size(parameters.get(key, "1")), size(real_parameters.get(key, "1"))) for key in ("w", "l", "ng")},
+            "l": (size(parameters["l"]), size(real_parameters["l"])),
+            **{key: (size(parameters.get(key, "1")), sum(size(unit[2].get(key, "1")) for unit in units)) for key in ("w", "ng")},
         }
 
 
