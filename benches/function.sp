@@ -40,8 +40,8 @@ XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
 * Folded-cascode stack at the sizes of the same devices in folded_cascode
 XSENSE_FOLD_MTP xdut.foldtopp xdut.vtop xdut.xfold.stp vdda sense_pmos w=230u l=1u ng=10
 XSENSE_FOLD_MTN xdut.foldtopn xdut.vtop xdut.xfold.stn vdda sense_pmos w=230u l=1u ng=10
-XSENSE_FOLD_MTRP xdut.foldtopp xdut.tracktop xdut.xfold.strp vdda sense_pmos w=248u l=0.5u ng=20
-XSENSE_FOLD_MTRN xdut.foldtopn xdut.tracktop xdut.xfold.strn vdda sense_pmos w=248u l=0.5u ng=20
+XSENSE_FOLD_MTRP xdut.foldtopp xdut.tracktop xdut.xfold.strp vdda sense_pmos w=236u l=0.5u ng=20
+XSENSE_FOLD_MTRN xdut.foldtopn xdut.tracktop xdut.xfold.strn vdda sense_pmos w=236u l=0.5u ng=20
 XSENSE_FOLD_MCPP xdut.firstp xdut.vcp xdut.foldtopp vdda sense_pmos w=200u l=0.5u ng=20
 XSENSE_FOLD_MCPN xdut.firstn xdut.vcp xdut.foldtopn vdda sense_pmos w=200u l=0.5u ng=20
 XSENSE_FOLD_MCNP xdut.firstp xdut.vcn xdut.foldbotp 0 sense_nmos w=60u l=0.5u ng=12

@@ -47,8 +47,8 @@ XSENSE_PAIRS_MTP pcs tailp vdda vdda sense_pmos w=330u l=2u ng=11
 * Input pairs at the sizes of XMNP, XMNN, XMPP and XMPN in input_pairs
 XSENSE_PAIRS_MNP foldtopp sumpa ncs 0 sense_nmos w=68u l=6u ng=4
 XSENSE_PAIRS_MNN foldtopn sumna ncs 0 sense_nmos w=68u l=6u ng=4
-XSENSE_PAIRS_MPP foldbotp sumpa pcs pcs sense_pmos w=130u l=3u ng=4
-XSENSE_PAIRS_MPN foldbotn sumna pcs pcs sense_pmos w=130u l=3u ng=4
+XSENSE_PAIRS_MPP foldbotp sumpa pcs pcs sense_pmos w=140u l=2.85u ng=4
+XSENSE_PAIRS_MPN foldbotn sumna pcs pcs sense_pmos w=140u l=2.85u ng=4
 
 * DIFFERENTIAL BREAK AT THE SUMMING NODES
 VIP SUMPA SUMPF dc 0 ac 0
