@@ -142,6 +142,8 @@ against 0.52 at tt). The NMOS steering mirror is now 1:2.6, which lowers that pe
 PMOS mirror stays at 1:3 because a smaller ratio there lowered the frequency at source common
 mode 0 more than the peak. The spread is now 24.4 percent at tt.
 
+Both mirrors are now back at 1:3 (see the note on the spread at 1:3).
+
 Supply current at source common mode 0
 --------------------------------------
 
@@ -209,3 +211,96 @@ The singular-matrix notes name nodes that join an rppd unit to a capacitor (the 
 the steering lag) and internal nodes of rppd units, and the rppd models warn of bodies driven past
 their vmax, so the iterates run far outside the rails. The cross lockout removed the latched state
 that the fallback used to find, but not the failure to converge. The cause is not found yet.
+
+Second stable state of the switch loop
+--------------------------------------
+
+At ss_3v0_m40c with IREF before VDDA both switches sat at 726 and 329 uA and the outputs at 0.03 V,
+and a start with both steering mirrors held on latched at all three source common modes. Nothing
+kept the two switches from conducting together, and once both did, the 4 Ib tails pushed both common
+sources past their thresholds, so the state held itself. Moving the thresholds was no way out: the
+n tail loses 1 % of its current below 0.38 to 0.40 V of drain and the p tail below 0.20 to 0.26 V,
+while the switches are fully on 0.25 to 0.27 V from their rails.
+
+We added a cross lockout. Each steering mirror has one more unit (XMLN, XMLP) that draws a fifth of
+its switch's current from the other switch's reference, which is fed with about 8 uA, so a switch
+carrying more than about 40 uA holds the other off. Near mid range the lockout units carry about
+0.04 uA. A slow staircase of the source common mode from 0 to VDDA and back, with IREF early, gives
+the same states both ways at all four corners, with 9 x y at most 0.010 and both switches together
+at most 0.66 uA. A start with both mirrors held on now returns to the intended state. The price is
+a slower recovery from a rail-to-rail common-mode step at tt (0.53 us against 0.22 us).
+
+Spread at 1:3
+-------------
+
+With the NMOS mirror back at 1:3 the unity-gain spread at tt rose to 28.3 %. Three causes were
+found. The n pair's gm rises faster with current (2.2 times at 4 Ib, against 2.05 for the p pair),
+and at a given gm/ID this ratio does not change with W and L, so holding it at 2 would cost about 40 %
+of gm_n. The PMOS unit line in bias ran 9 to 12 % high, because its NMOS feed works at a VDS near
+VDDA - 0.9 V against the reference diode's 0.6 V, so the n pair got 4.3 times its mid current at
+VDDA and the p pair only 3.7 times at VSSA. And the rails balance where gm_n/gm_p is near 0.93.
+
+We drew the p pair at 140u/2.85u, which puts gm_p 8 to 13 % above gm_n at mid range, and the PMOS
+line's feed at 0.92 of a unit. The spread is now 19.6 % at tt and 16.5 % at ss_3v0_105c. Note that
+this departs from the plan's gm_n = gm_p within 5 %. The trim step, which follows gm_in, moved
+with it (dac bench).
+
+Top tracking after the headroom change
+--------------------------------------
+
+With the top tracking degeneration at 0.5 V instead of 0.9 V, the drivers stood at 410 and 422 uA at
+source common mode 0 and VDDA/2 but at 490 uA at VDDA. The tracking outputs now work at a smaller VSD
+than their diode and carry about 5 % more per width than the 10.34 diode widths assumed, so loop 1
+took the excess up with first-stage offset. At 9.85 diode widths the drivers read 389, 401 and 403 uA.
+
+Bench probes on extracted netlists
+----------------------------------
+
+Magic renumbers and splits the devices of a drawn block, so probes such as
+@n.xdut.xswitch.xmsn.nsg13_hv_nmos[ids] fail on the extracted core. Every bench now reads the devices
+of drawn blocks through sense replicas (benches/sense.spice): a kit device of the same W, L and
+fingers whose terminals are unity copies of the real device's nets, with its own mismatch draw turned
+off. On the schematic they read the real devices to 3e-10 %, and on an extracted netlist the sum of
+the fingers to 0.005 %. A test holds every replica to its schematic device. Two failures were met on
+the way:
+
+- the loop bench breaks the loop at the summing nodes, so the pair replicas first sat on the wrong
+  side of the break and the run stopped on a singular matrix,
+- a replica cannot follow its device's mismatch, which put the n switch reading 4 % rms off at the
+  rails and would have voided about a quarter of the 30-sample rails runs, so the rails bench reads
+  the switch current from a replica of its five-unit PMOS diode instead (within 0.7 %).
+
+Net names survive extraction only while netgen matches the block, so a layout that fails LVS
+leaves the replicas on floating nets and the bench stops.
+
+Benches that judge the state
+----------------------------
+
+- A fixed switch limit of 1.1 Ib voided good states, because the p switch carries its whole tail,
+  which ran up to 124.7 uA with mismatch. The limit is now 1.1 times the switch's own tail, read in
+  the same state.
+- .save suppressed the noise vectors, so the noise bench keeps everything (56 MB).
+- ngspice read ``$share.raw`` as one variable name, so the noise share files have no extension.
+- ``let const.x`` only assigns to a vector that exists, so every const vector is created first.
+- ``linearize`` opens a new plot, so the THD bench checks the state before it.
+- ngspice keeps one maximum step for a whole transient, so the idle window is paced by an
+  isolated 93.7 MHz sine on 1 pF, which 20 ns steps cannot alias, and the bench checks that its
+  largest step there is under 1 ns.
+
+Layout
+------
+
+- The nmosHV PCell draws three Activ shapes, and taking a contact square as the active area made
+  the units overlap and shorted every port to the substrate. The extent of all Activ shapes is used.
+- The DAC gate line ran out through the end dummy's gate and shorted TAILN to VSSA. It now rises to
+  a track above the array through a Metal2 jumper.
+- M1.b and V1.c1 errors at the DAC gate pad and line end, fixed by moving the pad 0.04 um out and the
+  via 0.3 um in.
+- The p-pair fingers are 32.5 um tall in two rows, which left P+ more than 20 um from the n-tap ring
+  (LU.a). Tap bars now run across each island between rows.
+- The cparasitic wire loads count as ideal elements in LVS, so they left the drawn schematics.
+- The rppd PCell's l is one stripe, and Magic adds 2 w + 0.18 um for each bend, so a bent 385 um
+  resistor extracted at 400 um. The stripe is now (L - b (2 w + 0.18)) / (b + 1) on the 5 nm grid.
+- The DAC's middle row lay more than 20 um from a substrate tie. The kit's LU.b passed it, because it
+  flags an N+ area only when no part of it is within 20 um, and the row's ends are. Ties now run
+  under the inner rails, and the drawing script checks every part of every N+ area.
