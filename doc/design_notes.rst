@@ -242,8 +242,7 @@ VDDA and the p pair only 3.7 times at VSSA. And the rails balance where gm_n/gm_
 
 We drew the p pair at 140u/2.85u, which puts gm_p 8 to 13 % above gm_n at mid range, and the PMOS
 line's feed at 0.92 of a unit. The spread is now 19.6 % at tt and 16.5 % at ss_3v0_105c. Note that
-this departs from the plan's gm_n = gm_p within 5 %. The trim step, which follows gm_in, moved
-with it (dac bench).
+this departs from the plan's gm_n = gm_p within 5 %.
 
 Top tracking after the headroom change
 --------------------------------------
