@@ -42,6 +42,7 @@ MARGIN = 1.5      # inside a guard ring
 RING = 0.6        # guard ring diffusion width
 WELL = 0.8        # NWell beyond an n-tap ring; the thick-oxide rule asks 0.62
 SPACING = 3.0     # between guard rings
+TALL = 30.0       # finger width above which a row gets its own tie
 
 
 @dataclass(frozen=True)
@@ -201,8 +202,8 @@ def contacts(cell, x0, y0, x1, y1, pitch=0.36):
 class Row:
     """Devices side by side, each terminal dropped by an M2 jumper to its net's M1 track below."""
 
-    def __init__(self, parts):
-        self.parts = parts
+    def __init__(self, parts, tapped=False):
+        self.parts, self.tapped, self.tap = parts, tapped, None
 
     def width(self):
         return sum(size(part)[0] for part in self.parts) + GAP * (len(self.parts) - 1)
@@ -211,6 +212,12 @@ class Row:
         nets = list(dict.fromkeys(net for part in self.parts for net in (part.source, part.drain, part.gate) if net))
         track_y = {net: y + TRACK / 2 + index * TRACK_PITCH for index, net in enumerate(nets)}
         base = y + len(nets) * TRACK_PITCH + 0.9
+
+        # A tapped row has its own tie between the tracks and the devices, for fingers too tall
+        # to lie within 20 um of the ties above and below the row.
+        if self.tapped:
+            self.tap = base - 0.9
+            base += RING + 0.9
         reach = {net: [] for net in nets}
         height = 0
         for part in self.parts:
@@ -435,6 +442,8 @@ def block(name, islands):
                 tie(top, 0, y, right + RING, island.kind)
                 y += RING + 0.6
             height, tracks = row.draw(top, RING + MARGIN, y)
+            if getattr(row, "tap", None) is not None:
+                tie(top, 0, row.tap, right + RING, island.kind)
             for net, track_y, left, far in tracks:
                 end = trunk_x[net] + 0.15 if net in trunk_x else far + 0.15
                 box(top, METAL1, left - 0.15, track_y - TRACK / 2, end, track_y + TRACK / 2)
@@ -558,19 +567,20 @@ def trim_dac():
 
 def input_pairs():
     devices = table("""
-        XMNP  nmos 68  6 4   FOLDTOPP  SUMP   NCS   VSSA
-        XMNN  nmos 68  6 4   FOLDTOPN  SUMN   NCS   VSSA
-        XMPP  pmos 130 3 4   FOLDBOTP  SUMP   PCS   PCS
-        XMPN  pmos 130 3 4   FOLDBOTN  SUMN   PCS   PCS
-        XMTN  nmos 110 2 11  NCS       TAILN  VSSA  VSSA
-        XMTP  pmos 330 2 11  PCS       TAILP  VDDA  VDDA
+        XMNP  nmos 68   6     4   FOLDTOPP  SUMP   NCS   VSSA
+        XMNN  nmos 68   6     4   FOLDTOPN  SUMN   NCS   VSSA
+        XMPP  pmos 140  2.85  4   FOLDBOTP  SUMP   PCS   PCS
+        XMPN  pmos 140  2.85  4   FOLDBOTN  SUMN   PCS   PCS
+        XMTN  nmos 110  2     11  NCS       TAILN  VSSA  VSSA
+        XMTP  pmos 330  2     11  PCS       TAILP  VDDA  VDDA
     """)
 
     # cross-coupled quads of half devices
     def quad(first, second, rail):
         one, two = split(devices[first], 2), split(devices[second], 2)
         end = dummy(replace(one, ng=1, w=one.w / one.ng), rail)
-        return [Row([end, one, two, end]), Row([end, two, one, end])]
+        tapped = max(one.w / one.ng, two.w / two.ng) > TALL
+        return [Row([end, one, two, end], tapped), Row([end, two, one, end], tapped)]
 
     def tail(name, rail):
         device = devices[name]
@@ -627,18 +637,23 @@ def current_switch():
         XMNO11  nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
         XMNO12  nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
         XMNO13  nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO14  nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
+        XMNO15  nmos 8   1   1   NCS       PSWITCHLAG  VSSA  VSSA
         XMNT    nmos 8   1   1   TRACKTOP  PSWITCH     VSSA  VSSA
         XRLP    rppd 1   385 7   PSWITCH   PSWITCHLAG  VSSA
         XRLN    rppd 1   48  1   NSWITCH   NSWITCHLAG  VSSA
         XCLN    cmim 52  52  0   VDDA      NSWITCHLAG  VSSA
+        XMLN    nmos 8   1   1   VREFN     PSWITCH     VSSA  VSSA
+        XMLP    pmos 30  1   1   VREFP     NSWITCH     VDDA  VDDA
         XMKN    pmos 3   10  1   PSWITCH   TAILP       VDDA  VDDA
         XMKP    nmos 1   10  1   NSWITCH   TAILN       VSSA  VSSA
     """)
     fetch(devices.values())
 
-    # mirror units interleaved around the diodes
-    def mirror(prefix, pattern, rail):
+    # mirror units interleaved around the diodes, lockout unit among them
+    def mirror(prefix, lockout, pattern, rail):
         pools = {letter: [device for name, device in devices.items() if name.startswith(prefix + letter)] for letter in "DOT"}
+        pools["L"] = [devices[lockout]]
         units = [pools[letter].pop(0) for letter in pattern]
         if any(pools.values()):
             raise SystemExit(f"{prefix}: the pattern leaves units out")
@@ -651,47 +666,47 @@ def current_switch():
         return Row([end, device, end])
 
     return block("current_switch", [
-        Island("p", "VDDA", [mirror("XMP", "OODOOODOOODTOODOOODOO", "VDDA"), Row([devices["XMKN"]])]),
+        Island("p", "VDDA", [mirror("XMP", "XMLP", "OODOOODOOTDOLOODOOODOO", "VDDA"), Row([devices["XMKN"]])]),
         Island("p", "PCS", [switch("XMSP", "PCS")]),
-        Island("n", "VSSA", [switch("XMSN", "VSSA"), mirror("XMN", "ODOOODOOODTOODOOODO", "VSSA"),
+        Island("n", "VSSA", [switch("XMSN", "VSSA"), mirror("XMN", "XMLN", "OODOOODOOTDOLOODOOODOO", "VSSA"),
                              Row([devices["XMKP"], devices["XRLN"], devices["XRLP"]]), Row([devices["XCLN"]])]),
     ])
 
 
 def folded_cascode():
     devices = table("""
-        XRTP   rppd 3.2  96   1   VDDA      STP       VSSA
-        XRTN   rppd 3.2  96   1   VDDA      STN       VSSA
-        XMTP   pmos 230  1    10  FOLDTOPP  VTOP      STP   VDDA
-        XMTN   pmos 230  1    10  FOLDTOPN  VTOP      STN   VDDA
-        XRTRD  rppd 1    158  3   VDDA      STRD      VSSA
-        XMTRD  pmos 24   0.5  2   TRACKTOP  TRACKTOP  STRD  VDDA
-        XRTRP  rppd 9.31 158  1   VDDA      STRP      VSSA
-        XRTRN  rppd 9.31 158  1   VDDA      STRN      VSSA
-        XMTRP  pmos 223  0.5  20  FOLDTOPP  TRACKTOP  STRP  VDDA
-        XMTRN  pmos 223  0.5  20  FOLDTOPN  TRACKTOP  STRN  VDDA
-        XMCPP  pmos 100  0.5  10  FIRSTP    VCP       FOLDTOPP  VDDA
-        XMCPN  pmos 100  0.5  10  FIRSTN    VCP       FOLDTOPN  VDDA
-        XMCNP  nmos 30   0.5  6   FIRSTP    VCN       FOLDBOTP  VSSA
-        XMCNN  nmos 30   0.5  6   FIRSTN    VCN       FOLDBOTN  VSSA
-        XMCMP  nmos 18   1    3   FOLDBOTP  CMCTL     SCMP  VSSA
-        XMCMN  nmos 18   1    3   FOLDBOTN  CMCTL     SCMN  VSSA
-        XRCMP  rppd 2    77   1   SCMP      VSSA      VSSA
-        XRCMN  rppd 2    77   1   SCMN      VSSA      VSSA
-        XRCS   rppd 1    385  7   CMCTL     CMSLOW    VSSA
-        XCCS   cmim 52   52   0   CMSLOW    VSSA      VSSA
-        XMCSP  nmos 54   1    9   FOLDBOTP  CMSLOW    SCSP  VSSA
-        XMCSN  nmos 54   1    9   FOLDBOTN  CMSLOW    SCSN  VSSA
-        XRCSP  rppd 6    77   1   SCSP      VSSA      VSSA
-        XRCSN  rppd 6    77   1   SCSN      VSSA      VSSA
-        XMTBD  nmos 5.6  0.5  1   TRACKBOT  TRACKBOT  STBD  VSSA
-        XRTBD  rppd 1    158  3   STBD      VSSA      VSSA
-        XMTBP  nmos 58.2 0.5  10  FOLDBOTP  TRACKBOT  STBP  VSSA
-        XMTBN  nmos 58.2 0.5  10  FOLDBOTN  TRACKBOT  STBN  VSSA
-        XRTBP  rppd 10.4 158  1   STBP      VSSA      VSSA
-        XRTBN  rppd 10.4 158  1   STBN      VSSA      VSSA
-        XMKT   nmos 1    10   1   TRACKTOP  TAILN     VSSA  VSSA
-        XMKB   pmos 3    10   1   TRACKBOT  TAILP     VDDA  VDDA
+        XRTP   rppd 4     73   1   VDDA      STP       VSSA
+        XRTN   rppd 4     73   1   VDDA      STN       VSSA
+        XMTP   pmos 230   1    10  FOLDTOPP  VTOP      STP   VDDA
+        XMTN   pmos 230   1    10  FOLDTOPN  VTOP      STN   VDDA
+        XRTRD  rppd 1     90   5   VDDA      STRD      VSSA
+        XMTRD  pmos 24    0.5  2   TRACKTOP  TRACKTOP  STRD  VDDA
+        XRTRP  rppd 9.85  90   1   VDDA      STRP      VSSA
+        XRTRN  rppd 9.85  90   1   VDDA      STRN      VSSA
+        XMTRP  pmos 236   0.5  20  FOLDTOPP  TRACKTOP  STRP  VDDA
+        XMTRN  pmos 236   0.5  20  FOLDTOPN  TRACKTOP  STRN  VDDA
+        XMCPP  pmos 200   0.5  20  FIRSTP    VCP       FOLDTOPP  VDDA
+        XMCPN  pmos 200   0.5  20  FIRSTN    VCP       FOLDTOPN  VDDA
+        XMCNP  nmos 60    0.5  12  FIRSTP    VCN       FOLDBOTP  VSSA
+        XMCNN  nmos 60    0.5  12  FIRSTN    VCN       FOLDBOTN  VSSA
+        XMCMP  nmos 18    1    3   FOLDBOTP  CMCTL     SCMP  VSSA
+        XMCMN  nmos 18    1    3   FOLDBOTN  CMCTL     SCMN  VSSA
+        XRCMP  rppd 2     170  1   SCMP      VSSA      VSSA
+        XRCMN  rppd 2     170  1   SCMN      VSSA      VSSA
+        XRCS   rppd 1     385  7   CMCTL     CMSLOW    VSSA
+        XCCS   cmim 52    52   0   CMSLOW    VSSA      VSSA
+        XMCSP  nmos 54    1    9   FOLDBOTP  CMSLOW    SCSP  VSSA
+        XMCSN  nmos 54    1    9   FOLDBOTN  CMSLOW    SCSN  VSSA
+        XRCSP  rppd 6     170  1   SCSP      VSSA      VSSA
+        XRCSN  rppd 6     170  1   SCSN      VSSA      VSSA
+        XMTBD  nmos 11.2  1    2   TRACKBOT  TRACKBOT  STBD  VSSA
+        XRTBD  rppd 1     130  5   STBD      VSSA      VSSA
+        XMTBP  nmos 116.4 1    20  FOLDBOTP  TRACKBOT  STBP  VSSA
+        XMTBN  nmos 116.4 1    20  FOLDBOTN  TRACKBOT  STBN  VSSA
+        XRTBP  rppd 10.4  130  1   STBP      VSSA      VSSA
+        XRTBN  rppd 10.4  130  1   STBN      VSSA      VSSA
+        XMKT   nmos 1     10   1   TRACKTOP  TAILN     VSSA  VSSA
+        XMKB   pmos 3     10   1   TRACKBOT  TAILP     VDDA  VDDA
     """)
 
     # A B B A halves between dummies; resistor halves in series
