@@ -1,7 +1,7 @@
 CONFIG = signoff/mintrel.toml
-BENCHES = function startup loop settle thd noise supply dac trim transition rails
+BENCHES = function startup loop sweep settle thd noise supply dac trim transition rails
 
-.PHONY: all gmid test signoff typical check crossings clean
+.PHONY: all gmid test signoff typical schematic check crossings clean layout pictures
 
 all: gmid
 
@@ -11,18 +11,20 @@ gmid:
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # Every bench at the typical corner, one after the other; spec/table.md of each run holds its figures.
-typical:
+typical: layout
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 check: test signoff
 
-.PHONY: layout
 layout:
 	python3 layout/draw.py
+
+pictures: layout
+	klayout -zz -r layout/picture.py
 
 # Each configuration's shortest bench once at the range crossings, outside CI; doc/crossings.rst keeps the figures.
 CROSSINGS = ss_3v6_m40c ff_3v0_105c ff_3v6_m40c_rcwcs ss_3v0_105c_rcbcs
@@ -39,6 +41,20 @@ crossings: layout
 	  done; \
 	done
 	for log in build/crossings/*.log; do echo "$$log"; grep '^row' $$log || echo "  no row printed"; done
+
+# The main benches at the typical corner with every block as its schematic, for the comparison
+# with the extracted core in the design notes. The configuration is signoff/mintrel.toml without
+# its layout keys.
+SCHEMATIC_BENCHES = function loop sweep settle noise supply
+
+schematic:
+	mkdir -p build/schematic
+	awk '/^# DRAWN CORE/ {skip = 1} skip && /^\[spice\]/ {skip = 0} !skip' $(CONFIG) > build/schematic/mintrel.toml
+	for bench in $(SCHEMATIC_BENCHES); do \
+	  signoff sim build/schematic/mintrel.toml $$bench --corner tt --out build/schematic/$$bench \
+	    > build/schematic/$$bench.log 2>&1; \
+	done
+	grep -h '^row' build/schematic/*.log
 
 clean:
 	rm -rf build

@@ -93,56 +93,14 @@ IL2 0 VPL dc 0 ac 0
 * Ib, so the limit follows the tail rather than a fixed 121 uA. The drivers' sources sit on VSSA,
 * so their vds is the output voltage, which can still be read after an ac analysis.
 define wrongstate(outp, outn, nswitch, pswitch, ntail, ptail, supply) (abs((outp + outn) / 2 - supply / 2) > 0.025) | (abs(nswitch) > 1.1 * abs(ntail)) | (abs(pswitch) > 1.1 * abs(ptail)) | ((abs(nswitch) > 5u) & (abs(pswitch) > 5u))
-define switchloop(gsn, gnp, gnn, gsp, gpp, gpn) 9 * gsn / (gsn + gnp + gnn) * gsp / (gsp + gpp + gpn)
 
-* SWITCH LOOP UP AND DOWN
-* DC sweeps carry each point's solution to the next, so a second stable state shows in one of the
-* two directions. Each sweep starts from a full operating point at its own end.
-let supply = 0
-let switch_loop_most = 1e99
-let switch_loop_up = 1e99
-let switch_loop_down = 1e99
-let sweep_wrong = 1e99
-op
-let const.supply = v(vdda)
-destroy $curplot
-setplot const
+* STEPS
+* The supply is read from its source. The switch loop sweeps are the sweep bench's, so that an
+* operating point that falls back there voids only the switch loop figure.
+let supply = @vdd[dc]
 let step = 0.1
 let points = floor(supply / step + 1e-6) + 1
 let top = (points - 1) * step
-
-alterparam cmlevel = 0
-reset
-dc vcms 0 $&top $&step
-let up = switchloop(@n.xsense_switch_msn.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnp.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnn.xm.nsg13_hv_nmos[gm], @n.xsense_switch_msp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpn.xm.nsg13_hv_pmos[gm])
-let wrong_up = wrongstate(v(outp), v(outn), @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply)
-if length(up) = const.points
-  let const.switch_loop_up = vecmax(up)
-  let const.sweep_wrong = mean(wrong_up) * length(wrong_up)
-end
-let source_cm = v(cm)
-print source_cm up wrong_up
-destroy $curplot
-
-setplot const
-alterparam cmlevel = $&top
-reset
-dc vcms $&top 0 -$&step
-let down = switchloop(@n.xsense_switch_msn.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnp.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnn.xm.nsg13_hv_nmos[gm], @n.xsense_switch_msp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpn.xm.nsg13_hv_pmos[gm])
-let wrong_down = wrongstate(v(outp), v(outn), @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply)
-if length(down) = const.points
-  let const.switch_loop_down = vecmax(down)
-  let const.sweep_wrong = const.sweep_wrong + mean(wrong_down) * length(wrong_down)
-end
-let source_cm = v(cm)
-print source_cm down wrong_down
-destroy $curplot
-
-setplot const
-let switch_loop_most = switch_loop_up
-if switch_loop_down > switch_loop_most
-  let switch_loop_most = switch_loop_down
-end
 
 * RESULTS PRESET
 * Every step must overwrite its slot, so a step that was never taken keeps 1e99 and voids the bench.
@@ -280,18 +238,6 @@ end
 * VOID ON A MISSING STEP OR A WRONG STATE
 setplot const
 let void = 0
-if abs(switch_loop_up) > 1e98
-  echo "void the upward switch loop sweep did not give $&points points"
-  let void = 1
-end
-if abs(switch_loop_down) > 1e98
-  echo "void the downward switch loop sweep did not give $&points points"
-  let void = 1
-end
-if not (sweep_wrong = 0)
-  echo "void $&sweep_wrong points of the switch loop sweeps are in a wrong state"
-  let void = 1
-end
 let index = 0
 while index < points
   let slots = vector(6)
@@ -322,7 +268,6 @@ while index < points
   let index = index + 1
 end
 
-echo "switch loop gain up $&switch_loop_up down $&switch_loop_down"
 if void = 0
   let ugb_least = vecmin(ugb_each)
   let ugb_mhz = ugb_least / 1e6
@@ -335,7 +280,6 @@ if void = 0
   let pm_diff_least = vecmin(pm_diff_each)
   let pm_one_least = vecmin(pm_one_each)
   let pm_two_least = vecmin(pm_two_each)
-  echo "figure switch_loop_gain $&switch_loop_most"
   echo "figure dc_gain_db $&dc_gain_least"
   echo "figure ugb_mhz $&ugb_mhz"
   echo "figure ugb_spread_pct $&ugb_spread"
