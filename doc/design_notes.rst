@@ -210,7 +210,32 @@ What we tried, each on single operating points at ff_3v6_m40c:
 The singular-matrix notes name nodes that join an rppd unit to a capacitor (the zero-nulling node,
 the steering lag) and internal nodes of rppd units, and the rppd models warn of bodies driven past
 their vmax, so the iterates run far outside the rails. The cross lockout removed the latched state
-that the fallback used to find, but not the failure to converge. The cause is not found yet.
+that the fallback used to find, but not the failure to converge.
+
+A second search on single operating points of the loop bench deck found more:
+
+- The failure is not only cold. Points fail at 3.6 V at tt and ff at 27 C, and converge at 3.3 V
+  at -40 C. At ss_3v0_m40c they fail at source common mode 0, 0.2, 1.0 and 2.0 V.
+- The rppd model is not the cause. With all 43 rppd units as linear resistors the cold points still
+  fail. The vmax warning fires only above about 1e10 V, so it marks Newton iterates that have run
+  away, and the named resistors are where the pivot broke.
+- The fallback state is a true solution. Each block alone, driven at its ports with the fallback
+  voltages, converges, and so does the whole macro with nodesets on every circuit node from the
+  fallback. The trouble is reaching that state.
+- At trim code 0 the DAC's SUM node floats. No group is selected, and the sign switch that is on
+  has its source at 2.1 to 2.8 V with its body at VSSA, so its VGS of 0.8 to 0.9 V is under its
+  body-affected threshold. SUM sees 4.7 MOhm at tt, 130 MOhm at ss_3v0_m40c and 250 MOhm at
+  ff_3v6_m40c at 1 mHz. Taking the DAC out clears the points at low common mode at both cold
+  corners, but not those at 1.0 to 3.0 V. A 0.11 uA bleed into SUM, or the unit gates at VSSA,
+  each cleared one more point only.
+- Forcing the bias outputs, or the tails and tracking lines, or the first-stage outputs, to their
+  fallback values with ideal sources clears a point. Forcing IREF, TAILN, the switch references,
+  CMCTL and VPL does not.
+
+The DAC's floating SUM is a fault of the circuit and stands on signoff/pending. The
+rest points at Newton overshoot at a current-fed gate node whose subthreshold conductance vanishes
+at the iterate, because the kit's PSP transistors carry no voltage limiting in ngspice. The cause is
+not found yet.
 
 Second stable state of the switch loop
 --------------------------------------
@@ -282,6 +307,10 @@ Benches that judge the state
 - ngspice read ``$share.raw`` as one variable name, so the noise share files have no extension.
 - ``let const.x`` only assigns to a vector that exists, so every const vector is created first.
 - ``linearize`` opens a new plot, so the THD bench checks the state before it.
+- On the extracted core at tt, the loop bench printed every figure but was voided, because the
+  first point of its switch loop sweep fell back while every ac operating point converged. The
+  sweeps now form their own bench, so a fallback there voids only switch_loop_gain. Running an
+  operating point before each sweep did not help, as that operating point fell back in turn.
 - ngspice keeps one maximum step for a whole transient, so the idle window is paced by an
   isolated 93.7 MHz sine on 1 pF, which 20 ns steps cannot alias, and the bench checks that its
   largest step there is under 1 ns.
@@ -303,3 +332,37 @@ Layout
 - The DAC's middle row lay more than 20 um from a substrate tie. The kit's LU.b passed it, because it
   flags an N+ area only when no part of it is within 20 um, and the row's ends are. Ties now run
   under the inner rails, and the drawing script checks every part of every N+ area.
+
+Schematic and extraction
+------------------------
+
+The four drawn blocks add 5.1 pF of wiring capacitance in all, 3.3 pF of it in the folded cascode,
+whose source pairs and degeneration are spread in common centroid. At tt the extracted core and
+the schematics give the same gain (1.9998), output common mode (7.2 mV), saturation margin (156.6
+against 156.5 mV), supply current (1.963 against 1.961 mA) and noise (19.0 against 19.1 nV/rtHz),
+and the extracted core settles in 61.2 ns against 61.9 ns. The loop feels the wiring more. The
+unity-gain frequency moves from 58.6 to 58.3 MHz, the differential phase margin from 71.3 to 70.4
+deg, and the common-mode phase margin from 55.1 to 51.5 deg, the largest change between the two views. The README's results table gives both
+views with their runs.
+
+Margins
+-------
+
+We aimed for 10 % of margin at the worst corner. On the extracted core (the README's run S1 and S2)
+the rows with the least margin, and what sets each, are:
+
+- supply_current, 1.963 mA against 2 mA at tt (1.9 %). The two drivers take 0.78 to 0.80 mA of it,
+  held near 390 uA each by loop 1 for the 2 pF loads, and the rest is the pairs' tails, the folded
+  cascode and the bias lines. The aim of 1.8 mA is not reached.
+- noise, 23.7 nV/rtHz against 25 at ss_3v0_105c (5 %), set by the folded-cascode sinks and tracking
+  outputs, whose degeneration is bounded by the 3.0 V stack (see the noise note).
+- rails_driver_most, 463.5 uA against 500 on the worst mismatch sample (7 %), set by the range of
+  loop 1 against the tracking chain's mismatch.
+- pm_cm, 51.5 deg against 45 at tt (14 %), set by loop 1 through its slow sinks, and the row that
+  moved most from schematic to extraction.
+- saturation_margin, 120.0 mV against 100 at ss_3v0_105c (20 %), set by the PMOS cascodes (XMCPP,
+  XMCPN) of the top stack at 3.0 V and mid common mode.
+- ugb_spread, 17.9 % against 25 at tt (28 %), set by the n pair's steeper gm rise at 4 Ib.
+
+The other corners of the loop rows have no figure yet (see the note on cold-corner operating
+points).

@@ -170,7 +170,7 @@ first cut's netlists and sign-off logs. A case marked open is on signoff/pending
    * - 26
      - The n-side steering mirror is 1:2.6.
      - departs from the specification's technique
-     - Both steering mirrors at 1:3, with the top tracking source at ten leg units.
+     - Both steering mirrors at 1:3, with the top tracking source at 9.85 leg units.
      - loop bench, ugb_spread at every corner
    * - 27
      - Two rows with under 2 % margin at tt.
