@@ -7,8 +7,10 @@ resistors, drives a 2 pF cap_cmim sampling capacitor on each output, and accepts
 mode anywhere from VSSA to VDDA. Its offset is trimmed in production by a 6-bit sign-magnitude
 current DAC.
 
-This is the first cut: every block is hand-written SPICE on the kit's devices, simulated as a
-schematic with estimated wire loads. Nothing is drawn yet.
+Every block is hand-written SPICE on the kit's devices. The four blocks that set matching and
+most of the parasitics (input_pairs, current_switch, folded_cascode, trim_dac) are drawn from the
+kit's PCells by one gdstk script, and the macro's benches run on their extracted netlists. Bias,
+output_stage, cmfb and feedback are simulated as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -29,44 +31,97 @@ schematic with estimated wire loads. Nothing is drawn yet.
 
 The summing node on the INP side is fed back from OUTN, so OUTP-OUTN = 2 (INP-INN). Near either
 rail one input pair is switched off and its tail current is steered into the other pair, through
-a 1:3 PMOS mirror near VSSA and a 1:2.6 NMOS mirror near VDDA, which keeps the total gm near
-constant. Tracking sources in the folded cascode follow the steered current so that both cascode
+a 1:3 PMOS mirror near VSSA and a 1:3 NMOS mirror near VDDA, which keeps the total gm near
+constant. A cross lockout unit in each steering mirror lets one conducting switch hold the other
+off, so the switch loop has one operating state. Tracking sources in the folded cascode follow the steered current so that both cascode
 branches stay balanced. Loop 1 of the common-mode feedback holds the first-stage outputs at a
 replica of follower and driver, so each driver keeps 385 uA, and loop 2 sets the outputs at
 VDDA/2 through the output loads.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by the sign-off run that
-CI makes (`signoff run signoff/mintrel.toml` in a clean clone). The limits are the
-specification's. Rows missed at a corner are on signoff/pending; the corners are not worked yet.
+The limits are the specification's. "Extracted" means the four drawn blocks as netlists that
+Magic extracted with wiring capacitance, and bias, output_stage, cmfb and feedback as schematics.
+"Schematic" means every block as its schematic. The runs are:
 
-| Row | Limit | tt | ss_3v0_105c | ss_3v0_m40c | ff_3v6_m40c |
+| Run | Command | View |
+|---|---|---|
+| S1 | `signoff run signoff/mintrel.toml -j 5`, before the switch loop sweeps left the loop bench | extracted |
+| S2 | `signoff sim signoff/mintrel.toml loop --corner tt`, on the current loop bench | extracted |
+| S3 | `make schematic` (function, settle, noise and supply at tt), and its loop bench again after the split | schematic |
+| B1 | `signoff run signoff/BLOCK.toml -j 2` for each drawn block | extracted block |
+
+A figure marked voided was printed by a bench that the sign-off refused, because at least one
+operating point of that bench fell back to ngspice's transient method. Rows that are not met or
+have no figure are on signoff/pending with their reasons.
+
+| Row | Limit | tt | ss_3v0_105c | ss_3v0_m40c | ff_3v6_m40c | Run |
+|---|---|---|---|---|---|---|
+| function_typical, function (gain) | 1.99 to 2.01 | 1.9998 | 1.9995 | 1.9999 | 1.9999 | S1 |
+| output_cm | 25 mV | 7.2 mV | 7.4 mV | 7.1 mV | 7.4 mV | S1 |
+| startup | 20 us | 13.9 us | 14.1 us | 13.9 us | 13.7 us | S1 |
+| dc_gain | 70 dB | 89.1 dB | no figure | no figure | no figure | S2, S1 |
+| ugb | 30 MHz | 58.3 MHz | no figure | no figure | no figure | S2, S1 |
+| ugb_spread | 25 % | 17.9 % | no figure | no figure | no figure | S2, S1 |
+| pm_diff | 55 deg | 70.4 deg | no figure | no figure | no figure | S2, S1 |
+| pm_cm | 45 deg | 51.5 deg | no figure | no figure | no figure | S2, S1 |
+| settling | 200 ns | 61.2 ns | 83.3 ns | 68.5 ns, voided | 46.3 ns, voided | S1 |
+| thd (tt only) | -66 dB | -100.0 dB | | | | S1 |
+| noise | 25 nV/rtHz | 19.0 | 23.7 | 16.3, voided | 15.4, voided | S1 |
+| supply_current (tt only) | 2 mA | 1.963 mA | | | | S1 |
+| trim_step | 0.4 mV | 0.244 mV | 0.309 mV, voided | no figure | no figure | S1 |
+| offset_trimmed (30 samples, tt) | 0.6 mV | 0.116 mV on 29, sample 26 fell back | | | | S1 |
+| offset_trimmed_temp (30 samples, tt) | 2 mV | 0.378 mV on 29 | | | | S1 |
+| offset_drift (stretch, 30 samples, tt) | 5 uV/C | 4.48 uV/C on 29 | | | | S1 |
+| model_offset, model_thd | 0.3 mV, -80 dB | model not built | | | | |
+| transition_pulse (own row) | 1 mV | 0 mV | 0 mV | 0 mV | 0 mV | S1 |
+| saturation_margin (own row) | at least 100 mV | 156.6 mV | 120.0 mV | 140.4 mV | 153.2 mV | S1 |
+| switch_loop_gain (own row) | 0.5 | no figure | no figure | no figure | no figure | S1 |
+| offset_untrimmed_range (own row, 30 samples, tt) | 5.8 mV, 3 sigma | 2.26 mV on 29 | | | | S1 |
+| rails_output_cm (own row, 30 samples, tt) | 25 mV | 11.3 mV | | | | S1 |
+| rails_driver_least, rails_driver_most (own rows) | 300 to 500 uA | 330 to 464 uA | | | | S1 |
+
+The main figures at tt on the schematic (S3) against the extracted core (S1, S2):
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| gain | 1.9998 | 1.9998 |
+| output_cm | 7.2 mV | 7.2 mV |
+| saturation margin | 156.5 mV | 156.6 mV |
+| settling | 61.9 ns | 61.2 ns |
+| noise | 19.1 nV/rtHz | 19.0 nV/rtHz |
+| supply current | 1.961 mA | 1.963 mA |
+| dc_gain, ugb, ugb_spread | 89.1 dB, 58.6 MHz, 18.4 % | 89.1 dB, 58.3 MHz, 17.9 % |
+| pm_diff, pm_cm | 71.3 deg, 55.1 deg | 70.4 deg, 51.5 deg |
+
+## Drawn core
+
+layout/draw.py places the kit's PCells for the four blocks and writes build/layout/NAME.gds
+(`make layout`). Each block has its own sign-off configuration, which runs the kit's DRC deck,
+LVS with Magic and Netgen, extraction with capacitance, and an own row from a block bench that
+loads the block with its next stage. The own rows hold at all four corners (B1).
+
+| Block | Matching | Area | Wiring | Own row | Worst figure |
 |---|---|---|---|---|---|
-| function_typical, function (gain) | 1.99 to 2.01 | 1.9996 | 1.939, missed | 1.953, missed | 1.9996 |
-| output_cm | 25 mV | 7.1 mV | 7.2 mV | 2.0 mV | 7.3 mV |
-| startup | 20 us | 13.5 us | 13.6 us | no figure (latched) | 13.3 us |
-| dc_gain | 70 dB | 82.9 dB | no figure | no figure | no figure |
-| ugb | 30 MHz | 55.7 MHz | no figure | no figure | no figure |
-| ugb_spread | 25 % | 24.4 % | no figure | no figure | no figure |
-| pm_diff | 55 deg | 71.4 deg | no figure | no figure | no figure |
-| pm_cm | 45 deg | 55.8 deg | no figure | no figure | no figure |
-| settling | 200 ns | 65.2 ns | 88.1 ns | no figure | no figure |
-| thd (tt only) | -66 dB | -100.1 dB | | | |
-| noise | 25 nV/rtHz | 20.8 | 26.1, missed | no figure | no figure |
-| supply_current (tt only) | 2 mA | 1.965 mA | | | |
-| trim_step | 0.4 mV | 0.245 mV | 0.307 mV | no figure | no figure |
-| offset_trimmed (30 samples, tt) | 0.6 mV | 0.119 mV | | | |
-| offset_trimmed_temp (30 samples, tt) | 2 mV | 0.463 mV | | | |
-| offset_drift (stretch, 30 samples, tt) | 5 uV/C | 4.76 uV/C | | | |
-| model_offset, model_thd | 0.3 mV, -80 dB | model not built | | | |
-| transition_pulse (own row) | 1 mV | 0 mV | 0 mV | 0.001 mV | 0 mV |
-| rails_output_cm (own row, 30 samples, tt) | 25 mV | 11.6 mV | | | |
-| rails_driver_least, rails_driver_most (own rows) | 300 to 500 uA | 320 to 444 uA | | | |
+| input_pairs | common-centroid quads with dummies, a tie in each p-pair row | 11 686 um2 | 507 fF | input_pairs_gm at least 0.5 mS | 0.569 mS at ss_3v0_105c |
+| current_switch | mirror units interdigitated around their diodes, lockout units among them | 19 394 um2 | 671 fF | current_switch_boost at least 3.2 | 3.89 at ff_3v6_m40c |
+| folded_cascode | source pairs and their degeneration in common centroid | 63 519 um2 | 3 269 fF | folded_cascode_gm at least 0.5 mS | 0.576 mS at ss_3v0_105c |
+| trim_dac | unit array in common centroid about the LSB unit, dummy ring | 8 213 um2 | 675 fF | trim_dac_step at most 0.33 mV | 0.269 mV at ss_3v0_105c |
 
-"No figure" means the bench met an operating point that only ngspice's transient fallback found,
-or a wrong final state. At ss_3v0_m40c source common mode 0 latches the switch loop (9 x y near
-8) with both outputs at 0.03 V, and at ss_3v0_105c the open-loop gain falls to 40 to 59 dB.
+DRC has zero errors and LVS matches for every block. doc/layout_NAME.png shows each block, made
+by layout/picture.py. A planted layout fault (tests/faults/dac_unit_wrong_group.patch, the LSB
+unit drawn on the GROUP2 line) is caught by LVS in the trim_dac configuration, and a planted
+circuit fault (tests/faults/feedback_three_units.patch) by function_typical.
+
+The specification asks for an own script that measures LU.b and the wide-metal spacing rules. The
+sign-off's DRC runs the kit's deck, which holds LU.b and the Metal1 to TopMetal2 wide-spacing
+rules, and the project writes no copy of a check that the sign-off makes. One exception stands on
+signoff/pending with a reason that starts with "tool:": the kit's LU.b passes an N+ area when any
+part of it lies within 20 um of a substrate tie, so layout/draw.py also checks every part of each
+N+ area and stops the drawing if one lies farther.
+
+The range crossings (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against the
+transistors) run outside CI with `make crossings`, and doc/crossings.rst keeps their figures.
 
 ## Ports
 
@@ -84,33 +139,35 @@ or a wrong final state. At ss_3v0_m40c source common mode 0 latches the switch l
 | Path | Content |
 |---|---|
 | spice/ | one subcircuit a block, and mintrel.spice, the top subcircuit |
-| benches/ | plain ngspice decks, one a bench; block_trim_dac.sp is the DAC's own block bench |
+| benches/ | plain ngspice decks, one a bench; block_NAME.sp is a drawn block's own bench, and sense.spice holds the replicas through which benches read devices of the drawn blocks |
+| layout/ | draw.py, the gdstk script that draws the four blocks, pcells.py, which runs the kit's PCells in KLayout, and picture.py, which makes the PNGs in doc/ |
 | mintrel/gmid.py | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos (tt, ss, ff at -40, 27, 105 C) |
 | mintrel/trim.py | the production trim search and the trim bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, design notes and recorded attempts |
+| mintrel/fallback.py | the post step of every bench, which refuses a run with a fallback operating point |
+| signoff/ | the sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
+| crossings/ | configurations for the range crossings, run outside CI |
+| tests/ | pytest cases, and tests/faults/ with the planted faults |
+| doc/ | the design review table, design notes, recorded attempts, the crossings note and the layout pictures |
 
 ## Running
-
-Main job, every bench at the typical corner with a results table in each run's spec/table.md:
-
-```
-make gmid
-make typical
-```
 
 Tests, which is what CI runs:
 
 ```
+make gmid layout
 python3 -m pytest -q tests
-signoff run signoff/mintrel.toml
+for config in signoff/*.toml; do case $config in *.limits.toml) ;; *) signoff run $config -j "$(nproc)" ;; esac; done
 ```
 
-The project needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off tool
-installed on the machine (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which also lists
-every part not built yet. .ci/run installs pytest and numpy from PyPI, builds the gm/ID tables,
-runs both commands and prints signoff/pending.
+Every bench at the typical corner, with a results table in each run's spec/table.md, is
+`make typical`. `make schematic` runs the main benches on the schematics alone, `make crossings`
+the range crossings, and `make pictures` redraws the layout pictures.
 
-A whole CI run in a clean clone with an empty HOME took 559 s (about 9 min) of wall time on this
-machine, 557 s of it in the two test commands.
+The project needs ngspice, KLayout with Python, the IHP SG13G2 kit under $PDK_ROOT, gdstk from PyPI,
+and `signoff`, the sign-off tool installed on the machine (`signoff help`). Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which also lists every part not built yet. .ci/run installs pytest, numpy and
+gdstk from PyPI, draws the layout, runs the tests and every configuration in signoff/, and prints
+signoff/pending.
+
+CI_TIME_PARAGRAPH
