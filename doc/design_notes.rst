@@ -232,7 +232,9 @@ A second search on single operating points of the loop bench deck found more:
   fallback values with ideal sources clears a point. Forcing IREF, TAILN, the switch references,
   CMCTL and VPL does not.
 
-The DAC's floating SUM is a fault of the circuit and stands on signoff/pending. The
+At code 0 no current flows through SUM, so leakage alone holds it about a threshold below VDDA, and
+the simulator sees a node of over 100 MOhm. We added no keeper, because a bleed large enough to
+matter moves the codes next to zero apart, and the 0.11 uA bleed cleared only one more point. The
 rest points at Newton overshoot at a current-fed gate node whose subthreshold conductance vanishes
 at the iterate, because the kit's PSP transistors carry no voltage limiting in ngspice. The cause is
 not found yet.
