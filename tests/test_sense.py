@@ -88,7 +88,16 @@ def replica_checks(text):
         }
 
 
-BENCHES = sorted(path for path in (ROOT / "benches").glob("*.sp") if "xsense_" in path.read_text().lower())
+def deck_text(path):
+    """The deck with the project's own includes in place, as the sign-off inlines them."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\.include\s+(benches/\S+)\s*$", line, re.IGNORECASE)
+        lines.append(deck_text(ROOT / match.group(1)) if match else line)
+    return "\n".join(lines)
+
+
+BENCHES = sorted(path for path in (ROOT / "benches").glob("*.sp") if "xsense_" in deck_text(path).lower())
 
 
 def test_benches_hold_replicas():
@@ -97,7 +106,7 @@ def test_benches_hold_replicas():
 
 @pytest.mark.parametrize("bench", BENCHES, ids=lambda path: path.stem)
 def test_bench_replicas_follow_schematic(bench):
-    for name, pairs in replica_checks(bench.read_text()):
+    for name, pairs in replica_checks(deck_text(bench)):
         for key, (replica, real) in pairs.items():
             assert replica == real, f"{bench.stem} {name} {key}: {replica} against {real}"
 
@@ -114,5 +123,5 @@ def test_trim_replicas_follow_schematic(tmp_path):
 
 def test_no_probe_inside_a_drawn_block():
     drawn = re.compile(r"@n\.(xdut\.)?x(pairs|switch|fold|dac)\.", re.IGNORECASE)
-    for path in [*(ROOT / "benches").glob("*.sp"), ROOT / "mintrel" / "trim.py"]:
+    for path in [*(ROOT / "benches").glob("*.sp"), *(ROOT / "benches").glob("*.spice"), ROOT / "mintrel" / "trim.py"]:
         assert not drawn.search(path.read_text()), f"{path.name} probes a device of a drawn block"
