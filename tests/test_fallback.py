@@ -81,7 +81,7 @@ def test_voids_are_listed():
 # NOISE SHARES
 
 def test_noise_shares_known_answer():
-    shares = fallback.shares(fallback.read_raw(read("noise_shares.raw")))
+    shares = fallback.shares(fallback.read_raw(read("noise_shares.txt")))
     assert shares["input pairs"] == pytest.approx(9 / 25, abs=1e-9)
     assert shares["feedback resistors"] == pytest.approx(16 / 25, abs=1e-9)
     assert sum(shares.values()) == pytest.approx(1, abs=1e-9)
@@ -89,7 +89,7 @@ def test_noise_shares_known_answer():
 
 
 def test_noise_shares_follow_the_devices():
-    vectors = fallback.read_raw(read("noise_shares.raw"))
+    vectors = fallback.read_raw(read("noise_shares.txt"))
     vectors["onoise_n.xdut.xpairs.xmnp.nsg13_hv_nmos"], vectors["onoise_n.xdut.xfeedback.xrfp1.nr1"] = 4e-9, 3e-9
     shares = fallback.shares(vectors)
     assert (shares["input pairs"], shares["feedback resistors"]) == pytest.approx((16 / 25, 9 / 25), abs=1e-9)
@@ -116,27 +116,27 @@ def test_noise_groups(where, group):
 
 
 def test_noise_that_does_not_add_up_raises():
-    vectors = fallback.read_raw(read("noise_shares.raw"))
+    vectors = fallback.read_raw(read("noise_shares.txt"))
     vectors["onoise_spectrum"] = 10e-9
     with pytest.raises(fallback.GarbledFigure):
         fallback.shares(vectors)
 
 
 def test_garbled_noise_file_raises():
-    text = read("noise_shares.raw").replace("4.000000000000000e-09", "4.0x0e-09", 1)
+    text = read("noise_shares.txt").replace("4.000000000000000e-09", "4.0x0e-09", 1)
     with pytest.raises(fallback.GarbledFigure):
         fallback.read_raw(text)
 
 
 def test_short_noise_file_raises():
-    text = read("noise_shares.raw")
+    text = read("noise_shares.txt")
     with pytest.raises(fallback.GarbledFigure):
         fallback.read_raw(text[:text.index("Values:") + 40])
 
 
 def test_post_lists_shares(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text("contributions cm_share_0 noise_share_0\nfigure en_nv 20.8\n")
-    (tmp_path / "noise_share_0").write_text(read("noise_shares.raw"))
+    (tmp_path / "noise_share_0").write_text(read("noise_shares.txt"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert fallback.main() == 0
     printed = capsys.readouterr().out.splitlines()
