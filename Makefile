@@ -43,18 +43,11 @@ crossings: layout
 	for log in build/crossings/*.log; do echo "$$log"; grep '^row' $$log || echo "  no row printed"; done
 
 # The main benches at the typical corner with every block as its schematic, for the comparison
-# with the extracted core in the design notes. The configuration is signoff/mintrel.toml without
-# its layout keys.
+# with the extracted core in the design notes.
 SCHEMATIC_BENCHES = function loop sweep settle noise supply
 
 schematic:
-	mkdir -p build/schematic
-	awk '/^# DRAWN CORE/ {skip = 1} skip && /^\[spice\]/ {skip = 0} !skip' $(CONFIG) > build/schematic/mintrel.toml
-	for bench in $(SCHEMATIC_BENCHES); do \
-	  signoff sim build/schematic/mintrel.toml $$bench --corner tt --out build/schematic/$$bench \
-	    > build/schematic/$$bench.log 2>&1; \
-	done
-	grep -h '^row' build/schematic/*.log
+	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --corner tt --out build/schematic
 
 clean:
 	rm -rf build

@@ -3,8 +3,11 @@ Mintrel trim steps: output offset over the 63 codes, inputs shorted at VDDA/2
 .include benches/sense.spice
 
 * SUPPLY AND REFERENCE
-VDD VDDA 0 {vdd}
-IREF VDDA IREF 10u
+* The ramps run only while levels is 1, in the levels transient, and every other analysis sees the
+* dc values.
+.param levels=0
+VDD VDDA 0 dc {vdd} pwl(0 {vdd*(1-levels)} 10u {vdd})
+IREF VDDA IREF dc 10u pwl(0 {10u*(1-levels)} 1u {10u*(1-levels)} 2u 10u)
 RREF VDDA IREF 10meg
 CREF VDDA IREF 1p
 
@@ -43,15 +46,19 @@ XSENSE_PAIRS_MTN xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11
 XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
 
 * STARTING GUESS
-* Newton from zero loses its way in the two CMFB loops at some source common modes and ends in
-* the transient operating point, which fails the bench. These are the design levels of the bias,
-* cascode, summing and first-stage lines.
-.nodeset v(xdut.tailn)=0.8 v(xdut.tailp)={vdd-0.87} v(xdut.vrefn)=0.96 v(xdut.vrefp)={vdd-0.89}
-.nodeset v(xdut.vtop)={vdd-1.64} v(xdut.vcp)={vdd-1.99} v(xdut.vcn)=2.22
-.nodeset v(xdut.foldtopp)={vdd-0.94} v(xdut.foldtopn)={vdd-0.94} v(xdut.foldbotp)=1.23 v(xdut.foldbotn)=1.23
-.nodeset v(xdut.cmctl)=1.66 v(xdut.vpl)={vdd-1.3}
+* Each bench sets these levels from its levels transient, because fixed tt levels left Newton lost
+* at 3.6 V and at the cold corners. The defaults are the tt levels.
+.param level_tailn=0.8 level_tailp={vdd-0.87} level_vrefn=0.96 level_vrefp={vdd-0.89}
+.param level_vtop={vdd-1.64} level_vcp={vdd-1.99} level_vcn=2.22 level_foldtopp={vdd-0.94} level_foldbotp=1.23
+.param level_cmctl=1.66 level_vpl={vdd-1.3} level_firstp=1.58 level_ncs=0.3 level_pcs={vdd-0.3}
+.param level_tracktop={vdd-0.9} level_trackbot=0.9
+.nodeset v(xdut.tailn)={level_tailn} v(xdut.tailp)={level_tailp} v(xdut.vrefn)={level_vrefn} v(xdut.vrefp)={level_vrefp}
+.nodeset v(xdut.vtop)={level_vtop} v(xdut.vcp)={level_vcp} v(xdut.vcn)={level_vcn}
+.nodeset v(xdut.foldtopp)={level_foldtopp} v(xdut.foldtopn)={level_foldtopp} v(xdut.foldbotp)={level_foldbotp} v(xdut.foldbotn)={level_foldbotp}
+.nodeset v(xdut.ncs)={level_ncs} v(xdut.pcs)={level_pcs} v(xdut.tracktop)={level_tracktop} v(xdut.trackbot)={level_trackbot}
+.nodeset v(xdut.cmctl)={level_cmctl} v(xdut.vpl)={level_vpl}
 .nodeset v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2}
-.nodeset v(xdut.firstp)={vdd/2} v(xdut.firstn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xdut.firstp)={level_firstp} v(xdut.firstn)={level_firstp} v(outp)={vdd/2} v(outn)={vdd/2}
 .options method=gear reltol=1e-4 itl1=1000
 
 .control
@@ -65,6 +72,38 @@ define wrongstate(outp, outn, nswitch, pswitch, ntail, ptail, supply) (abs((outp
 * Every code must overwrite its slot, so a code that was never read keeps 1e99 and voids the bench.
 let offset_each = unitvec(63) * 1e99
 let wrong_each = unitvec(63) * 1e99
+* LEVELS TRANSIENT
+* A power-up, and for the common-mode benches a slow ramp of the source common mode, give each nodeset
+* its level. The transient starts from zero with uic, so it needs no operating point of its own.
+set level_nodes = ( tailn tailp vrefn vrefp vtop vcp vcn foldtopp foldbotp cmctl vpl firstp ncs pcs tracktop trackbot )
+foreach node $level_nodes
+  let level_$node = unitvec(2) * 1e99
+end
+alterparam levels = 1
+reset
+tran 20n 26u uic
+let slot = 0
+foreach at 24u 25u
+  foreach node $level_nodes
+    let level = 1e99
+    meas tran level find v(xdut.$node) at=$at
+    let const.level_{$node}[slot] = level
+  end
+  let slot = slot + 1
+end
+destroy $curplot
+setplot const
+alterparam levels = 0
+foreach node $level_nodes
+  if vecmax(level_$node) > 1e98
+    echo "void the levels transient gave no level of $node"
+  end
+end
+
+foreach node $level_nodes
+  let level_now = level_{$node}[1]
+  alterparam level_{$node} = $&level_now
+end
 let index = 0
 let code = -31
 while code <= 31

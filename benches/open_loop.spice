@@ -1,12 +1,14 @@
 * SUPPLY AND REFERENCE
-VDD VDDA 0 {vdd}
-IREF VDDA IREF 10u
+* The ramps serve only the levels transient, every other analysis takes the dc values.
+VDD VDDA 0 dc {vdd} pwl(0 0 10u {vdd})
+IREF VDDA IREF dc 10u pwl(0 0 1u 0 2u 10u)
 RREF VDDA IREF 10meg
 CREF VDDA IREF 1p
 
 * SOURCE
-.param cmlevel=0
-VCMS CM 0 {cmlevel}
+* The levels transient powers up at source common mode 0 and then ramps it slowly to VDDA.
+.param cmlevel=0 levels_start=25u levels_ramp=50u
+VCMS CM 0 dc {cmlevel} pwl(0 0 {levels_start} 0 {levels_start+levels_ramp} {vdd})
 VSP SP CM dc 0 ac 0
 VSN SN CM dc 0 ac 0 180
 RSP SP INP 50
@@ -62,20 +64,26 @@ VL2 VPLA VPL dc 0 ac 0
 IL2 0 VPL dc 0 ac 0
 
 * STARTING GUESS
-* Newton from zero loses its way in the two CMFB loops at some source common modes and ends in
-* the transient operating point, which fails the bench. These are the design levels of the bias,
-* cascode, summing and first-stage lines.
-.nodeset v(tailn)=0.8 v(tailp)={vdd-0.87} v(vrefn)=0.96 v(vrefp)={vdd-0.89}
-.nodeset v(vtop)={vdd-1.64} v(vcp)={vdd-1.99} v(vcn)=2.22
-.nodeset v(foldtopp)={vdd-0.94} v(foldtopn)={vdd-0.94} v(foldbotp)=1.23 v(foldbotn)=1.23
-.nodeset v(cmctl)=1.66 v(cmctla)=1.66 v(vpl)={vdd-1.3} v(vpla)={vdd-1.3}
+* Each bench sets these levels at every source common mode from its levels transient, because
+* fixed tt levels left Newton lost at 3.6 V and at the cold corners. The defaults are the tt levels.
+.param level_tailn=0.8 level_tailp={vdd-0.87} level_vrefn=0.96 level_vrefp={vdd-0.89}
+.param level_vtop={vdd-1.64} level_vcp={vdd-1.99} level_vcn=2.22 level_foldtopp={vdd-0.94} level_foldbotp=1.23
+.param level_cmctl=1.66 level_vpl={vdd-1.3} level_firstp=1.58 level_ncs=0.3 level_pcs={vdd-0.3}
+.param level_tracktop={vdd-0.9} level_trackbot=0.9
+.nodeset v(tailn)={level_tailn} v(tailp)={level_tailp} v(vrefn)={level_vrefn} v(vrefp)={level_vrefp}
+.nodeset v(vtop)={level_vtop} v(vcp)={level_vcp} v(vcn)={level_vcn}
+.nodeset v(foldtopp)={level_foldtopp} v(foldtopn)={level_foldtopp} v(foldbotp)={level_foldbotp} v(foldbotn)={level_foldbotp}
+.nodeset v(ncs)={level_ncs} v(pcs)={level_pcs} v(tracktop)={level_tracktop} v(trackbot)={level_trackbot}
+.nodeset v(cmctl)={level_cmctl} v(cmctla)={level_cmctl} v(vpl)={level_vpl} v(vpla)={level_vpl}
 .nodeset v(sumpa)={(2*cmlevel+vdd/2)/3} v(sumna)={(2*cmlevel+vdd/2)/3} v(sumpf)={(2*cmlevel+vdd/2)/3} v(sumnf)={(2*cmlevel+vdd/2)/3}
-.nodeset v(firstp)={vdd/2} v(firstn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(firstp)={level_firstp} v(firstn)={level_firstp} v(outp)={vdd/2} v(outn)={vdd/2}
 .options method=gear reltol=1e-4 itl1=1000
 
 * SAVED VECTORS
 * Only what the figures and the state checks read, so that the plots stay small.
 .save v(vdda) v(cm) v(outp) v(outn) v(sumpa) v(sumna) v(sumpf) v(sumnf)
+.save v(tailn) v(tailp) v(vrefn) v(vrefp) v(vtop) v(vcp) v(vcn) v(foldtopp) v(foldbotp) v(firstp)
+.save v(ncs) v(pcs) v(tracktop) v(trackbot)
 .save v(cmctla) v(cmctl) v(vpla) v(vpl) i(vip) i(vin) i(vl1) i(vl2)
 .save @n.xsense_switch_msn.xm.nsg13_hv_nmos[gm] @n.xsense_switch_msp.xm.nsg13_hv_pmos[gm]
 .save @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids] @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]

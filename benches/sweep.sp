@@ -23,6 +23,36 @@ let step = 0.1
 let points = floor(supply / step + 1e-6) + 1
 let top = (points - 1) * step
 
+* LEVELS TRANSIENT
+* A power-up and a slow ramp of the source common mode give each nodeset its level at every step.
+* The transient starts from zero with uic, so it needs no operating point of its own.
+set level_nodes = ( tailn tailp vrefn vrefp vtop vcp vcn foldtopp foldbotp cmctl vpl firstp ncs pcs tracktop trackbot )
+foreach node $level_nodes
+  let level_$node = unitvec(points) * 1e99
+end
+tran 20n 76u uic
+let index = 0
+while index < points
+  let at_time = 25u + 50u * index * step / supply
+  foreach node $level_nodes
+    let level = 1e99
+    meas tran level find v($node) at=$&at_time
+    let const.level_{$node}[index] = level
+  end
+  let index = index + 1
+end
+destroy $curplot
+setplot const
+foreach node $level_nodes
+  if vecmax(level_$node) > 1e98
+    echo "void the levels transient gave no level of $node"
+  end
+end
+
+foreach node $level_nodes
+  let level_now = level_{$node}[0]
+  alterparam level_{$node} = $&level_now
+end
 alterparam cmlevel = 0
 reset
 dc vcms 0 $&top $&step
@@ -37,6 +67,10 @@ print source_cm up wrong_up
 destroy $curplot
 
 setplot const
+foreach node $level_nodes
+  let level_now = level_{$node}[points - 1]
+  alterparam level_{$node} = $&level_now
+end
 alterparam cmlevel = $&top
 reset
 dc vcms $&top 0 -$&step

@@ -187,57 +187,46 @@ and the feedback resistors at about 12 nV/rtHz, all input-referred. The loop 1 s
 times the area with the same W/L, which left 24.3 nV/rtHz at source common mode 0 and 24.0 at VDDA.
 The margin is small because the top degeneration had to come down to 0.55 V for headroom.
 
-Operating points that fall back at the cold corners
+Operating points that fell back at the cold corners
 ---------------------------------------------------
 
-This failure is open. At ff_3v6_m40c and ss_3v0_m40c Newton, gmin stepping and source stepping
-fail at most source common modes, and ngspice falls back to its transient operating point. The
-fallback reaches the intended state (both outputs at VDDA/2, one switch on at the rails, both off in
-the middle), and so does every start-up transient, but the benches refuse any operating point that
-fell back, so the loop, noise and DAC benches print no figure there. At ss_3v0_105c about one step
-in ten falls back in the loop bench.
+At ff_3v6_m40c and ss_3v0_m40c Newton, gmin stepping and source stepping failed at most source
+common modes, and ngspice fell back to its transient operating point, so the loop, sweep, noise,
+settle and DAC benches printed no figure there. The same happened at tt at 3.6 V, while tt at
+3.3 V and -40 C at 3.3 V converged.
 
-What we tried, each on single operating points at ff_3v6_m40c:
+The cause was the benches' starting guess. Every bench set its nodesets to fixed tt levels at
+3.3 V. The first-stage outputs were guessed at VDDA/2, but they sit at one follower and one driver
+VGS above VSSA (1.49 V at ff_3v6_m40c, 1.58 V at tt, 1.78 V at ss_3v0_m40c), so the guess was 0.22
+V off at 3.6 V. The bias lines move by up to 0.8 V between the cold corners (VTOP at 2.05 V at
+ff_3v6_m40c and 1.20 V at ss_3v0_m40c), and near a rail the cross lockout pulls the idle switch's
+reference to the other rail (VREFP at VDDA - 0.04 V at source common mode 0.2 V). Once the first
+Newton run missed, gmin stepping followed a branch with the first-stage outputs near VDDA, which
+exists only while gmin is above about 6e-8 S, and source stepping stopped on states that the
+circuit really has at low supply. A slow supply sweep at source common mode 0.2 V shows them:
 
-- ideal resistors in place of one group of rppd units (input, feedback or zero-nulling): single
-  points converged, others did not,
-- rshunt, a smaller gmin, more gmin and source steps, itl1=5000: no change in the count,
-- nodesets at the design levels read from a start-up transient: no change at ff_3v6_m40c,
-  while at tt they converge as before,
-- a converged operating point at 27 C as the start for -40 C: ngspice starts each operating point
-  afresh, so this did not help.
+- Below 2.28 V at tt and 2.59 V at ss_3v0_m40c the lockout holds the n switch off at source common
+  mode 0.2 V, which turns the bottom tracking off and starves the p pair.
+- At ss_3v0_m40c the outputs stay near VSSA until the supply reaches 2.71 V.
 
-The singular-matrix notes name nodes that join an rppd unit to a capacitor (the zero-nulling node,
-the steering lag) and internal nodes of rppd units, and the rppd models warn of bodies driven past
-their vmax, so the iterates run far outside the rails. The cross lockout removed the latched state
-that the fallback used to find, but not the failure to converge.
+Both are below the specification's 3.0 V and are left as they are. The start-up bench ramps the
+supply over 10 us and reaches the intended state at every corner.
 
-A second search on single operating points of the loop bench deck found more:
+Each bench now starts with a levels transient. It powers the macro up from zero with uic, which
+needs no operating point, and then ramps the source common mode slowly from 0 to VDDA. The level of
+each nodeset node (bias, tail, reference, cascode, folding, first-stage and tracking lines) is read
+at every common mode the bench visits and set with alterparam before that operating point. The trim
+script does the same at each temperature it reads. The nodesets stay simulation aids: every figure
+still comes from a converged operating point, which the benches check for the intended state, and
+any fallback still voids the bench. With the levels, the loop, sweep, noise, settle and DAC benches
+converged at every point at both cold corners, each run once with signoff sim.
 
-- The failure is not only cold. Points fail at 3.6 V at tt and ff at 27 C, and converge at 3.3 V
-  at -40 C. At ss_3v0_m40c they fail at source common mode 0, 0.2, 1.0 and 2.0 V.
-- The rppd model is not the cause. With all 43 rppd units as linear resistors the cold points still
-  fail. The vmax warning fires only above about 1e10 V, so it marks Newton iterates that have run
-  away, and the named resistors are where the pivot broke.
-- The fallback state is a true solution. Each block alone, driven at its ports with the fallback
-  voltages, converges, and so does the whole macro with nodesets on every circuit node from the
-  fallback. The trouble is reaching that state.
-- At trim code 0 the DAC's SUM node floats. No group is selected, and the sign switch that is on
-  has its source at 2.1 to 2.8 V with its body at VSSA, so its VGS of 0.8 to 0.9 V is under its
-  body-affected threshold. SUM sees 4.7 MOhm at tt, 130 MOhm at ss_3v0_m40c and 250 MOhm at
-  ff_3v6_m40c at 1 mHz. Taking the DAC out clears the points at low common mode at both cold
-  corners, but not those at 1.0 to 3.0 V. A 0.11 uA bleed into SUM, or the unit gates at VSSA,
-  each cleared one more point only.
-- Forcing the bias outputs, or the tails and tracking lines, or the first-stage outputs, to their
-  fallback values with ideal sources clears a point. Forcing IREF, TAILN, the switch references,
-  CMCTL and VPL does not.
-
-At code 0 no current flows through SUM, so leakage alone holds it about a threshold below VDDA, and
-the simulator sees a node of over 100 MOhm. We added no keeper, because a bleed large enough to
-matter moves the codes next to zero apart, and the 0.11 uA bleed cleared only one more point. The
-rest points at Newton overshoot at a current-fed gate node whose subthreshold conductance vanishes
-at the iterate, because the kit's PSP transistors carry no voltage limiting in ngspice. The cause is
-not found yet.
+Earlier searches that did not find the cause are kept in the attempts. They showed that the rppd
+models are not the cause (all 43 units as linear resistors still failed), that the fallback state
+is a true solution, and that at trim code 0 the DAC's SUM node floats. At code 0 no current flows
+through SUM, so leakage alone holds it about a threshold below VDDA, and the simulator sees a node
+of over 100 MOhm. We added no keeper, because a bleed large enough to matter moves the codes next to
+zero apart.
 
 Second stable state of the switch loop
 --------------------------------------

@@ -158,10 +158,12 @@ first cut's netlists and sign-off logs. A case marked open is on signoff/pending
    * - 24
      - Operating points fall back at ff_3v6_m40c.
      - no figure at ff_3v6_m40c
-     - Held, open. The fallback now reaches the intended state, but Newton and stepping still
-       fail at ff_3v6_m40c and ss_3v0_m40c. See the design note on cold-corner operating points.
-     - loop, noise and DAC benches at the cold corners; the fallback post script voids any run
-       that fell back
+     - The cause was the benches' fixed tt nodesets, with the first-stage outputs guessed at
+       VDDA/2. Every bench now sets its nodesets from a levels transient at its own corner and
+       common mode, and the trim script at each temperature. See the design note on cold-corner
+       operating points.
+     - loop, sweep, noise, settle and DAC benches and the trim bench at every corner; the fallback
+       post script voids any run that fell back; tests/test_trim.py on missing and garbled levels
    * - 25
      - The loop bench holds 5.8 GB at one corner.
      - CI fails or swaps

@@ -286,16 +286,27 @@ def _bit(index):
 
 
 # Newton from zero loses its way in the two CMFB loops and ends in the transient operating point,
-# which the search rejects, so it starts from the design levels of the bias and signal lines.
+# which the search rejects. Fixed tt levels were not enough at 3.6 V and at the cold corners, so each
+# session powers the macro up in a short transient at its temperature and takes the nodesets from it.
+LEVEL_NODES = ["tailn", "tailp", "vrefn", "vrefp", "vtop", "vcp", "vcn", "foldtopp", "foldbotp", "cmctl", "vpl",
+               "firstp", "ncs", "pcs", "tracktop", "trackbot"]
+LEVELS_AT = "25u"
 MACRO_OPTIONS = [
     ".options method=gear reltol=1e-4 itl1=1000",
-    ".nodeset v(xdut.tailn)=0.8 v(xdut.tailp)={vdd-0.87} v(xdut.vrefn)=0.96 v(xdut.vrefp)={vdd-0.89}",
-    ".nodeset v(xdut.vtop)={vdd-1.64} v(xdut.vcp)={vdd-1.99} v(xdut.vcn)=2.22",
-    ".nodeset v(xdut.foldtopp)={vdd-0.94} v(xdut.foldtopn)={vdd-0.94} v(xdut.foldbotp)=1.23 v(xdut.foldbotn)=1.23",
-    ".nodeset v(xdut.cmctl)=1.66 v(xdut.vpl)={vdd-1.3}",
+    ".param level_tailn=0.8 level_tailp={vdd-0.87} level_vrefn=0.96 level_vrefp={vdd-0.89}",
+    ".param level_vtop={vdd-1.64} level_vcp={vdd-1.99} level_vcn=2.22 level_foldtopp={vdd-0.94} level_foldbotp=1.23",
+    ".param level_cmctl=1.66 level_vpl={vdd-1.3} level_firstp=1.58 level_ncs=0.3 level_pcs={vdd-0.3}",
+    ".param level_tracktop={vdd-0.9} level_trackbot=0.9",
+    ".nodeset v(xdut.tailn)={level_tailn} v(xdut.tailp)={level_tailp} v(xdut.vrefn)={level_vrefn} v(xdut.vrefp)={level_vrefp}",
+    ".nodeset v(xdut.vtop)={level_vtop} v(xdut.vcp)={level_vcp} v(xdut.vcn)={level_vcn}",
+    ".nodeset v(xdut.foldtopp)={level_foldtopp} v(xdut.foldtopn)={level_foldtopp} v(xdut.foldbotp)={level_foldbotp} v(xdut.foldbotn)={level_foldbotp}",
+    ".nodeset v(xdut.ncs)={level_ncs} v(xdut.pcs)={level_pcs} v(xdut.tracktop)={level_tracktop} v(xdut.trackbot)={level_trackbot}",
+    ".nodeset v(xdut.cmctl)={level_cmctl} v(xdut.vpl)={level_vpl}",
     ".nodeset v(xdut.sump)={vdd/2} v(xdut.sumn)={vdd/2}",
-    ".nodeset v(xdut.firstp)={vdd/2} v(xdut.firstn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}",
+    ".nodeset v(xdut.firstp)={level_firstp} v(xdut.firstn)={level_firstp} v(outp)={vdd/2} v(outn)={vdd/2}",
 ]
+_LEVEL = re.compile(r"^(level_\w+)\s*=\s*(\S+)\s*$")
+_NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 
 
 # Switch and tail currents come from replicas of XMSN and XMSP (current_switch) and XMTN and XMTP
@@ -316,7 +327,7 @@ def write_deck(path, header, netlist, top, guesses=()):
         f'.include "{netlist}"',
         f'.include "{top}"',
         f'.include "{SENSE}"',
-        ".param trim_code=0",
+        ".param trim_code=0 levels=0",
         "",
         "xdut inp inn outp outn iref trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 mintrel",
         *guesses,
@@ -325,13 +336,14 @@ def write_deck(path, header, netlist, top, guesses=()):
         *REPLICAS,
         "",
         "* SUPPLY AND SHORTED INPUTS",
-        "vsupply vdda 0 {vdd}",
+        "* The ramps run only while levels is 1, in the levels transient.",
+        "vsupply vdda 0 dc {vdd} pwl(0 {vdd*(1-levels)} 10u {vdd})",
         "vmid mid 0 {vdd/2}",
         "rsourcep mid inp 50",
         "rsourcen mid inn 50",
         "",
         "* REFERENCE CURRENT",
-        "iref vdda iref 10u",
+        "iref vdda iref dc 10u pwl(0 {10u*(1-levels)} 1u {10u*(1-levels)} 2u 10u)",
         "rref vdda iref 10meg",
         "cref vdda iref 1p",
         "",
@@ -375,9 +387,11 @@ _MEASURE = [
 class Session:
     """One ngspice process in pipe mode, so that every reading keeps the sample's mismatch draw."""
 
-    def __init__(self, deck, log, startup, vdd):
+    def __init__(self, deck, log, startup, vdd, levels=False):
         self.guard = Guard(vdd)
         self.sequence = 0
+        self.levels = levels
+        self.levels_temperature = None
         self.closed = False
         self.log = open(log, "w", buffering=1)
         self.lines = queue.Queue()
@@ -420,7 +434,25 @@ class Session:
                 return "".join(text)
             text.append(line)
 
+    def set_levels(self, temperature):
+        commands = ["alterparam levels=1", "reset", f"option temp={temperature:g}", "tran 20n 26u uic"]
+        for node in LEVEL_NODES:
+            commands += [f"let level_{node} = 1e99", f"meas tran level_{node} find v(xdut.{node}) at={LEVELS_AT}"]
+        commands += ["print " + " ".join(f"level_{node}" for node in LEVEL_NODES), "destroy $curplot"]
+        text = self._exchange(commands, f"trim_levels {temperature:g}")
+        found = dict(match.groups() for match in map(_LEVEL.match, text.splitlines()) if match)
+        settings = []
+        for node in LEVEL_NODES:
+            value = found.get(f"level_{node}")
+            if value is None or not _NUMBER.match(value) or abs(float(value)) > 10:
+                raise SimulationError(f"the levels transient at {temperature:g} C gave no level of {node}")
+            settings.append(f"alterparam level_{node}={value}")
+        self._exchange([*settings, "alterparam levels=0"], f"trim_levels_set {temperature:g}")
+        self.levels_temperature = temperature
+
     def read(self, code, temperature=SEARCH_TEMPERATURE):
+        if self.levels and temperature != self.levels_temperature:
+            self.set_levels(temperature)
         self.sequence += 1
         text = self._exchange([f"alterparam trim_code={code}", "reset", f"option temp={temperature:g}", "op",
                                f'echo "trim_reading {self.sequence} $curplot"', *_MEASURE],
@@ -451,13 +483,13 @@ class Session:
 class Bench:
     """The search session and the fresh one, never both at once."""
 
-    def __init__(self, deck, folder, startup, vdd):
-        self.deck, self.folder, self.startup, self.vdd = deck, Path(folder), startup, vdd
+    def __init__(self, deck, folder, startup, vdd, levels=False):
+        self.deck, self.folder, self.startup, self.vdd, self.levels = deck, Path(folder), startup, vdd, levels
         self.searching = self.confirming = None
 
     def measure(self, code):
         if self.searching is None:
-            self.searching = Session(self.deck, self.folder / "trim_search.log", self.startup, self.vdd)
+            self.searching = Session(self.deck, self.folder / "trim_search.log", self.startup, self.vdd, self.levels)
         return self.searching.read(code)
 
     def fresh(self, code, temperature=SEARCH_TEMPERATURE):
@@ -465,7 +497,7 @@ class Bench:
             self.searching.close()
             self.searching = None
         if self.confirming is None:
-            self.confirming = Session(self.deck, self.folder / "trim_fresh.log", self.startup, self.vdd)
+            self.confirming = Session(self.deck, self.folder / "trim_fresh.log", self.startup, self.vdd, self.levels)
         return self.confirming.read(code, temperature)
 
     def close(self, check=True):
@@ -494,7 +526,7 @@ def bench(environment, top=None):
     except GmidError as error:
         raise SimulationError(str(error)) from None
 
-    runs = Bench(deck, folder, startup, vdd)
+    runs = Bench(deck, folder, startup, vdd, levels=bool(guesses))
     try:
         trim = search(runs.measure, vdd, fresh=runs.fresh)
         if abs(trim.offset_mv - trim.offsets[trim.code]) > AGREEMENT_MV:

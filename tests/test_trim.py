@@ -355,3 +355,33 @@ def test_missing_switch_or_tail_current_raises(line):
     text = READINGS["good"]["text"].replace(line, "")
     with pytest.raises(trim.MissingReading):
         trim.parse_reading(text, 1)
+
+
+class _LevelsSession(trim.Session):
+    def __init__(self, text):
+        self.text, self.sent = text, []
+        self.levels, self.levels_temperature = True, None
+
+    def _exchange(self, commands, marker):
+        self.sent.append(commands)
+        return self.text if marker.startswith("trim_levels ") else ""
+
+
+def _levels_text(skip=None, value="1.25"):
+    return "\n".join(f"level_{node} = {value}" for node in trim.LEVEL_NODES if node != skip)
+
+
+def test_levels_are_set_from_the_transient():
+    session = _LevelsSession(_levels_text())
+    session.set_levels(27)
+    assert session.levels_temperature == 27
+    assert "alterparam level_firstp=1.25" in session.sent[1]
+    assert session.sent[0][-1] == "destroy $curplot"
+    assert session.sent[1][-1] == "alterparam levels=0"
+
+
+@pytest.mark.parametrize("text", [_levels_text(skip="vcp"), _levels_text(value="1e99"), _levels_text(value="1.2.5")],
+                         ids=["missing", "never measured", "garbled"])
+def test_bad_level_raises(text):
+    with pytest.raises(trim.SimulationError):
+        _LevelsSession(text).set_levels(27)
