@@ -22,6 +22,10 @@ let sweep_wrong = 1e99
 let step = 0.1
 let points = floor(supply / step + 1e-6) + 1
 let top = (points - 1) * step
+* The sweeps run in 20 mV steps, because 0.1 V steps lost Newton at the switch handovers at the slow
+* corners. Every 0.1 V point is among them.
+let fine = step / 5
+let fine_points = (points - 1) * 5 + 1
 
 * LEVELS TRANSIENT
 * A power-up and a slow ramp of the source common mode give each nodeset its level at every step.
@@ -55,10 +59,10 @@ foreach node $level_nodes
 end
 alterparam cmlevel = 0
 reset
-dc vcms 0 $&top $&step
+dc vcms 0 $&top $&fine
 let up = switchloop(@n.xsense_switch_msn.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnp.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnn.xm.nsg13_hv_nmos[gm], @n.xsense_switch_msp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpn.xm.nsg13_hv_pmos[gm])
 let wrong_up = wrongstate(v(outp), v(outn), @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply)
-if length(up) = const.points
+if length(up) = const.fine_points
   let const.switch_loop_up = vecmax(up)
   let const.sweep_wrong = mean(wrong_up) * length(wrong_up)
 end
@@ -73,10 +77,10 @@ foreach node $level_nodes
 end
 alterparam cmlevel = $&top
 reset
-dc vcms $&top 0 -$&step
+dc vcms $&top 0 -$&fine
 let down = switchloop(@n.xsense_switch_msn.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnp.xm.nsg13_hv_nmos[gm], @n.xsense_pairs_mnn.xm.nsg13_hv_nmos[gm], @n.xsense_switch_msp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpp.xm.nsg13_hv_pmos[gm], @n.xsense_pairs_mpn.xm.nsg13_hv_pmos[gm])
 let wrong_down = wrongstate(v(outp), v(outn), @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids], @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids], @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids], @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids], const.supply)
-if length(down) = const.points
+if length(down) = const.fine_points
   let const.switch_loop_down = vecmax(down)
   let const.sweep_wrong = const.sweep_wrong + mean(wrong_down) * length(wrong_down)
 end
@@ -93,11 +97,11 @@ end
 * VOID ON A SHORT SWEEP OR A WRONG STATE
 let void = 0
 if abs(switch_loop_up) > 1e98
-  echo "void the upward switch loop sweep did not give $&points points"
+  echo "void the upward switch loop sweep did not give $&fine_points points"
   let void = 1
 end
 if abs(switch_loop_down) > 1e98
-  echo "void the downward switch loop sweep did not give $&points points"
+  echo "void the downward switch loop sweep did not give $&fine_points points"
   let void = 1
 end
 if not (sweep_wrong = 0)
