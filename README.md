@@ -46,42 +46,40 @@ Magic extracted with wiring capacitance, and bias, output_stage, cmfb and feedba
 
 | Run | Command | View |
 |---|---|---|
-| S1 | `signoff run signoff/mintrel.toml -j 5`, before the switch loop sweeps left the loop bench | extracted |
-| S2 | `signoff sim signoff/mintrel.toml loop --corner tt`, on the current loop bench | extracted |
-| S3 | `make schematic` (function, settle, noise and supply at tt), and its loop bench again after the split | schematic |
-| B1 | `signoff run signoff/BLOCK.toml -j 2` for each drawn block | extracted block |
+| C1 | `.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on every configuration in signoff/ | extracted |
+| S1 | `make schematic` (function, settle, noise and supply at tt), and its loop bench again with `signoff sim --schematic` | schematic |
 
-A figure marked voided was printed by a bench that the sign-off refused, because at least one
-operating point of that bench fell back to ngspice's transient method. Rows that are not met or
-have no figure are on signoff/pending with their reasons.
+Every binding row of the specification holds at every corner it names on the extracted core,
+except the two rows of the behavioural model, which is not built yet. signoff/pending lists what
+is open.
 
-| Row | Limit | tt | ss_3v0_105c | ss_3v0_m40c | ff_3v6_m40c | Run |
-|---|---|---|---|---|---|---|
-| function_typical, function (gain) | 1.99 to 2.01 | 1.9998 | 1.9995 | 1.9999 | 1.9999 | S1 |
-| output_cm | 25 mV | 7.2 mV | 7.4 mV | 7.1 mV | 7.4 mV | S1 |
-| startup | 20 us | 13.9 us | 14.1 us | 13.9 us | 13.7 us | S1 |
-| dc_gain | 70 dB | 89.1 dB | no figure | no figure | no figure | S2, S1 |
-| ugb | 30 MHz | 58.3 MHz | no figure | no figure | no figure | S2, S1 |
-| ugb_spread | 25 % | 17.9 % | no figure | no figure | no figure | S2, S1 |
-| pm_diff | 55 deg | 70.4 deg | no figure | no figure | no figure | S2, S1 |
-| pm_cm | 45 deg | 51.5 deg | no figure | no figure | no figure | S2, S1 |
-| settling | 200 ns | 61.2 ns | 83.3 ns | 68.5 ns, voided | 46.3 ns, voided | S1 |
-| thd (tt only) | -66 dB | -100.0 dB | | | | S1 |
-| noise | 25 nV/rtHz | 19.0 | 23.7 | 16.3, voided | 15.4, voided | S1 |
-| supply_current (tt only) | 2 mA | 1.963 mA | | | | S1 |
-| trim_step | 0.4 mV | 0.244 mV | 0.309 mV, voided | no figure | no figure | S1 |
-| offset_trimmed (30 samples, tt) | 0.6 mV | 0.116 mV on 29, sample 26 fell back | | | | S1 |
-| offset_trimmed_temp (30 samples, tt) | 2 mV | 0.378 mV on 29 | | | | S1 |
-| offset_drift (stretch, 30 samples, tt) | 5 uV/C | 4.48 uV/C on 29 | | | | S1 |
-| model_offset, model_thd | 0.3 mV, -80 dB | model not built | | | | |
-| transition_pulse (own row) | 1 mV | 0 mV | 0 mV | 0 mV | 0 mV | S1 |
-| saturation_margin (own row) | at least 100 mV | 156.6 mV | 120.0 mV | 140.4 mV | 153.2 mV | S1 |
-| switch_loop_gain (own row) | 0.5 | no figure | no figure | no figure | no figure | S1 |
-| offset_untrimmed_range (own row, 30 samples, tt) | 5.8 mV, 3 sigma | 2.26 mV on 29 | | | | S1 |
-| rails_output_cm (own row, 30 samples, tt) | 25 mV | 11.3 mV | | | | S1 |
-| rails_driver_least, rails_driver_most (own rows) | 300 to 500 uA | 330 to 464 uA | | | | S1 |
+| Row | Limit | tt | ss_3v0_105c | ss_3v0_m40c | ff_3v6_m40c |
+|---|---|---|---|---|---|
+| function_typical, function (gain) | 1.99 to 2.01 | 1.9998 | 1.9995 | 1.9999 | 1.9999 |
+| output_cm | 25 mV | 7.2 mV | 7.4 mV | 7.1 mV | 7.4 mV |
+| startup | 20 us | 13.9 us | 14.1 us | 13.9 us | 13.7 us |
+| dc_gain | 70 dB | 89.1 dB | 82.0 dB | 92.1 dB | 91.7 dB |
+| ugb | 30 MHz | 58.3 MHz | 41.5 MHz | 57.3 MHz | 79.6 MHz |
+| ugb_spread | 25 % | 17.9 % | 17.7 % | 18.2 % | 23.1 % |
+| pm_diff | 55 deg | 70.4 deg | 72.7 deg | 73.4 deg | 67.3 deg |
+| pm_cm | 45 deg | 51.5 deg | 55.6 deg | 53.9 deg | 46.8 deg |
+| settling | 200 ns | 61.2 ns | 83.3 ns | 68.4 ns | 46.3 ns |
+| thd (tt only) | -66 dB | -100.0 dB | | | |
+| noise | 25 nV/rtHz | 19.0 | 23.7 | 16.3 | 15.4 |
+| supply_current (tt only) | 2 mA | 1.963 mA | | | |
+| trim_step | 0.4 mV | 0.244 mV | 0.309 mV | 0.204 mV | 0.194 mV |
+| offset_trimmed (30 samples, tt) | 0.6 mV | 0.115 mV | | | |
+| offset_trimmed_temp (30 samples, tt) | 2 mV | 0.378 mV | | | |
+| offset_drift (stretch, 30 samples, tt) | 5 uV/C | 4.48 uV/C | | | |
+| model_offset, model_thd | 0.3 mV, -80 dB | model not built | | | |
+| transition_pulse (own row) | 1 mV | 0 mV | 0 mV | 0 mV | 0 mV |
+| saturation_margin (own row) | at least 100 mV | 156.6 mV | 120.0 mV | 140.4 mV | 153.2 mV |
+| switch_loop_gain (own row) | 0.5 | 2.3e-8 | 0.0027 | 0.00054 | 4.1e-18 |
+| offset_untrimmed_range (own row, 30 samples, tt) | 5.8 mV, 3 sigma | -2.26 to 2.21 mV | | | |
+| rails_output_cm (own row, 30 samples, tt) | 25 mV | 11.3 mV | | | |
+| rails_driver_least, rails_driver_most (own rows) | 300 to 500 uA | 330 to 464 uA | | | |
 
-The main figures at tt on the schematic (S3) against the extracted core (S1, S2):
+The main figures at tt on the schematic (S1) against the extracted core (C1):
 
 | Figure | Schematic | Extracted |
 |---|---|---|
@@ -99,7 +97,7 @@ The main figures at tt on the schematic (S3) against the extracted core (S1, S2)
 layout/draw.py places the kit's PCells for the four blocks and writes build/layout/NAME.gds
 (`make layout`). Each block has its own sign-off configuration, which runs the kit's DRC deck,
 LVS with Magic and Netgen, extraction with capacitance, and an own row from a block bench that
-loads the block with its next stage. The own rows hold at all four corners (B1).
+loads the block with its next stage. The figures below are from C1.
 
 | Block | Matching | Area | Wiring | Own row | Worst figure |
 |---|---|---|---|---|---|
@@ -109,9 +107,9 @@ loads the block with its next stage. The own rows hold at all four corners (B1).
 | trim_dac | unit array in common centroid about the LSB unit, dummy ring | 8 213 um2 | 675 fF | trim_dac_step at most 0.33 mV | 0.269 mV at ss_3v0_105c |
 
 DRC has zero errors and LVS matches for every block. doc/layout_NAME.png shows each block, made
-by layout/picture.py. A planted layout fault (tests/faults/dac_unit_wrong_group.patch, the LSB
-unit drawn on the GROUP2 line) is caught by LVS in the trim_dac configuration, and a planted
-circuit fault (tests/faults/feedback_three_units.patch) by function_typical.
+by layout/picture.py (`make pictures`). A planted layout fault (tests/faults/dac_unit_wrong_group.patch,
+the LSB unit drawn on the GROUP2 line) is caught by LVS in the trim_dac configuration, and a
+planted circuit fault (tests/faults/feedback_three_units.patch) by function_typical.
 
 The specification asks for an own script that measures LU.b and the wide-metal spacing rules. The
 sign-off's DRC runs the kit's deck, which holds LU.b and the Metal1 to TopMetal2 wide-spacing
@@ -121,7 +119,8 @@ part of it lies within 20 um of a substrate tie, so layout/draw.py also checks e
 N+ area and stops the drawing if one lies farther.
 
 The range crossings (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against the
-transistors) run outside CI with `make crossings`, and doc/crossings.rst keeps their figures.
+transistors) run outside CI with `make crossings`, and doc/crossings.rst keeps their figures. The
+saturation margin misses its own row at three of them, which signoff/pending lists.
 
 ## Ports
 
@@ -170,4 +169,8 @@ signoff/pending, which also lists every part not built yet. .ci/run installs pyt
 gdstk from PyPI, draws the layout, runs the tests and every configuration in signoff/, and prints
 signoff/pending.
 
-CI_TIME_PARAGRAPH
+A whole CI run (C1) on a clean clone with an empty HOME took 21 min 20 s of wall time on this
+machine with 8 cores, 20 min 6 s of it in the tests and sign-off runs. No operating point fell
+back at any corner. The largest single process of a bench run peaked at 181 MB of resident memory
+(the noise bench at ss_3v0_m40c, measured with GNU time around `signoff sim`, whose own Python
+counts too); the loop, sweep, settle, DAC and trim benches peaked at 118 to 119 MB.
