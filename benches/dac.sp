@@ -7,7 +7,9 @@ Mintrel trim steps: output offset over the 63 codes, inputs shorted at VDDA/2
 * dc values.
 .param levels=0
 VDD VDDA 0 dc {vdd} pwl(0 {vdd*(1-levels)} 10u {vdd})
-IREF VDDA IREF dc 10u pwl(0 {10u*(1-levels)} 1u {10u*(1-levels)} 2u 10u)
+* IREF comes after the supply ramp, because with IREF early the schematic's power-up stopped on
+* a time step too small at IREF.
+IREF VDDA IREF dc 10u pwl(0 {10u*(1-levels)} 11u {10u*(1-levels)} 12u 10u)
 RREF VDDA IREF 10meg
 CREF VDDA IREF 1p
 
@@ -81,9 +83,9 @@ foreach node $level_nodes
 end
 alterparam levels = 1
 reset
-tran 20n 26u uic
+tran 20n 36u uic
 let slot = 0
-foreach at 24u 25u
+foreach at 34u 35u
   foreach node $level_nodes
     let level = 1e99
     meas tran level find v(xdut.$node) at=$at

@@ -7,7 +7,9 @@ Mintrel noise: input-referred density at 100 kHz from .noise, three source commo
 * dc values.
 .param levels=0
 VDD VDDA 0 dc {vdd} pwl(0 {vdd*(1-levels)} 10u {vdd})
-IREF VDDA IREF dc 10u pwl(0 {10u*(1-levels)} 1u {10u*(1-levels)} 2u 10u)
+* IREF comes after the supply ramp, because with IREF early the schematic's power-up stopped on
+* a time step too small at IREF.
+IREF VDDA IREF dc 10u pwl(0 {10u*(1-levels)} 11u {10u*(1-levels)} 12u 10u)
 RREF VDDA IREF 10meg
 CREF VDDA IREF 1p
 
@@ -16,7 +18,7 @@ CREF VDDA IREF 1p
 * The 50 Ohm source resistors are noiseless to keep their noise out of the macro's figure.
 .param cmshare=0.5
 * The levels transient powers up at source common mode 0 and then ramps it slowly to VDDA.
-VCMS CM 0 dc {cmshare*vdd} pwl(0 {(1-levels)*cmshare*vdd} 25u {(1-levels)*cmshare*vdd} 75u {levels*vdd+(1-levels)*cmshare*vdd})
+VCMS CM 0 dc {cmshare*vdd} pwl(0 {(1-levels)*cmshare*vdd} 30u {(1-levels)*cmshare*vdd} 80u {levels*vdd+(1-levels)*cmshare*vdd})
 VSP SP CM dc 0 ac 0.5
 VSN SN CM dc 0 ac 0.5 180
 RSP SP INP 50 noisy=0
@@ -85,9 +87,9 @@ foreach node $level_nodes
 end
 alterparam levels = 1
 reset
-tran 20n 76u uic
+tran 20n 81u uic
 let slot = 0
-foreach at 25u 50u 75u
+foreach at 30u 55u 80u
   foreach node $level_nodes
     let level = 1e99
     meas tran level find v(xdut.$node) at=$at

@@ -1,13 +1,15 @@
 * SUPPLY AND REFERENCE
 * The ramps serve only the levels transient, every other analysis takes the dc values.
 VDD VDDA 0 dc {vdd} pwl(0 0 10u {vdd})
-IREF VDDA IREF dc 10u pwl(0 0 1u 0 2u 10u)
+* IREF comes after the supply ramp, because with IREF early the schematic's power-up stopped on
+* a time step too small at IREF.
+IREF VDDA IREF dc 10u pwl(0 0 11u 0 12u 10u)
 RREF VDDA IREF 10meg
 CREF VDDA IREF 1p
 
 * SOURCE
 * The levels transient powers up at source common mode 0 and then ramps it slowly to VDDA.
-.param cmlevel=0 levels_start=25u levels_ramp=50u
+.param cmlevel=0 levels_start=30u levels_ramp=50u
 VCMS CM 0 dc {cmlevel} pwl(0 0 {levels_start} 0 {levels_start+levels_ramp} {vdd})
 VSP SP CM dc 0 ac 0
 VSN SN CM dc 0 ac 0 180

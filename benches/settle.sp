@@ -7,7 +7,9 @@ Mintrel settling: 1 V differential output step, rising and falling, at three sou
 * dc values.
 .param levels=0
 VDD VDDA 0 dc {vdd} pwl(0 {vdd*(1-levels)} 10u {vdd})
-IREF VDDA IREF dc 10u pwl(0 {10u*(1-levels)} 1u {10u*(1-levels)} 2u 10u)
+* IREF comes after the supply ramp, because with IREF early the schematic's power-up stopped on
+* a time step too small at IREF.
+IREF VDDA IREF dc 10u pwl(0 {10u*(1-levels)} 11u {10u*(1-levels)} 12u 10u)
 RREF VDDA IREF 10meg
 CREF VDDA IREF 1p
 
@@ -15,7 +17,7 @@ CREF VDDA IREF 1p
 * A 0.5125 V source step gives 0.5 V at the pins behind the 50 Ohm source resistors, so the output steps by 1 V.
 .param cmshare=0.5
 * The levels transient powers up at source common mode 0 and then ramps it slowly to VDDA.
-VCMS CM 0 dc {cmshare*vdd} pwl(0 {(1-levels)*cmshare*vdd} 25u {(1-levels)*cmshare*vdd} 75u {levels*vdd+(1-levels)*cmshare*vdd})
+VCMS CM 0 dc {cmshare*vdd} pwl(0 {(1-levels)*cmshare*vdd} 30u {(1-levels)*cmshare*vdd} 80u {levels*vdd+(1-levels)*cmshare*vdd})
 VSP SP CM pwl(0 0 1u 0 1.001u 0.25625 2u 0.25625 2.001u 0)
 VSN SN CM pwl(0 0 1u 0 1.001u -0.25625 2u -0.25625 2.001u 0)
 RSP SP INP 50 noisy=0
@@ -81,9 +83,9 @@ foreach node $level_nodes
 end
 alterparam levels = 1
 reset
-tran 20n 76u uic
+tran 20n 81u uic
 let slot = 0
-foreach at 25u 50u 75u
+foreach at 30u 55u 80u
   foreach node $level_nodes
     let level = 1e99
     meas tran level find v(xdut.$node) at=$at

@@ -34,10 +34,10 @@ set level_nodes = ( tailn tailp vrefn vrefp vtop vcp vcn foldtopp foldbotp cmctl
 foreach node $level_nodes
   let level_$node = unitvec(points) * 1e99
 end
-tran 20n 76u uic
+tran 20n 81u uic
 let index = 0
 while index < points
-  let at_time = 25u + 50u * index * step / supply
+  let at_time = 30u + 50u * index * step / supply
   foreach node $level_nodes
     let level = 1e99
     meas tran level find v($node) at=$&at_time

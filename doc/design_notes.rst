@@ -302,6 +302,8 @@ Benches that judge the state
   first point of its switch loop sweep fell back while every ac operating point converged. The
   sweeps now form their own bench, so a fallback there voids only switch_loop_gain. Running an
   operating point before each sweep did not help, as that operating point fell back in turn.
+- With IREF rising during the supply ramp, the levels transient of the schematics (not of the
+  extracted core) stopped at 7.35 us on a time step too small at IREF. IREF now follows the ramp.
 - With the levels in place, the switch loop sweeps in 0.1 V steps still fell back at 10 points at
   ss_3v0_105c and 8 at ss_3v0_m40c, each point starting from the last one's solution. The sweeps
   now run in 20 mV steps, which hold every 0.1 V point, and converge at every corner.

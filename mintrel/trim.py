@@ -9,7 +9,7 @@ import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mintrel.fallback import FALLBACK
+from mintrel.fallback import FALLBACK, NUMBER
 from mintrel.gmid import GmidError, write_startup
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -290,7 +290,7 @@ def _bit(index):
 # session powers the macro up in a short transient at its temperature and takes the nodesets from it.
 LEVEL_NODES = ["tailn", "tailp", "vrefn", "vrefp", "vtop", "vcp", "vcn", "foldtopp", "foldbotp", "cmctl", "vpl",
                "firstp", "ncs", "pcs", "tracktop", "trackbot"]
-LEVELS_AT = "25u"
+LEVELS_AT = "35u"
 MACRO_OPTIONS = [
     ".options method=gear reltol=1e-4 itl1=1000",
     ".param level_tailn=0.8 level_tailp={vdd-0.87} level_vrefn=0.96 level_vrefp={vdd-0.89}",
@@ -306,7 +306,6 @@ MACRO_OPTIONS = [
     ".nodeset v(xdut.firstp)={level_firstp} v(xdut.firstn)={level_firstp} v(outp)={vdd/2} v(outn)={vdd/2}",
 ]
 _LEVEL = re.compile(r"^(level_\w+)\s*=\s*(\S+)\s*$")
-_NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 
 
 # Switch and tail currents come from replicas of XMSN and XMSP (current_switch) and XMTN and XMTP
@@ -343,7 +342,7 @@ def write_deck(path, header, netlist, top, guesses=()):
         "rsourcen mid inn 50",
         "",
         "* REFERENCE CURRENT",
-        "iref vdda iref dc 10u pwl(0 {10u*(1-levels)} 1u {10u*(1-levels)} 2u 10u)",
+        "iref vdda iref dc 10u pwl(0 {10u*(1-levels)} 11u {10u*(1-levels)} 12u 10u)",
         "rref vdda iref 10meg",
         "cref vdda iref 1p",
         "",
@@ -435,7 +434,7 @@ class Session:
             text.append(line)
 
     def set_levels(self, temperature):
-        commands = ["alterparam levels=1", "reset", f"option temp={temperature:g}", "tran 20n 26u uic"]
+        commands = ["alterparam levels=1", "reset", f"option temp={temperature:g}", "tran 20n 36u uic"]
         for node in LEVEL_NODES:
             commands += [f"let level_{node} = 1e99", f"meas tran level_{node} find v(xdut.{node}) at={LEVELS_AT}"]
         commands += ["print " + " ".join(f"level_{node}" for node in LEVEL_NODES), "destroy $curplot"]
@@ -444,7 +443,7 @@ class Session:
         settings = []
         for node in LEVEL_NODES:
             value = found.get(f"level_{node}")
-            if value is None or not _NUMBER.match(value) or abs(float(value)) > 10:
+            if value is None or not NUMBER.match(value) or abs(float(value)) > 10:
                 raise SimulationError(f"the levels transient at {temperature:g} C gave no level of {node}")
             settings.append(f"alterparam level_{node}={value}")
         self._exchange([*settings, "alterparam levels=0"], f"trim_levels_set {temperature:g}")

@@ -47,7 +47,7 @@ Magic extracted with wiring capacitance, and bias, output_stage, cmfb and feedba
 | Run | Command | View |
 |---|---|---|
 | C1 | `.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on every configuration in signoff/ | extracted |
-| S1 | `make schematic` (function, settle, noise and supply at tt), and its loop bench again with `signoff sim --schematic` | schematic |
+| S1 | `make schematic` (function, loop, sweep, settle, noise and supply at tt, through `signoff sim --schematic`) | schematic |
 
 Every binding row of the specification holds at every corner it names on the extracted core,
 except the two rows of the behavioural model, which is not built yet. signoff/pending lists what
