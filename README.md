@@ -33,10 +33,10 @@ The summing node on the INP side is fed back from OUTN, so OUTP-OUTN = 2 (INP-IN
 rail one input pair is switched off and its tail current is steered into the other pair, through
 a 1:3 PMOS mirror near VSSA and a 1:3 NMOS mirror near VDDA, which keeps the total gm near
 constant. A cross lockout unit in each steering mirror lets one conducting switch hold the other
-off, so the switch loop has one operating state. Tracking sources in the folded cascode follow the steered current so that both cascode
-branches stay balanced. Loop 1 of the common-mode feedback holds the first-stage outputs at a
-replica of follower and driver, so each driver keeps 385 uA, and loop 2 sets the outputs at
-VDDA/2 through the output loads.
+off, so the switch loop has one operating state. Tracking sources in the folded cascode follow the
+steered current so that both cascode branches stay balanced. Loop 1 of the common-mode feedback
+holds the first-stage outputs at a replica of follower and driver, so each driver keeps about
+390 uA, and loop 2 sets the outputs at VDDA/2 through the output loads.
 
 ## Results
 
@@ -171,8 +171,8 @@ signoff/pending.
 
 A whole CI run (C1) on a clean clone with an empty HOME took 24 min 1 s of wall time on this
 machine with 8 cores, 22 min 52 s of it in the tests and sign-off runs, while two memory
-measurements shared the cores. The run before it, alone on the machine with the IREF ramp one step
-earlier, took 21 min 20 s. No operating point fell back at any corner. The largest single process of a bench run peaked at 183 MB of resident memory
-(the noise bench at ss_3v0_m40c, measured with GNU time around `signoff sim`, whose own Python
-counts too). The loop, sweep, settle and DAC benches at the same corner peaked at 119 MB, and the
-trim bench on two samples at 118 MB.
+measurements shared the cores. The run before it, alone on the machine and with IREF rising during
+the supply ramp, took 21 min 20 s. No operating point fell back at any corner. The largest single
+process of a bench run peaked at 183 MB of resident memory (the noise bench at ss_3v0_m40c,
+measured with GNU time around `signoff sim`, whose own Python counts too). The loop, sweep, settle
+and DAC benches at the same corner peaked at 119 MB, and the trim bench on two samples at 118 MB.
