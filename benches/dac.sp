@@ -75,23 +75,19 @@ define wrongstate(outp, outn, nswitch, pswitch, ntail, ptail, supply) (abs((outp
 let offset_each = unitvec(63) * 1e99
 let wrong_each = unitvec(63) * 1e99
 * LEVELS TRANSIENT
-* A power-up, and for the common-mode benches a slow ramp of the source common mode, give each nodeset
-* its level. The transient starts from zero with uic, so it needs no operating point of its own.
+* A power-up gives each nodeset its level. The transient starts from zero with uic, so it needs no
+* operating point of its own.
 set level_nodes = ( tailn tailp vrefn vrefp vtop vcp vcn foldtopp foldbotp cmctl vpl firstp ncs pcs tracktop trackbot )
 foreach node $level_nodes
-  let level_$node = unitvec(2) * 1e99
+  let level_$node = 1e99
 end
 alterparam levels = 1
 reset
 tran 20n 36u uic
-let slot = 0
-foreach at 34u 35u
-  foreach node $level_nodes
-    let level = 1e99
-    meas tran level find v(xdut.$node) at=$at
-    let const.level_{$node}[slot] = level
-  end
-  let slot = slot + 1
+foreach node $level_nodes
+  let level = 1e99
+  meas tran level find v(xdut.$node) at=35u
+  let const.level_$node = level
 end
 destroy $curplot
 setplot const
@@ -103,7 +99,7 @@ foreach node $level_nodes
 end
 
 foreach node $level_nodes
-  let level_now = level_{$node}[1]
+  let level_now = level_$node
   alterparam level_{$node} = $&level_now
 end
 let index = 0

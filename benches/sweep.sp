@@ -22,28 +22,28 @@ let sweep_wrong = 1e99
 let step = 0.1
 let points = floor(supply / step + 1e-6) + 1
 let top = (points - 1) * step
-* The sweeps run in 20 mV steps, because 0.1 V steps lost Newton at the switch handovers at the slow
-* corners. Every 0.1 V point is among them.
+* The sweeps run in 20 mV steps, because 0.1 V steps fell back at the slow corners. Every 0.1 V point
+* is among them.
 let fine = step / 5
 let fine_points = (points - 1) * 5 + 1
 
 * LEVELS TRANSIENT
-* A power-up and a slow ramp of the source common mode give each nodeset its level at every step.
-* The transient starts from zero with uic, so it needs no operating point of its own.
+* A power-up and a slow ramp of the source common mode give each nodeset its level at the two ends
+* of the sweeps. The transient starts from zero with uic, so it needs no operating point of its own.
 set level_nodes = ( tailn tailp vrefn vrefp vtop vcp vcn foldtopp foldbotp cmctl vpl firstp ncs pcs tracktop trackbot )
 foreach node $level_nodes
-  let level_$node = unitvec(points) * 1e99
+  let level_$node = unitvec(2) * 1e99
 end
 tran 20n 81u uic
-let index = 0
-while index < points
-  let at_time = 30u + 50u * index * step / supply
+let slot = 0
+while slot < 2
+  let at_time = 30u + 50u * slot * top / supply
   foreach node $level_nodes
     let level = 1e99
     meas tran level find v($node) at=$&at_time
-    let const.level_{$node}[index] = level
+    let const.level_{$node}[slot] = level
   end
-  let index = index + 1
+  let slot = slot + 1
 end
 destroy $curplot
 setplot const
@@ -72,7 +72,7 @@ destroy $curplot
 
 setplot const
 foreach node $level_nodes
-  let level_now = level_{$node}[points - 1]
+  let level_now = level_{$node}[1]
   alterparam level_{$node} = $&level_now
 end
 alterparam cmlevel = $&top
