@@ -46,7 +46,7 @@ Magic extracted with wiring capacitance, and bias, output_stage, cmfb and feedba
 
 | Run | Command | View |
 |---|---|---|
-| C1 | `.ci/run` on a clean clone of commit 5bedda1 with an empty HOME, which runs `signoff run` on every configuration in signoff/ | extracted |
+| C1 | `.ci/run` on a clean clone of commit ad8f522 with an empty HOME, which runs `signoff run` on every configuration in signoff/ | extracted |
 | S1 | `make schematic` (function, loop, sweep, settle, noise and supply at tt, through `signoff sim --schematic`) | schematic |
 
 Every binding row of the specification holds at every corner it names on the extracted core,
@@ -169,10 +169,9 @@ signoff/pending, which also lists every part not built yet. .ci/run installs pyt
 gdstk from PyPI, draws the layout, runs the tests and every configuration in signoff/, and prints
 signoff/pending.
 
-A whole CI run (C1) on a clean clone with an empty HOME took 24 min 1 s of wall time on this
-machine with 8 cores, 22 min 52 s of it in the tests and sign-off runs, while two memory
-measurements shared the cores. The run before it, alone on the machine and with IREF rising during
-the supply ramp, took 21 min 20 s. No operating point fell back at any corner. The largest single
-process of a bench run peaked at 183 MB of resident memory (the noise bench at ss_3v0_m40c,
-measured with GNU time around `signoff sim`, whose own Python counts too). The loop, sweep, settle
-and DAC benches at the same corner peaked at 119 MB, and the trim bench on two samples at 118 MB.
+A whole CI run (C1) on a clean clone with an empty HOME took 21 min 16 s of wall time on this
+machine with 8 cores, 20 min 9 s of it in the tests and sign-off runs. No operating point fell
+back at any corner. The largest single process of a bench run peaked at 183 MB of resident memory
+(the noise bench at ss_3v0_m40c, measured with GNU time around `signoff sim`, whose own Python
+counts too). The loop, sweep, settle and DAC benches at the same corner peaked at 119 MB, and the
+trim bench on two samples at 118 MB, both measured on the commit before C1.
