@@ -63,20 +63,20 @@ cmfb and feedback as schematics, and each block bench runs on its block's extrac
      - 1.99 to 2.01
      - 1.99988
      - 1.99951
-     - 1.99982
-     - 1.99960
+     - 1.99985
+     - 1.99963
    * - output_cm
      - 25 mV
      - 7.9 mV
      - 6.8 mV
      - 8.0 mV
-     - 6.9 mV
+     - 6.8 mV
    * - saturation_margin (own row)
      - at least 100 mV
      - 149.3 mV
-     - 99.7 mV, missed
-     - 91.0 mV, missed
-     - 98.8 mV, missed
+     - 117.1 mV
+     - 131.4 mV
+     - 119.8 mV
    * - input_pairs_gm (own row)
      - at least 0.5 mS
      - 0.770 mS
@@ -102,21 +102,17 @@ cmfb and feedback as schematics, and each block bench runs on its block's extrac
      - 0.236 mV
      - 0.269 mV
 
-Misses
-------
+The least saturation margin
+---------------------------
 
-The saturation margin is the only row missed at the crossings, and the circuit still amplifies
-there with its gain and output common mode met. Two devices set it:
+Every row is met at every crossing. The saturation margin sits closest to its row. At ff_3v0_105c
+the bottom tracking outputs (XMTBP, XMTBN) set it at source common mode 0 (117.1 mV), with the
+NMOS cascodes (XMCNP, XMCNN) at 130.2 mV at mid common mode on the other side of the same node. At
+ff_3v6_m40c_rcwcs the cascodes set it (131.4 mV), at ss_3v0_105c_rcbcs the tracking outputs
+(119.8 mV) and at ss_3v6_m40c the top sources (149.3 mV).
 
-- At ff_3v6_m40c_rcwcs the NMOS cascodes (XMCNP, XMCNN) keep 91.0 mV at the middle common mode
-  and 100.7 mV at source common mode 0, while the loop-1 sinks below them keep 355 mV. Slow
-  resistors raise the drop of the sink degeneration and the cascode gate replica (XRCN in bias)
-  by the same share, but the first-stage outputs above the cascodes are held by loop 1 at a
-  follower and driver replica, which fast cold devices put low (1.49 V at 3.6 V).
-- At ff_3v0_105c and ss_3v0_105c_rcbcs the bottom tracking outputs (XMTBP, XMTBN) keep 99.7 and
-  98.8 mV at source common mode 0, where they carry their largest current.
-
-Both misses are listed on signoff/pending under the key crossings. A plain shift of the NMOS
-cascode gate would trade one against the other, because the cascodes want it lower at the cold
-crossing and the tracking outputs want it higher at the hot ones. The mend needs a gate replica
-with a steeper temperature slope, which is not tried yet.
+An earlier run of the same command missed the row at the three last crossings (91.0, 99.7 and
+98.8 mV), because the NMOS cascode gate then moved with the cascodes' own VGS over temperature and
+with the full drop of its 115 kOhm rppd over the resistor corners, while the first-stage outputs
+above the cascodes follow neither. The design notes give the cause and the fix, and the attempt is
+recorded in doc/attempts/.

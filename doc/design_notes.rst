@@ -360,3 +360,22 @@ rows with the least margin, and what sets each, are:
   97.9 MHz at 2.9 V.
 - saturation_margin, 120.0 mV against 100 at ss_3v0_105c (20 %), set by the PMOS cascodes (XMCPP,
   XMCPN) of the top stack at 3.0 V and mid common mode.
+
+Folding nodes at the range crossings
+------------------------------------
+
+The first ``make crossings`` run missed the saturation margin at three crossings. At
+ff_3v6_m40c_rcwcs the NMOS cascodes kept 91.0 mV, and at ff_3v0_105c and ss_3v0_105c_rcbcs the
+bottom tracking outputs kept 99.7 and 98.8 mV at source common mode 0. Both sit on the folding
+nodes FOLDBOTP and FOLDBOTN, one above and one below. The node follows VCN, which was a unit-density
+diode over 115 kOhm of rppd at 10 uA. The diode tracked the cascodes' VGS over temperature, and the
+resistor moved VCN by about 0.2 V from bcs to wcs, while the first-stage outputs above the cascodes
+are held by loop 1 at a follower and driver replica and follow neither. So the node sat too high
+for the cascodes with fast cold devices and slow resistors, and too low for the tracking outputs
+when hot.
+
+An operating point of the bias block alone at the eight corners gave the window that each corner
+left for VCN. We drew the diode at a quarter of its width (2.5 um by 0.5 um), so it runs at four
+times the cascodes' current density nearer its zero-temperature point, and VCN rises about 50 mV
+more than the cascodes' VGS from -40 to 105 C. Its resistor went from 443 to 415 um to keep the
+typical level. The crossings now read 117.1 to 149.3 mV (doc/crossings.rst).

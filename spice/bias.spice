@@ -37,9 +37,13 @@ XPCP VCP VCP NCT VDDA sg13_hv_pmos w=33.4u l=0.5u
 XN3 VCP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
 
 * NMOS CASCODE GATE
+* The diode runs at four times the cascodes' current density, nearer its zero-temperature point, so
+* VCN gains about 50 mV over the cascodes' VGS from -40 to 105 C. The folding nodes then sit low when
+* cold, where the cascodes need it at fast devices and slow resistors, and high when hot, where the
+* bottom tracking outputs need it at source common mode 0. A unit-density diode missed 100 mV at both.
 XP2 VCN TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
-XNCN VCN VCN SCN VSSA sg13_hv_nmos w=10u l=0.5u ng=2
-XRCN SCN VSSA VSSA rppd w=1u l=443u
+XNCN VCN VCN SCN VSSA sg13_hv_nmos w=2.5u l=0.5u
+XRCN SCN VSSA VSSA rppd w=1u l=415u
 
 * N SWITCH REFERENCE
 * A switch unit diode at 8 uA over 0.22 V of rppd, so the switch takes the tail current while the tail
