@@ -11,12 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
+from mintrel.kit import KitError, kit_path, write_startup
+
 ROOT = Path(__file__).resolve().parents[1]
 TABLE_DIR = ROOT / "build" / "gmid"
 RUN_DIR = TABLE_DIR / "sweeps"
 
 NGSPICE = "ngspice"
-OSDI_FILES = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 WORKERS = 3
 RUN_TIMEOUT_S = 300
 
@@ -46,7 +47,7 @@ LOG_COLUMNS = ("id_per_w_ua_um", "flicker_nv_rthz")
 COLUMN = {name: index for index, name in enumerate(COLUMNS)}
 
 
-class GmidError(RuntimeError):
+class GmidError(KitError):
     pass
 
 
@@ -67,24 +68,6 @@ def sweep_vectors(device):
 
 
 # DECK
-def kit_path(folder):
-    if not os.environ.get("PDK_ROOT"):
-        raise GmidError("PDK_ROOT is not set")
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / folder
-
-
-def write_startup(folder):
-    """An ngspice start-up file that loads the kit's OSDI models, for runs without one."""
-    models = [kit_path("osdi") / name for name in OSDI_FILES]
-    missing = [model.name for model in models if not model.is_file()]
-    if missing:
-        raise GmidError(f"no {', '.join(missing)} under {kit_path('osdi')}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join([*(f"osdi {model}" for model in models), "set num_threads=1"]) + "\n")
-    return folder
-
-
 def deck(device, corner, temperature):
     vectors = sweep_vectors(device)
     controls = " ".join(f"vds{index}" for index in range(len(LENGTHS_UM)))
@@ -369,14 +352,14 @@ def main(argv=None):
         device, corner, temperature, length, ratio = arguments.show
         try:
             print(show(device, corner, int(temperature.replace("m", "-")), float(length), float(ratio)))
-        except (GmidError, ValueError) as error:
+        except (KitError, ValueError) as error:
             print(f"gmid: {error}", file=sys.stderr)
             return 1
         return 0
 
     try:
         paths = build()
-    except GmidError as error:
+    except KitError as error:
         print(f"gmid: {error}", file=sys.stderr)
         return 1
     print(f"gmid: {len(paths)} tables in {TABLE_DIR}")

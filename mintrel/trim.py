@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from mintrel.fallback import FALLBACK, NUMBER
-from mintrel.gmid import GmidError, write_startup
+from mintrel.kit import KitError, write_startup
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -522,7 +522,7 @@ def bench(environment, top=None):
                       Path(environment["SIGNOFF_NETLIST"]).resolve(), top, guesses)
     try:
         startup = environment.get("SPICE_USERINIT_DIR") or write_startup(folder / "startup")
-    except GmidError as error:
+    except KitError as error:
         raise SimulationError(str(error)) from None
 
     runs = Bench(deck, folder, startup, vdd, levels=bool(guesses))

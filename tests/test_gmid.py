@@ -182,7 +182,9 @@ def test_failed_or_silent_ngspice_raises(tmp_path, monkeypatch, body):
 
 
 def test_failed_sweep_writes_no_table(tmp_path, monkeypatch):
+    # With no OSDI files under the fake kit the start-up writer would raise first, before any sweep.
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(gmid, "write_startup", lambda folder: folder)
 
     def run_sweep(device, corner, temperature, run_dir):
         if (device, corner, temperature) == ("pmos", "ff", 105):

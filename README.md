@@ -142,6 +142,7 @@ row is met there, the saturation margin by 117.1 mV at least.
 | layout/ | draw.py, the gdstk script that draws the four blocks, pcells.py, which runs the kit's PCells in KLayout, and picture.py, which makes the PNGs in doc/ |
 | mintrel/gmid.py | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos (tt, ss, ff at -40, 27, 105 C) |
 | mintrel/trim.py | the production trim search and the trim bench |
+| mintrel/kit.py | the kit paths and the ngspice start-up file that loads its OSDI models, shared by the scripts that run ngspice |
 | mintrel/fallback.py | the post step of every bench, which refuses a run with a fallback operating point |
 | signoff/ | the sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
 | crossings/ | configurations for the range crossings, run outside CI |
