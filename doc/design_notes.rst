@@ -335,26 +335,26 @@ Schematic and extraction
 The four drawn blocks add 5.1 pF of wiring capacitance in all, 3.3 pF of it in the folded cascode,
 whose source pairs and degeneration are spread in common centroid. At tt the extracted core and
 the schematics give the same gain (1.9998), output common mode (7.2 mV), saturation margin (156.6
-against 156.5 mV), supply current (1.963 against 1.961 mA) and noise (19.0 against 19.1 nV/rtHz),
-and the extracted core settles in 61.2 ns against 61.9 ns. The loop feels the wiring more. The
+against 156.5 mV), supply current (1.963 against 1.962 mA) and noise (19.0 against 19.1 nV/rtHz),
+and the extracted core settles in 61.2 ns against 62.0 ns. The loop feels the wiring more. The
 unity-gain frequency moves from 58.6 to 58.3 MHz, the differential phase margin from 71.3 to 70.4
-deg, and the common-mode phase margin from 55.1 to 51.5 deg, the largest change between the two
+deg, and the common-mode phase margin from 55.0 to 51.5 deg, the largest change between the two
 views. The README's results table gives both views with their runs.
 
 Margins
 -------
 
-We aimed for 10 % of margin at the worst corner. On the extracted core (the README's run C1) the
+We aimed for 10 % of margin at the worst corner. On the extracted core (the README's run C2) the
 rows with the least margin, and what sets each, are:
 
 - supply_current, 1.963 mA against 2 mA at tt (1.9 %). The two drivers take 0.78 to 0.80 mA of it,
   held near 390 uA each by loop 1 for the 2 pF loads, and the rest is the pairs' tails, the folded
   cascode and the bias lines. The aim of 1.8 mA is not reached.
-- pm_cm, 46.8 deg against 45 at ff_3v6_m40c (4 %), set by loop 1 at source common mode VDDA. It is
+- pm_cm, 46.7 deg against 45 at ff_3v6_m40c (4 %), set by loop 1 at source common mode VDDA. It is
   also the row that moved most from schematic to extraction at tt (55.1 to 51.5 deg).
 - noise, 23.7 nV/rtHz against 25 at ss_3v0_105c (5 %), set by the folded-cascode sinks and tracking
   outputs, whose degeneration is bounded by the 3.0 V stack (see the noise note).
-- rails_driver_most, 463.5 uA against 500 on the worst mismatch sample (7 %), set by the range of
+- rails_driver_most, 463.7 uA against 500 on the worst mismatch sample (7 %), set by the range of
   loop 1 against the tracking chain's mismatch.
 - ugb_spread, 23.1 % against 25 at ff_3v6_m40c (8 %), from 79.6 MHz at source common mode 0 to
   97.9 MHz at 2.9 V.

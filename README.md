@@ -46,8 +46,8 @@ Magic extracted with wiring capacitance, and bias, output_stage, cmfb and feedba
 
 | Run | Command | View |
 |---|---|---|
-| C1 | `.ci/run` on a clean clone of commit ad8f522 with an empty HOME, which runs `signoff run` on every configuration in signoff/ | extracted |
-| S1 | `make schematic` (function, loop, sweep, settle, noise and supply at tt, through `signoff sim --schematic`) | schematic |
+| C2 | `.ci/run` on a clean clone of commit 2e7ed0f with an empty HOME, which runs `signoff run` on every configuration in signoff/ | extracted |
+| S2 | `make schematic` on commit 2e7ed0f (function, loop, sweep, settle, noise and supply at tt, through `signoff sim --schematic`) | schematic |
 
 Every binding row of the specification holds at every corner it names on the extracted core,
 except the two rows of the behavioural model, which is not built yet. signoff/pending lists what
@@ -57,13 +57,13 @@ is open.
 |---|---|---|---|---|---|
 | function_typical, function (gain) | 1.99 to 2.01 | 1.9998 | 1.9995 | 1.9999 | 1.9999 |
 | output_cm | 25 mV | 7.2 mV | 7.4 mV | 7.1 mV | 7.4 mV |
-| startup | 20 us | 13.9 us | 14.1 us | 13.9 us | 13.7 us |
-| dc_gain | 70 dB | 89.1 dB | 82.0 dB | 92.1 dB | 91.7 dB |
+| startup | 20 us | 14.0 us | 14.1 us | 14.0 us | 13.8 us |
+| dc_gain | 70 dB | 89.1 dB | 81.6 dB | 92.1 dB | 91.4 dB |
 | ugb | 30 MHz | 58.3 MHz | 41.5 MHz | 57.3 MHz | 79.6 MHz |
 | ugb_spread | 25 % | 17.9 % | 17.7 % | 18.2 % | 23.1 % |
-| pm_diff | 55 deg | 70.4 deg | 72.7 deg | 73.4 deg | 67.3 deg |
-| pm_cm | 45 deg | 51.5 deg | 55.6 deg | 53.9 deg | 46.8 deg |
-| settling | 200 ns | 61.2 ns | 83.3 ns | 68.4 ns | 46.3 ns |
+| pm_diff | 55 deg | 70.4 deg | 72.7 deg | 73.5 deg | 67.3 deg |
+| pm_cm | 45 deg | 51.5 deg | 55.5 deg | 53.8 deg | 46.7 deg |
+| settling | 200 ns | 61.2 ns | 83.2 ns | 68.5 ns | 46.3 ns |
 | thd (tt only) | -66 dB | -100.0 dB | | | |
 | noise | 25 nV/rtHz | 19.0 | 23.7 | 16.3 | 15.4 |
 | supply_current (tt only) | 2 mA | 1.963 mA | | | |
@@ -73,31 +73,31 @@ is open.
 | offset_drift (stretch, 30 samples, tt) | 5 uV/C | 4.48 uV/C | | | |
 | model_offset, model_thd | 0.3 mV, -80 dB | model not built | | | |
 | transition_pulse (own row) | 1 mV | 0 mV | 0 mV | 0 mV | 0 mV |
-| saturation_margin (own row) | at least 100 mV | 156.6 mV | 120.0 mV | 140.4 mV | 153.2 mV |
+| saturation_margin (own row) | at least 100 mV | 156.6 mV | 120.0 mV | 140.3 mV | 153.2 mV |
 | switch_loop_gain (own row) | 0.5 | 2.3e-8 | 0.0027 | 0.00054 | 4.1e-18 |
 | offset_untrimmed_range (own row, 30 samples, tt) | 5.8 mV, 3 sigma | -2.26 to 2.21 mV | | | |
 | rails_output_cm (own row, 30 samples, tt) | 25 mV | 11.3 mV | | | |
 | rails_driver_least, rails_driver_most (own rows) | 300 to 500 uA | 330 to 464 uA | | | |
 
-The main figures at tt on the schematic (S1) against the extracted core (C1):
+The main figures at tt on the schematic (S2) against the extracted core (C2):
 
 | Figure | Schematic | Extracted |
 |---|---|---|
 | gain | 1.9998 | 1.9998 |
 | output_cm | 7.2 mV | 7.2 mV |
 | saturation margin | 156.5 mV | 156.6 mV |
-| settling | 61.9 ns | 61.2 ns |
+| settling | 62.0 ns | 61.2 ns |
 | noise | 19.1 nV/rtHz | 19.0 nV/rtHz |
-| supply current | 1.961 mA | 1.963 mA |
-| dc_gain, ugb, ugb_spread | 89.1 dB, 58.6 MHz, 18.4 % | 89.1 dB, 58.3 MHz, 17.9 % |
-| pm_diff, pm_cm | 71.3 deg, 55.1 deg | 70.4 deg, 51.5 deg |
+| supply current | 1.962 mA | 1.963 mA |
+| dc_gain, ugb, ugb_spread | 89.0 dB, 58.6 MHz, 18.4 % | 89.1 dB, 58.3 MHz, 17.9 % |
+| pm_diff, pm_cm | 71.3 deg, 55.0 deg | 70.4 deg, 51.5 deg |
 
 ## Drawn core
 
 layout/draw.py places the kit's PCells for the four blocks and writes build/layout/NAME.gds
 (`make layout`). Each block has its own sign-off configuration, which runs the kit's DRC deck,
 LVS with Magic and Netgen, extraction with capacitance, and an own row from a block bench that
-loads the block with its next stage. The figures below are from C1.
+loads the block with its next stage. The figures below are from C2.
 
 | Block | Matching | Area | Wiring | Own row | Worst figure |
 |---|---|---|---|---|---|
@@ -170,9 +170,9 @@ signoff/pending, which also lists every part not built yet. .ci/run installs pyt
 gdstk from PyPI, draws the layout, runs the tests and every configuration in signoff/, and prints
 signoff/pending.
 
-A whole CI run (C1) on a clean clone with an empty HOME took 21 min 16 s of wall time on this
-machine with 8 cores, 20 min 9 s of it in the tests and sign-off runs. No operating point fell
+A whole CI run (C2) on a clean clone with an empty HOME took 21 min 41 s of wall time on this
+machine with 8 cores, 20 min 43 s of it in the tests and sign-off runs. No operating point fell
 back at any corner. The largest single process of a bench run peaked at 183 MB of resident memory
 (the noise bench at ss_3v0_m40c, measured with GNU time around `signoff sim`, whose own Python
 counts too). The loop, sweep, settle and DAC benches at the same corner peaked at 119 MB, and the
-trim bench on two samples at 118 MB, both measured on the commit before C1.
+trim bench on two samples at 118 MB, both measured on a commit before C2 with the same benches.
