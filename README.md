@@ -107,9 +107,16 @@ loads the block with its next stage. The figures below are from C2.
 | trim_dac | unit array in common centroid about the LSB unit, dummy ring | 8 213 um2 | 675 fF | trim_dac_step at most 0.33 mV | 0.269 mV at ss_3v0_105c |
 
 DRC has zero errors and LVS matches for every block. doc/layout_NAME.png shows each block, made
-by layout/picture.py (`make pictures`). A planted layout fault (tests/faults/dac_unit_wrong_group.patch,
-the LSB unit drawn on the GROUP2 line) is caught by LVS in the trim_dac configuration, and a
-planted circuit fault (tests/faults/feedback_three_units.patch) by function_typical.
+by layout/picture.py (`make pictures`).
+
+Three planted faults in tests/faults/ are patches that the sign-off applies to a copy of the
+project, each with the check that must catch it:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| feedback_three_units.patch | the OUTN-side feedback resistor wired from three 1 kOhm units instead of four | function_typical (mintrel) |
+| dac_unit_wrong_group.patch | the DAC's LSB unit drawn on the GROUP2 line, in the layout only | LVS (trim_dac) |
+| dac_lsb_in_group2.patch | the DAC's LSB unit tied to GROUP2 in both schematic and layout, so LVS matches | trim_step (mintrel) |
 
 The specification asks for an own script that measures LU.b and the wide-metal spacing rules. The
 sign-off's DRC runs the kit's deck, which holds LU.b and the Metal1 to TopMetal2 wide-spacing
