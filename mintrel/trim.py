@@ -120,8 +120,8 @@ class Guard:
         if reading.sequence in self.sequences:
             raise RepeatedReading(f"reading {reading.sequence} was delivered twice")
         if reading.plot in self.plots:
-            raise StaleReading(f"reading {reading.sequence} at code {code} comes from plot {reading.plot}, "
-                               "which an earlier point made")
+            raise StaleReading(f"reading {reading.sequence} at code {code} comes from {reading.plot}, "
+                               "which an earlier reading made")
         self.sequences.add(reading.sequence)
         self.plots.add(reading.plot)
         if reading.code != code:
@@ -200,9 +200,15 @@ def search(measure, vdd, fresh=None, averaging=False, target_error_mv=TARGET_ERR
             magnitude += bit
 
     # NEIGHBOURS
-    centre = side * magnitude
-    candidates = [code for code in (centre - 1, centre, centre + 1) if abs(code) <= CODE_LIMIT]
-    code = min(candidates, key=lambda candidate: (abs(offset(candidate)), abs(candidate)))
+    # Step to a neighbour that reads nearer zero until neither does. A DAC that is not monotonic
+    # (at the 15/16 carry) then can't leave a better code beside the result.
+    code = side * magnitude
+    for _ in range(2 * CODE_LIMIT + 1):
+        candidates = [code, *(near for near in (code - 1, code + 1) if abs(near) <= CODE_LIMIT)]
+        best = min(candidates, key=lambda candidate: (abs(offset(candidate)), abs(candidate)))
+        if best == code:
+            break
+        code = best
 
     in_range = any(_crossed(value, start) for value in offsets.values())
     residual = take(fresh, confirming, code) if fresh else take(measure, searching, code)
@@ -505,6 +511,15 @@ class Bench:
                 session.close(check)
 
 
+def search_simulated(runs, vdd, averaging=False):
+    """The search on a Bench, whose fresh session must read what the search read at the chosen code."""
+    trim = search(runs.measure, vdd, fresh=runs.fresh, averaging=averaging)
+    if abs(trim.offset_mv - trim.offsets[trim.code]) > AGREEMENT_MV:
+        raise SimulationError(f"the fresh run reads {trim.offset_mv:.4f} mV at code {trim.code}, the search "
+                              f"{trim.offsets[trim.code]:.4f} mV, so the sample did not keep its draw")
+    return trim
+
+
 def bench(environment, top=None):
     """The figures of one corner and mismatch sample."""
     missing = [name for name in NEEDED if not environment.get(name)]
@@ -527,10 +542,7 @@ def bench(environment, top=None):
 
     runs = Bench(deck, folder, startup, vdd, levels=bool(guesses))
     try:
-        trim = search(runs.measure, vdd, fresh=runs.fresh)
-        if abs(trim.offset_mv - trim.offsets[trim.code]) > AGREEMENT_MV:
-            raise SimulationError(f"the fresh run reads {trim.offset_mv:.4f} mV at code {trim.code}, the search "
-                                  f"{trim.offsets[trim.code]:.4f} mV, so the sample did not keep its draw")
+        trim = search_simulated(runs, vdd)
         cold = runs.fresh(trim.code, COLD).offset_mv
         hot = runs.fresh(trim.code, HOT).offset_mv
     except BaseException:
@@ -556,5 +568,9 @@ def main(environment=None, top=None):
     return 0
 
 
+# Without arguments this is the sign-off's trim bench. With them it is the production command.
 if __name__ == "__main__":
+    if sys.argv[1:]:
+        from mintrel.trim_command import main as command
+        sys.exit(command(sys.argv[1:]))
     sys.exit(main())

@@ -73,6 +73,21 @@ def test_one_reading_per_code_without_averaging():
     assert found.readings == part.count == len(found.offsets) + 1
 
 
+def test_code_moves_on_to_a_better_neighbour():
+    # A part of -1.30 mV on a DAC whose code 5 reads 0.30 mV high: codes 4 to 7 read -0.30, 0.25, 0.20 and
+    # 0.45 mV. The binary search stops at 4, its neighbour 5 reads less, and 6 beside that less again.
+    count = []
+
+    def measure(code):
+        count.append(code)
+        offset = -1.30 + 0.25 * code + 0.30 * (code == 5)
+        return trim.Reading(len(count), f"op{len(count)}", code, 2 * offset * 1e-3, VDD / 2, VDD, 0.0)
+    found = trim.search(measure, VDD)
+    assert found.code == 6
+    assert found.offset_mv == pytest.approx(0.20)
+    assert {4, 5, 6, 7} <= set(found.offsets)
+
+
 def test_averaging_takes_more_readings():
     part = Part(1.95, noise_mv=0.09, seed=7)
     found = trim.search(part, VDD, averaging=True)

@@ -1,0 +1,297 @@
+Production trim
+===============
+
+Mintrel's offset is trimmed once per part in production by the 6-bit sign-magnitude DAC on the
+static pins TRIM5 (sign) and TRIM4..TRIM0. The tester shorts INP and INN at VDDA/2, sets a code on
+the trim pins and measures OUTP-OUTN. The input-referred offset at that code is
+(OUTP-OUTN) / 2. mintrel/trim.py searches for the code of least offset, and the command line in
+mintrel/trim_command.py runs that search on tester readings or on parts simulated in ngspice, and
+reports the code, the residual and a verdict for every part.
+
+Both sources of readings go through one guard, so a reading that can't be trusted stops its part
+with its own error instead of moving the code.
+
+Search
+------
+
+The search is the same for every source:
+
+- The offset at code 0 is the untrimmed offset, and its sign gives the side. A positive offset is
+  trimmed with negative codes (TRIM5 high), which lower OUTP-OUTN.
+- The magnitude is found bit by bit from 16 down to 1. A bit is kept when the offset at that
+  magnitude is still on the starting side.
+- A ±1 code check follows. While a neighbour of the code reads an offset nearer zero, the code
+  moves to it. The code then never has a better neighbour, even where the DAC is not monotonic
+  (at the 15/16 carry).
+- A fresh reading at the chosen code gives the residual. For a simulated part it comes from a new
+  ngspice session, and it must agree with the search within 10 uV, or the sample did not keep its
+  mismatch draw.
+
+With averaging on, every code is read at least 4 times and until the standard error of the mean is
+below 30 uV, at most 64 times. The fresh reading is averaged in the same way. A part that still
+reads noisier after 64 readings fails with NoisyReading.
+
+A part is out of range when no code reaches the other side of zero, so code +31 or -31 still leaves
+the offset on its starting side.
+
+Command line
+------------
+
+Without arguments, ``python3 -m mintrel.trim`` is the sign-off's trim bench. It reads SIGNOFF_* from
+the environment, runs the search on one simulated sample, then reads the chosen code at -40 C and
+105 C, and prints trim_code, offset_untrimmed_mv, offset_trimmed_mv, offset_temp_mv and
+drift_uv_per_c. With arguments it is the production command:
+
+.. code-block:: sh
+
+   python3 -m mintrel.trim readings lot.csv
+   python3 -m mintrel.trim next lot.csv --part W07-X12Y03
+   python3 -m mintrel.trim simulate --corner tt --seed 1 2 3
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Option
+     - Default
+     - Meaning
+   * - readings FILE
+     - ``--vdd V``
+     - VDDA of the tt corner (3.3 V)
+     - forced supply, against which each reading's VDDA is checked
+   * -
+     - ``--average``, ``--no-average``
+     - on
+     - averaging of each code's readings; off when the tester delivers averaged readings
+   * -
+     - ``--limit MV``
+     - the specification's offset_trimmed limit (0.6 mV)
+     - largest residual of a trimmed part, either sign
+   * - next FILE
+     - ``--part NAME``
+     - required
+     - the part whose next code is wanted; ``--vdd`` and ``--average`` as above
+   * - simulate
+     - ``--corner NAME``
+     - tt
+     - a corner of signoff/mintrel.limits.toml (process, VDDA, resistors and capacitors)
+   * -
+     - ``--seed N ...``
+     - no mismatch
+     - mismatch samples, one part each
+   * -
+     - ``--netlist FILE``
+     - the schematics under spice/
+     - the leaf cells, for example an extracted netlist
+   * -
+     - ``--top FILE``
+     - spice/mintrel.spice
+     - a stand-in for the top subcircuit, simulated without starting guesses
+   * -
+     - ``--out DIR``
+     - build/trim/CORNER
+     - run folder, one subfolder per part with its deck and ngspice logs
+   * -
+     - ``--average``, ``--limit``
+     - off, 0.6 mV
+     - as above; a simulation has no noise, so averaging only repeats it
+
+Readings file
+-------------
+
+A readings file is plain text with one reading a line and comma-separated fields, without quoting.
+Lines that are empty or start with ``#`` are skipped. The first other line is the header, which must
+name exactly these columns in this order:
+
+.. code-block:: text
+
+   part,sequence,time_s,code,outp_outn_v,output_cm_v,vdda_v,trim5_v,trim4_v,trim3_v,trim2_v,trim1_v,trim0_v
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Unit
+     - Content
+   * - part
+     -
+     - part name, of letters, digits and ``_ . -``
+   * - sequence
+     -
+     - the part's reading count, from 1, in the order the readings were taken
+   * - time_s
+     - s
+     - time of the measurement on the tester's clock, increasing with sequence
+   * - code
+     -
+     - the code the tester set, -31 to 31 (negative with TRIM5 high)
+   * - outp_outn_v
+     - V
+     - OUTP-OUTN with INP and INN shorted at VDDA/2
+   * - output_cm_v
+     - V
+     - (OUTP+OUTN) / 2
+   * - vdda_v
+     - V
+     - VDDA measured at the part
+   * - trim5_v .. trim0_v
+     - V
+     - the levels measured on the six trim pins
+
+Each part's readings of one code are used in sequence order. The search takes the first ones and
+the fresh check the ones after them. Parts may be interleaved, as a multi-site tester writes them.
+tests/cases/trim_tester.csv holds two parts with one averaged reading a code:
+
+.. code-block:: text
+
+   part,sequence,time_s,code,outp_outn_v,output_cm_v,vdda_v,trim5_v,trim4_v,trim3_v,trim2_v,trim1_v,trim0_v
+   W07-X12Y03,1,0.0125,0,2.600000e-03,1.6507,3.3003,0.0030,0.0030,0.0030,0.0030,0.0030,0.0030
+   W07-X13Y03,1,0.0185,0,-4.200000e-03,1.6496,3.2998,0.0030,0.0030,0.0030,0.0030,0.0030,0.0030
+   W07-X12Y03,2,0.0250,-16,-6.280000e-03,1.6508,3.3003,3.2973,3.2973,0.0030,0.0030,0.0030,0.0030
+
+A tester program that does not run the search itself asks for each code in turn. It starts the
+file with the header line, and for each part it runs ``next``, which prints either ``measure CODE``
+or ``done``. After ``measure CODE`` it sets that code, measures, appends the line and asks again.
+Each call replays the search on the readings so far, so the readings taken are exactly the ones the
+search needs. When every part is done, ``readings`` gives the report. A tester that sweeps every
+code instead must take enough readings at each code for the search and its fresh check.
+
+Checks on every reading
+-----------------------
+
+Every reading the search uses passes the guard in mintrel/trim.py, and a file is also checked as a
+whole when it is loaded. The first failure ends the part with the error below, and the other parts
+of the lot go on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Raised when
+   * - MissingCode
+     - the file holds no reading left at a code that the search asks for
+   * - GarbledReading
+     - a field is not a number, or is nan or inf, a line has the wrong count of fields, or sequence or
+       code is not a whole number in its range; a line whose part name is garbled fails the file
+   * - RepeatedReading
+     - one sequence number appears twice for a part
+   * - StaleReading
+     - a reading's time is not later than that of the reading before it, so the tester handed over an
+       old result
+   * - WrongCode
+     - the code decoded from the trim pins is not the code that was set (each pin is high above VDDA/2)
+   * - OutOfRange
+     - VDDA is more than 1 mV from ``--vdd``, the six trim pins sit more than 0.1 VDDA (summed) off
+       their rails, the output common mode is more than 25 mV from VDDA/2, or OUTP-OUTN is beyond
+       ±0.25 V (a saturated amplifier)
+   * - NoisyReading
+     - the standard error of a code is still above 30 uV after 64 readings
+
+A simulated reading is also refused when its operating point fell back to a transient one or
+failed (OperatingPointError), when ngspice printed a stale or repeated tag, when it was analysed
+at another temperature, or when a current switch sits in a state that the macro must not reach.
+
+Report and exit status
+----------------------
+
+The report lists every part:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - part
+     - part name; a simulated part is CORNER_seedN, or CORNER_nominal without mismatch
+   * - code
+     - the trim code to be programmed
+   * - residual_mv
+     - signed input-referred offset at that code, from the fresh reading
+   * - untrimmed_mv
+     - signed input-referred offset at code 0
+   * - readings
+     - readings used, the fresh ones included
+   * - verdict
+     - trimmed, out-of-range, over-limit or bad-readings
+
+A part with bad readings shows ``-`` for every figure, because no figure is taken from readings
+that failed. Below the table each part that is not trimmed gets one line with the reason, and the
+last line counts the lot and names the exit status.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Status
+     - Meaning
+   * - 0
+     - every part trimmed
+   * - 1
+     - the script itself failed (an uncaught Python error)
+   * - 2
+     - wrong command line, or a readings file that is missing or has no valid header
+   * - 3
+     - every reading good, but at least one part could not be trimmed (out-of-range or over-limit)
+   * - 4
+     - bad readings for at least one part, or none at all
+
+A part at the end of the range whose residual still meets the limit is trimmed. Bad readings
+outrank an untrimmable part, because a retest may change that part's verdict.
+
+Simulated parts
+---------------
+
+``simulate`` writes a header that loads the kit's models at the corner as the sign-off does, with
+the mismatch sections and ``.option seed=N`` when a seed is given, so seed N is the sign-off's
+mismatch sample N. The corner sets the process, VDDA and the passives, and the search always runs
+at 27 C. The kit is found through PDK_ROOT, and mintrel/kit.py writes the ngspice start-up file.
+The deck is the sign-off bench's own (write_deck) with the macro's starting guesses and the levels
+transient. Parts run one after the other, each in one ngspice process on one thread.
+
+We ran seed 2 at tt on both views. The extracted view takes the cells netlist that a sign-off run
+leaves in its run folder, which holds the four drawn blocks as extracted and the other four as
+schematics:
+
+.. code-block:: sh
+
+   python3 -m mintrel.trim simulate --corner tt --seed 2
+   signoff sim signoff/mintrel.toml trim --corner tt --samples 2 --out build/trim_extracted
+   python3 -m mintrel.trim simulate --corner tt --seed 2 --netlist build/trim_extracted/spec/trim/tt_sample_2/cells.spice
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Code
+     - Residual
+     - Untrimmed
+     - Readings
+     - Verdict
+     - Wall time
+   * - schematic
+     - 1
+     - 0.0981 mV
+     - -0.1489 mV
+     - 8
+     - trimmed
+     - 16 s
+   * - extracted
+     - -4
+     - -0.0765 mV
+     - 0.9251 mV
+     - 8
+     - trimmed
+     - 44 s
+
+On each view the code, the untrimmed offset and the size of the residual equal those of the sign-off's trim bench
+at sample 2 (``signoff sim`` with ``--schematic`` for the schematic view). The two views differ
+because extraction splits and renumbers the devices, which then draw other mismatch.
+
+Tests
+-----
+
+tests/test_trim.py holds the search on synthetic parts of known sign and size (both signs, the 15/16
+carry, beyond both ends of the range, fixed-seed noise), the garbled, stale, repeated and
+out-of-range readings, and the stand-in circuit in ngspice. tests/test_trim_command.py runs the
+command line: synthetic sites that measure through ``next``, one test for each error in the table
+above, whole files that can't be used, and ``simulate`` on the stand-in, where the command must
+agree with the sign-off bench.

@@ -1,0 +1,241 @@
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from mintrel.kit import KitError, kit_path, write_startup
+from mintrel.trim import (MACRO_OPTIONS, ROOT, SEARCH_TEMPERATURE, Bench, SimulationError, Trim, TrimError,
+                          search, search_simulated, write_deck)
+from mintrel.trim_readings import FormatError, MissingCode, PartReadings, load
+
+LIMITS = ROOT / "signoff" / "mintrel.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "mintrel.toml"
+TOP = ROOT / "spice" / "mintrel.spice"
+
+# Python exits with 1 on an uncaught error and argparse with 2 on a wrong command line.
+TRIMMED, USAGE, UNTRIMMABLE, BAD_READINGS = 0, 2, 3, 4
+VERDICTS = {"trimmed": TRIMMED, "out-of-range": UNTRIMMABLE, "over-limit": UNTRIMMABLE, "bad-readings": BAD_READINGS}
+
+
+# PROJECT SETTINGS
+# Corners, the offset limit, the leaf cells and the simulator options are read where the sign-off keeps them.
+
+def _settings():
+    limits = tomllib.loads(LIMITS.read_text())
+    configuration = tomllib.loads(CONFIGURATION.read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    limit = next(row["max"] for row in limits["spec"] if row["name"] == "offset_trimmed")
+    return corners, limit, configuration
+
+
+# SIMULATED PARTS
+
+def _header(corner, seed, options):
+    """The kit's models at the corner as the sign-off loads them, so seed N is its mismatch sample N."""
+    folder = kit_path("models")
+    end = "" if seed is None else "_mismatch"
+    process = corner["process"]
+    sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}",
+                "RES": f"res_{corner.get('res', 'typ')}{end}", "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
+                "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    lines = [f"* {corner['name']} {'nominal' if seed is None else f'seed {seed}'}"]
+    lines += [f".lib {folder}/corner{file}.lib {section}" for file, section in sections.items()]
+    lines += [f".include {folder}/sg13g2_bondpad.lib", f".option seed={seed or 1} {options}",
+              f".temp {SEARCH_TEMPERATURE:g}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_part(folder, corner, seed, options, netlist, top=None, averaging=False):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    try:
+        header.write_text(_header(corner, seed, options))
+        startup = write_startup(folder / "startup")
+    except KitError as error:
+        raise SimulationError(str(error)) from None
+
+    # A given top is a stand-in, which needs no starting guesses.
+    guesses = MACRO_OPTIONS if top is None else ()
+    for path in (netlist, top or TOP):
+        if not Path(path).is_file():
+            raise SimulationError(f"{path} does not exist")
+    deck = write_deck(folder / "trim.sp", header, Path(netlist).resolve(), Path(top or TOP).resolve(), guesses)
+    runs = Bench(deck, folder, startup, corner["vdd"], levels=bool(guesses))
+    try:
+        trim = search_simulated(runs, corner["vdd"], averaging)
+    except BaseException:
+        runs.close(check=False)
+        raise
+    runs.close()
+    return trim
+
+
+def _schematics(folder, configuration):
+    """A netlist that includes the schematic of every leaf cell."""
+    library = configuration["library"]
+    lines = [f'.include "{ROOT / library["schematic"].format(cell=cell)}"' for cell in library["cells"]]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "schematics.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# VERDICTS
+
+@dataclass
+class Result:
+    part: str
+    verdict: str
+    trim: Trim | None = None
+    error: TrimError | None = None
+
+
+def judge(part, run, limit):
+    try:
+        trim = run()
+    except TrimError as error:
+        return Result(part, "bad-readings", error=error)
+    if abs(trim.offset_mv) <= limit:
+        return Result(part, "trimmed", trim)
+    return Result(part, "over-limit" if trim.in_range else "out-of-range", trim)
+
+
+def report(results, limit, out=None):
+    out = out or sys.stdout
+    width = max([len("part"), *(len(result.part) for result in results)])
+    print(f"{'part':<{width}}  {'code':>4}  {'residual_mv':>11}  {'untrimmed_mv':>12}  {'readings':>8}  verdict",
+          file=out)
+    for result in results:
+        if result.trim:
+            trim = result.trim
+            figures = f"{trim.code:>4}  {trim.offset_mv:>11.4f}  {trim.untrimmed_mv:>12.4f}  {trim.readings:>8}"
+        else:
+            figures = f"{'-':>4}  {'-':>11}  {'-':>12}  {'-':>8}"
+        print(f"{result.part:<{width}}  {figures}  {result.verdict}", file=out)
+
+    problems = [result for result in results if result.error or result.verdict != "trimmed"]
+    if problems:
+        print(file=out)
+    for result in problems:
+        if result.error:
+            print(f"{result.part}: {type(result.error).__name__}: {result.error}", file=out)
+        elif result.verdict == "out-of-range":
+            print(f"{result.part}: code {result.trim.code} ends the range and leaves {result.trim.offset_mv:.4f} mV",
+                  file=out)
+        else:
+            print(f"{result.part}: {result.trim.offset_mv:.4f} mV at code {result.trim.code} is beyond "
+                  f"{limit:g} mV", file=out)
+
+    count = {verdict: sum(result.verdict == verdict for result in results) for verdict in VERDICTS}
+    status = max((VERDICTS[result.verdict] for result in results), default=BAD_READINGS)
+    print(f"\nlot: {len(results)} part{'' if len(results) == 1 else 's'}, {count['trimmed']} trimmed, "
+          f"{count['out-of-range'] + count['over-limit']} not trimmable, {count['bad-readings']} with bad readings, "
+          f"limit {limit:g} mV, exit {status}", file=out)
+    return status
+
+
+# COMMAND LINE
+
+def _parser(corners, limit, vdd):
+    parser = argparse.ArgumentParser(prog="python3 -m mintrel.trim",
+                     description="Production trim of Mintrel's offset. Without arguments the sign-off's trim bench.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    readings = commands.add_parser("readings", help="trim every part in a file of tester readings")
+    readings.add_argument("file", type=Path)
+
+    following = commands.add_parser("next", help="the code that one part's search needs measured next")
+    following.add_argument("file", type=Path)
+    following.add_argument("--part", required=True)
+
+    for command in (readings, following):
+        command.add_argument("--vdd", type=float, default=vdd, help=f"forced VDDA in V (default {vdd})")
+        command.add_argument("--average", action=argparse.BooleanOptionalAction, default=True,
+                             help="average each code's readings to the target error (default on)")
+
+    simulate = commands.add_parser("simulate", help="trim simulated parts in ngspice")
+    simulate.add_argument("--corner", choices=sorted(corners), default="tt")
+    simulate.add_argument("--seed", type=int, nargs="+", metavar="N",
+                          help="mismatch samples, one part each (default: one part without mismatch)")
+    simulate.add_argument("--netlist", type=Path, help="leaf cells, such as an extracted netlist "
+                          "(default: the schematics under spice/)")
+    simulate.add_argument("--top", type=Path, help="a stand-in for spice/mintrel.spice, run without starting guesses")
+    simulate.add_argument("--out", type=Path, help="run folder (default build/trim/CORNER)")
+    simulate.add_argument("--average", action=argparse.BooleanOptionalAction, default=False,
+                          help="average each code's readings (default off, since a simulation has no noise)")
+
+    for command in (readings, simulate):
+        command.add_argument("--limit", type=float, default=limit,
+                             help=f"largest residual of a trimmed part in mV (default {limit:g})")
+    return parser
+
+
+def _next(arguments):
+    """Prints 'measure CODE' while the part's search needs a reading, and 'done' once it needs none."""
+    try:
+        part = PartReadings(load(arguments.file), arguments.part, arguments.vdd)
+        search(part.read, arguments.vdd, fresh=part.read, averaging=arguments.average)
+    except MissingCode as need:
+        print(f"measure {need.code}")
+        return TRIMMED
+    except TrimError as error:
+        print(f"{arguments.part}: {type(error).__name__}: {error}", file=sys.stderr)
+        return BAD_READINGS
+    print("done")
+    return TRIMMED
+
+
+def main(argv):
+    corners, limit, configuration = _settings()
+    parser = _parser(corners, limit, corners["tt"]["vdd"])
+    arguments = parser.parse_args(argv)
+    if any(value is not None and value <= 0 for value in (getattr(arguments, "limit", None),
+                                                            getattr(arguments, "vdd", None))):
+        parser.error("--limit and --vdd must be positive")
+
+    if arguments.command == "next":
+        try:
+            return _next(arguments)
+        except FormatError as error:
+            print(f"python3 -m mintrel.trim: {error}", file=sys.stderr)
+            return USAGE
+
+    if arguments.command == "readings":
+        try:
+            lot = load(arguments.file)
+        except FormatError as error:
+            print(f"python3 -m mintrel.trim: {error}", file=sys.stderr)
+            return USAGE
+        except TrimError as error:
+            print(f"{arguments.file}: {type(error).__name__}: {error}")
+            print(f"\nlot: no part judged, exit {BAD_READINGS}")
+            return BAD_READINGS
+
+        def run(part):
+            readings = PartReadings(lot, part, arguments.vdd)
+            return search(readings.read, arguments.vdd, fresh=readings.read, averaging=arguments.average)
+
+        parts = sorted(set(lot.records) | set(lot.broken))
+        if not parts:
+            print(f"{arguments.file}: MissingReading: the file holds no readings")
+            print(f"\nlot: no part judged, exit {BAD_READINGS}")
+            return BAD_READINGS
+        results = [judge(part, lambda part=part: run(part), arguments.limit) for part in parts]
+        return report(results, arguments.limit)
+
+    if arguments.seed and min(arguments.seed) < 1:
+        parser.error("seeds start at 1")
+    for path in (arguments.netlist, arguments.top):
+        if path and not path.is_file():
+            parser.error(f"{path} does not exist")
+    corner = corners[arguments.corner]
+    out = (arguments.out or ROOT / "build" / "trim" / arguments.corner).resolve()
+    netlist = arguments.netlist or _schematics(out, configuration)
+    options = configuration.get("spice", {}).get("options", "")
+    results = []
+    for seed in arguments.seed or [None]:
+        part = f"{arguments.corner}_{'nominal' if seed is None else f'seed{seed}'}"
+        results.append(judge(part, lambda seed=seed, part=part: simulate_part(
+            out / part, corner, seed, options, netlist, arguments.top, arguments.average), arguments.limit))
+    return report(results, arguments.limit)
