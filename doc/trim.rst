@@ -280,7 +280,7 @@ schematics:
      - 0.9251 mV
      - 8
      - trimmed
-     - 44 s
+     - 43 s
 
 On each view the code, the untrimmed offset and the size of the residual equal those of the sign-off's trim bench
 at sample 2 (``signoff sim`` with ``--schematic`` for the schematic view). The two views differ
