@@ -149,12 +149,13 @@ row is met there, the saturation margin by 117.1 mV at least.
 | layout/ | draw.py, the gdstk script that draws the four blocks, pcells.py, which runs the kit's PCells in KLayout, and picture.py, which makes the PNGs in doc/ |
 | mintrel/gmid.py | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos (tt, ss, ff at -40, 27, 105 C) |
 | mintrel/trim.py | the production trim search and the trim bench |
+| mintrel/trim_command.py, mintrel/trim_readings.py | the production trim command (readings from a tester file or from ngspice, a report per part and an exit status per lot) and its reader of the tester file format |
 | mintrel/kit.py | the kit paths and the ngspice start-up file that loads its OSDI models, shared by the scripts that run ngspice |
 | mintrel/fallback.py | the post step of every bench, which refuses a run with a fallback operating point |
 | signoff/ | the sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
 | crossings/ | configurations for the range crossings, run outside CI |
 | tests/ | pytest cases, and tests/faults/ with the planted faults |
-| doc/ | the design review table, design notes, recorded attempts, the crossings note and the layout pictures |
+| doc/ | the design review table, design notes, recorded attempts, the crossings note, the production trim note and the layout pictures |
 
 ## Running
 
@@ -165,6 +166,10 @@ make gmid layout
 python3 -m pytest -q tests
 for config in signoff/*.toml; do case $config in *.limits.toml) ;; *) signoff run $config -j "$(nproc)" ;; esac; done
 ```
+
+Production trim is `python3 -m mintrel.trim readings FILE` on a tester's readings, or
+`python3 -m mintrel.trim simulate --corner tt --seed N` on simulated parts. doc/trim.rst gives the
+procedure, the file format and the exit statuses.
 
 Every bench at the typical corner, with a results table in each run's spec/table.md, is
 `make typical`. `make schematic` runs the main benches on the schematics alone, `make crossings`
