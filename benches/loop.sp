@@ -25,6 +25,8 @@ set level_nodes = ( tailn tailp vrefn vrefp vtop vcp vcn foldtopp foldbotp cmctl
 foreach node $level_nodes
   let level_$node = unitvec(points) * 1e99
 end
+alterparam levels = 1
+reset
 tran 20n 81u uic
 let index = 0
 while index < points
@@ -43,6 +45,7 @@ foreach node $level_nodes
     echo "void the levels transient gave no level of $node"
   end
 end
+alterparam levels = 0
 
 * RESULTS PRESET
 * Every step must overwrite its slot, so a step that was never taken keeps 1e99 and voids the bench.

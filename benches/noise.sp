@@ -52,13 +52,15 @@ XSENSE_PAIRS_MTP xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11
 .param level_vtop={vdd-1.64} level_vcp={vdd-1.99} level_vcn=2.22 level_foldtopp={vdd-0.94} level_foldbotp=1.23
 .param level_cmctl=1.66 level_vpl={vdd-1.3} level_firstp=1.58 level_ncs=0.3 level_pcs={vdd-0.3}
 .param level_tracktop={vdd-0.9} level_trackbot=0.9
-.nodeset v(xdut.tailn)={level_tailn} v(xdut.tailp)={level_tailp} v(xdut.vrefn)={level_vrefn} v(xdut.vrefp)={level_vrefp}
-.nodeset v(xdut.vtop)={level_vtop} v(xdut.vcp)={level_vcp} v(xdut.vcn)={level_vcn}
-.nodeset v(xdut.foldtopp)={level_foldtopp} v(xdut.foldtopn)={level_foldtopp} v(xdut.foldbotp)={level_foldbotp} v(xdut.foldbotn)={level_foldbotp}
-.nodeset v(xdut.ncs)={level_ncs} v(xdut.pcs)={level_pcs} v(xdut.tracktop)={level_tracktop} v(xdut.trackbot)={level_trackbot}
-.nodeset v(xdut.cmctl)={level_cmctl} v(xdut.vpl)={level_vpl}
-.nodeset v(xdut.sump)={(2*cmshare+0.5)*vdd/3} v(xdut.sumn)={(2*cmshare+0.5)*vdd/3}
-.nodeset v(xdut.firstp)={level_firstp} v(xdut.firstn)={level_firstp} v(outp)={vdd/2} v(outn)={vdd/2}
+* ngspice takes nodesets as initial values under uic, so they read zero while levels is 1 and the
+* levels transient starts from zero.
+.nodeset v(xdut.tailn)={(1-levels)*level_tailn} v(xdut.tailp)={(1-levels)*level_tailp} v(xdut.vrefn)={(1-levels)*level_vrefn} v(xdut.vrefp)={(1-levels)*level_vrefp}
+.nodeset v(xdut.vtop)={(1-levels)*level_vtop} v(xdut.vcp)={(1-levels)*level_vcp} v(xdut.vcn)={(1-levels)*level_vcn}
+.nodeset v(xdut.foldtopp)={(1-levels)*level_foldtopp} v(xdut.foldtopn)={(1-levels)*level_foldtopp} v(xdut.foldbotp)={(1-levels)*level_foldbotp} v(xdut.foldbotn)={(1-levels)*level_foldbotp}
+.nodeset v(xdut.ncs)={(1-levels)*level_ncs} v(xdut.pcs)={(1-levels)*level_pcs} v(xdut.tracktop)={(1-levels)*level_tracktop} v(xdut.trackbot)={(1-levels)*level_trackbot}
+.nodeset v(xdut.cmctl)={(1-levels)*level_cmctl} v(xdut.vpl)={(1-levels)*level_vpl}
+.nodeset v(xdut.sump)={(1-levels)*((2*cmshare+0.5)*vdd/3)} v(xdut.sumn)={(1-levels)*((2*cmshare+0.5)*vdd/3)}
+.nodeset v(xdut.firstp)={(1-levels)*level_firstp} v(xdut.firstn)={(1-levels)*level_firstp} v(outp)={(1-levels)*(vdd/2)} v(outn)={(1-levels)*(vdd/2)}
 .options method=gear reltol=1e-4 itl1=1000
 
 .control

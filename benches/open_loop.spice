@@ -9,7 +9,7 @@ CREF VDDA IREF 1p
 
 * SOURCE
 * The levels transient powers up at source common mode 0 and then ramps it slowly to VDDA.
-.param cmlevel=0 levels_start=30u levels_ramp=50u
+.param cmlevel=0 levels=0 levels_start=30u levels_ramp=50u
 VCMS CM 0 dc {cmlevel} pwl(0 0 {levels_start} 0 {levels_start+levels_ramp} {vdd})
 VSP SP CM dc 0 ac 0
 VSN SN CM dc 0 ac 0 180
@@ -72,13 +72,15 @@ IL2 0 VPL dc 0 ac 0
 .param level_vtop={vdd-1.64} level_vcp={vdd-1.99} level_vcn=2.22 level_foldtopp={vdd-0.94} level_foldbotp=1.23
 .param level_cmctl=1.66 level_vpl={vdd-1.3} level_firstp=1.58 level_ncs=0.3 level_pcs={vdd-0.3}
 .param level_tracktop={vdd-0.9} level_trackbot=0.9
-.nodeset v(tailn)={level_tailn} v(tailp)={level_tailp} v(vrefn)={level_vrefn} v(vrefp)={level_vrefp}
-.nodeset v(vtop)={level_vtop} v(vcp)={level_vcp} v(vcn)={level_vcn}
-.nodeset v(foldtopp)={level_foldtopp} v(foldtopn)={level_foldtopp} v(foldbotp)={level_foldbotp} v(foldbotn)={level_foldbotp}
-.nodeset v(ncs)={level_ncs} v(pcs)={level_pcs} v(tracktop)={level_tracktop} v(trackbot)={level_trackbot}
-.nodeset v(cmctl)={level_cmctl} v(cmctla)={level_cmctl} v(vpl)={level_vpl} v(vpla)={level_vpl}
-.nodeset v(sumpa)={(2*cmlevel+vdd/2)/3} v(sumna)={(2*cmlevel+vdd/2)/3} v(sumpf)={(2*cmlevel+vdd/2)/3} v(sumnf)={(2*cmlevel+vdd/2)/3}
-.nodeset v(firstp)={level_firstp} v(firstn)={level_firstp} v(outp)={vdd/2} v(outn)={vdd/2}
+* ngspice takes nodesets as initial values under uic, so they read zero while levels is 1 and the
+* levels transient starts from zero.
+.nodeset v(tailn)={(1-levels)*level_tailn} v(tailp)={(1-levels)*level_tailp} v(vrefn)={(1-levels)*level_vrefn} v(vrefp)={(1-levels)*level_vrefp}
+.nodeset v(vtop)={(1-levels)*level_vtop} v(vcp)={(1-levels)*level_vcp} v(vcn)={(1-levels)*level_vcn}
+.nodeset v(foldtopp)={(1-levels)*level_foldtopp} v(foldtopn)={(1-levels)*level_foldtopp} v(foldbotp)={(1-levels)*level_foldbotp} v(foldbotn)={(1-levels)*level_foldbotp}
+.nodeset v(ncs)={(1-levels)*level_ncs} v(pcs)={(1-levels)*level_pcs} v(tracktop)={(1-levels)*level_tracktop} v(trackbot)={(1-levels)*level_trackbot}
+.nodeset v(cmctl)={(1-levels)*level_cmctl} v(cmctla)={(1-levels)*level_cmctl} v(vpl)={(1-levels)*level_vpl} v(vpla)={(1-levels)*level_vpl}
+.nodeset v(sumpa)={(1-levels)*((2*cmlevel+vdd/2)/3)} v(sumna)={(1-levels)*((2*cmlevel+vdd/2)/3)} v(sumpf)={(1-levels)*((2*cmlevel+vdd/2)/3)} v(sumnf)={(1-levels)*((2*cmlevel+vdd/2)/3)}
+.nodeset v(firstp)={(1-levels)*level_firstp} v(firstn)={(1-levels)*level_firstp} v(outp)={(1-levels)*(vdd/2)} v(outn)={(1-levels)*(vdd/2)}
 .options method=gear reltol=1e-4 itl1=1000
 
 * SAVED VECTORS

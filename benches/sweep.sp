@@ -34,6 +34,8 @@ set level_nodes = ( tailn tailp vrefn vrefp vtop vcp vcn foldtopp foldbotp cmctl
 foreach node $level_nodes
   let level_$node = unitvec(2) * 1e99
 end
+alterparam levels = 1
+reset
 tran 20n 81u uic
 let slot = 0
 while slot < 2
@@ -52,6 +54,7 @@ foreach node $level_nodes
     echo "void the levels transient gave no level of $node"
   end
 end
+alterparam levels = 0
 
 foreach node $level_nodes
   let level_now = level_{$node}[0]

@@ -379,3 +379,22 @@ left for VCN. We drew the diode at a quarter of its width (2.5 um by 0.5 um), so
 times the cascodes' current density nearer its zero-temperature point, and VCN rises about 50 mV
 more than the cascodes' VGS from -40 to 105 C. Its resistor went from 443 to 415 um to keep the
 typical level. The crossings now read 117.1 to 149.3 mV (doc/crossings.rst).
+
+Levels transients that did not start from zero
+-----------------------------------------------
+
+On the schematics the trim bench failed its first mismatch sample at tt. The levels transient at
+-40 C stopped 0.2 ns after its start on a time step too small at VREFP, so the bench printed no
+figure. The extracted core, which CI runs, passed the same sample.
+
+The cause was in every levels transient. ngspice takes the nodesets as initial values under uic,
+so a transient that should power the macro up from zero started with the bias, cascode, folding and
+first-stage lines at their nodeset levels while VDDA was still at 0 V. The benches' single levels
+transient started from the fixed tt levels. The trim script's second one, at -40 C, started from
+the levels that the 27 C transient had set, and on that sample it could not leave them.
+
+The nodesets are now scaled by (1 - levels), so they read zero during a levels transient, and the
+loop and sweep benches raise levels for theirs as the other benches already did. Every levels
+transient now starts from zero as the start-up bench does. The trim bench on the schematics then
+passed both samples at tt (0.118 and 0.098 mV after trim, ``signoff sim signoff/mintrel.toml trim
+--corner tt --samples 2 --schematic``).
