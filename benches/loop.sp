@@ -94,6 +94,10 @@ while index < points
     let margin = margin - 360
   end
   let const.pm_diff_each[const.index] = margin
+  if const.index = floor((const.points - 1) / 2)
+    set wr_vecnames
+    wrdata loop_gain_$&const.cm loop_gain
+  end
   alter iip acmag = 0
   alter iin acmag = 0
   destroy $curplot
@@ -110,6 +114,9 @@ while index < points
   meas ac ugb when open_gain_db = 0 fall=1
   let const.dc_gain_each[const.index] = dc_gain
   let const.ugb_each[const.index] = ugb
+  if const.index = floor((const.points - 1) / 2)
+    wrdata loop_open_gain_$&const.cm open_gain
+  end
   alter vsp acmag = 0
   alter vsn acmag = 0
   destroy $curplot

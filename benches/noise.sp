@@ -137,6 +137,13 @@ foreach share 0 0.5 1
   let wrong_here = wrong_each[index]
   echo "source_cm_share = $share en_nv_run = $&density_here pin_gain = $&gain_here wrong states $&wrong_here"
   echo "contributions cm_share_$share noise_share_$share"
+
+  * DENSITY CURVE
+  * The sweep makes a spectrum plot and then an integrated one, which becomes current.
+  noise v(outp, outn) vsp dec 10 10 10meg
+  setplot previous
+  set wr_vecnames
+  wrdata noise_curve_$share onoise_spectrum
   destroy all
   setplot const
   let index = index + 1

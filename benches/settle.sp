@@ -149,6 +149,22 @@ foreach share 0 0.5 1
   let const.rise_each[const.index] = rise_ns
   let const.fall_each[const.index] = fall_ns
   let const.wrong_each[const.index] = wrong
+
+  * STEP WAVEFORMS
+  set wr_vecnames
+  set step_plot = $curplot
+  let cut-tstart = 0.98u
+  let cut-tstop = 1.25u
+  cutout vout
+  wrdata settle_rise_$share vout
+  destroy $curplot
+  setplot $step_plot
+  let cut-tstart = 1.98u
+  let cut-tstop = 2.25u
+  cutout vout
+  wrdata settle_fall_$share vout
+  destroy $curplot
+  setplot $step_plot
   destroy $curplot
   setplot const
   let index = index + 1

@@ -95,6 +95,7 @@ foreach share 0 0.5 1
   while order <= 9
     let harmonic = sqrt(mean(vout * cos(order * phase))^2 + mean(vout * sin(order * phase))^2)
     let harmonic_power = harmonic_power + harmonic^2
+    echo "harmonic cm_share $share order $&order amplitude $&harmonic"
     let order = order + 1
   end
   let thd_run = 10 * log10(harmonic_power) - 20 * log10(fundamental)
