@@ -51,3 +51,11 @@ schematic:
 
 clean:
 	rm -rf build
+
+# Datasheet plots from one run folder, every plot unless PLOTS names some; doc/datasheet.rst
+# names the run behind each.
+RUN = build/signoff/mintrel
+PLOTS =
+
+plots:
+	python3 doc/plots.py $(RUN) $(PLOTS)
