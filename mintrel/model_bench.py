@@ -21,6 +21,7 @@ INJECTION_SHARE = 0.1  # of the net's own current
 MOST_INJECTION = 1e-6  # A
 AGREEMENT = 1e-6  # V of (OUTP-OUTN)/2, perturbation sweep against the transistors' reading
 
+TEMPERATURE = 27.0  # C, as the trim bench's untrimmed offset
 THD_FREQUENCY = 100e3
 THD_AMPLITUDE = 1.0  # V peak of OUTP-OUTN, 2 Vpp differential
 DRIVE_MOST = 7e-3  # A into the input pins, near 1.35 V of OUTP-OUTN
@@ -104,7 +105,8 @@ class Circuit:
             for chain in drawn.chains:
                 if len(chain.ends) != 2:
                     continue
-                self.devices.append(Device(chain.names[0], "chain", group_of(cell, names[chain.names[0]]),
+                self.devices.append(Device(f"xdut.{instance.name}.{chain.names[0]}", "chain",
+                                           group_of(cell, names[chain.names[0]]),
                                            names[chain.names[0]], tuple(resolve(net) for net in sorted(chain.ends)),
                                            [(chain.w, length) for length in chain.lengths],
                                            [f"xdut.{instance.name}.{name}" for name in chain.names]))
@@ -116,42 +118,49 @@ class Circuit:
         found = [f"v({net})" for net in (*self.nets(), "vdda")]
         for device in self.devices:
             if device.kind == "chain":
-                for segment in device.segments:
-                    found += [f"@n.{segment}.nr1[{name}]" for name in
-                              ("nsmm_rsh", "nsmm_w", "nsmm_l", "weff_um", "leff_um", "r_dc", "ibody")]
+                found += [f"@n.{segment}.nr1[{name}]" for segment in device.segments for name in RPPD_VALUES]
             else:
-                found += [f"{mos_vector(device)}[{name}]" for name in ("delvto", "factuo", "w", "l", "gm", "ids")]
+                found += [f"{mos_vector(device)}[{name}]" for name in MOS_VALUES]
         return found
 
     def elements(self, values):
-        """The model's elements from an operating point's values."""
-
-        def voltage(net):
-            return 0.0 if net == "0" else values[f"v({net})"]
-
+        """The model's elements, each with its own channel current (A), from an operating point's values."""
         found = []
         for device in self.devices:
             first, second = device.nets
-            high, low = (first, second) if voltage(first) >= voltage(second) else (second, first)
+            high, low = (first, second) if voltage(values, first) >= voltage(values, second) else (second, first)
             if device.kind == "chain":
-                segments = []
-                for segment, (w, l) in zip(device.segments, device.drawn):
-                    read = {name: values[f"@n.{segment}.nr1[{name}]"] for name in
-                            ("nsmm_rsh", "nsmm_w", "nsmm_l", "weff_um", "leff_um", "r_dc", "ibody")}
-                    segments.append((read["r_dc"], model.rppd_deviation(read["nsmm_rsh"], read["nsmm_w"],
-                                                                        read["nsmm_l"], w * 1e6, l * 1e6,
-                                                                        read["weff_um"], read["leff_um"])))
-                current = values[f"@n.{device.segments[0]}.nr1[ibody]"]
-                error = model.chain_current_error(current, segments)
+                error, current = chain_error(device, values)
             else:
-                read = {name: values[f"{mos_vector(device)}[{name}]"] for name in
-                        ("delvto", "factuo", "w", "l", "gm", "ids")}
-                current = read["ids"]
-                (w, l), = device.drawn
-                error = model.mos_current_error(read["gm"], current, read["delvto"], read["factuo"], read["w"],
-                                                read["l"], w, l)
-            found.append((Element(device.schematic, device.group, high, low, error), abs(current)))
+                error, current = mos_error(device, values)
+            found.append((Element(device.schematic, device.group, high, low, error), current))
         return found
+
+
+MOS_VALUES = ("delvto", "factuo", "w", "l", "gm", "ids")
+RPPD_VALUES = ("nsmm_rsh", "nsmm_w", "nsmm_l", "weff_um", "leff_um", "r_dc", "ibody")
+
+
+def voltage(values, net):
+    return 0.0 if net == "0" else values[f"v({net})"]
+
+
+def mos_error(device, values):
+    read = {name: values[f"{mos_vector(device)}[{name}]"] for name in MOS_VALUES}
+    (w, l), = device.drawn
+    error = model.mos_current_error(read["gm"], read["ids"], read["delvto"], read["factuo"], read["w"], read["l"], w, l)
+    return error, abs(read["ids"])
+
+
+def chain_error(device, values):
+    segments = []
+    for segment, (w, l) in zip(device.segments, device.drawn):
+        read = {name: values[f"@n.{segment}.nr1[{name}]"] for name in RPPD_VALUES}
+        deviation = model.rppd_deviation(read["nsmm_rsh"], read["nsmm_w"], read["nsmm_l"], w * 1e6, l * 1e6,
+                                         read["weff_um"], read["leff_um"])
+        segments.append((read["r_dc"], deviation))
+    current = values[f"@n.{device.segments[0]}.nr1[ibody]"]
+    return model.chain_current_error(current, segments), abs(current)
 
 
 def mos_vector(device):
@@ -225,6 +234,10 @@ def parse_vector(text, name, length):
 class ModelSession(Session):
     """The trim bench's session, which also prints values and sweeps in the same mismatch draw."""
 
+    @staticmethod
+    def fresh(temperature):
+        return ["reset", f"option temp={temperature:g}"]
+
     def command(self, commands, marker):
         text = self._exchange(["set width=400 height=100000", *commands], marker)
         found = problems(text)
@@ -251,30 +264,72 @@ class ModelSession(Session):
         return found
 
 
-# STEPS
+# FIT
 
-def transresistances(session, elements, nets, half_difference):
+@dataclass
+class Fit:
+    """The model at one operating point: its elements, their transresistances, and the transistors' reading."""
+    reading: object
+    elements: list  # (Element, channel current in A)
+    transresistance: dict  # net: V of (OUTP-OUTN)/2 per A
+    values: dict
+
+    @property
+    def bare(self):
+        return [element for element, _ in self.elements]
+
+    def offset(self):
+        return model.offset(self.bare, self.transresistance)
+
+    def dac_groups(self):
+        """Sum of the unit currents of each DAC group, by weight."""
+        groups = {}
+        for element, current in self.elements:
+            if element.group != "DAC units":
+                continue
+            found = re.search(r"\.group(\d+)$", element.high)
+            if not found:
+                raise BenchError(f"DAC unit {element.name} drains into {element.high}, no group line")
+            groups[int(found[1])] = groups.get(int(found[1]), 0.0) + current
+        if sorted(groups) != [1, 2, 4, 8, 16]:
+            raise BenchError(f"DAC groups {sorted(groups)}")
+        return groups
+
+    def trim_offset(self, code):
+        return model.trim_offset(code, self.offset(), self.dac_groups(), self.transresistance[FOLD_P],
+                                 self.transresistance[FOLD_N])
+
+
+FOLD_P, FOLD_N = "xdut.foldtopp", "xdut.foldtopn"
+
+
+def fit(session, circuit, nets, temperature=27.0):
+    reading = session.read(0, temperature)
+    values = session.values(circuit.expressions())
+    elements = circuit.elements(values)
+    transresistance = transresistances(session, elements, nets, reading.difference / 2, temperature)
+    return Fit(reading, elements, transresistance, values)
+
+
+def transresistances(session, elements, nets, half_difference, temperature):
     """(OUTP-OUTN)/2 per ampere injected into each net that carries current, by one DC sweep."""
     carried = {}
     for element, current in elements:
         for net in (element.high, element.low):
             carried[net] = carried.get(net, 0.0) + current
     chosen = [net for net in nets if carried.get(net, 0.0) > LEAST_NET_CURRENT]
-    settings = []
-    currents = {}
+    settings, currents = [], {}
     for position, net in enumerate(chosen, start=1):
         index = nets.index(net)
         currents[net] = min(MOST_INJECTION, INJECTION_SHARE * carried[net])
         settings += [f"alterparam inject_{index}={currents[net]:.6g}", f"alterparam inject_at_{index}={position}"]
-    swept = session.sweep([*settings, "reset", f"dc vmodel_select 0 {len(chosen)} 1"],
+    swept = session.sweep([*settings, *session.fresh(temperature), f"dc vmodel_select 0 {len(chosen)} 1"],
                           {"half": "(v(outp)-v(outn))/2"}, len(chosen) + 1, "model_perturbations")["half"]
+    session.command([f"alterparam inject_{nets.index(net)}=0" for net in chosen], "model_perturbations_off")
     if abs(swept[0] - half_difference) > AGREEMENT:
         raise BenchError(f"the perturbation sweep starts at {swept[0] * 1e3:.4f} mV, the transistors' reading "
                          f"at {half_difference * 1e3:.4f} mV, so they are not one operating point")
-    resets = [f"alterparam inject_{nets.index(net)}=0" for net in chosen]
-    session.command([*resets, "reset"], "model_perturbations_off")
-    return {net: (swept[position] - swept[0]) / currents[net] for position, net in enumerate(chosen, start=1)}, \
-        len(chosen)
+    return {net: (swept[position] - swept[0]) / currents[net] for position, net in enumerate(chosen, start=1)}
 
 
 def feedback_resistors(circuit, values):
@@ -296,7 +351,7 @@ def distortion(session, vdd, rin, rf, folder):
                "sum": "v(xdut.sump)-v(xdut.sumn)", "cm": "(v(outp)+v(outn))/2"}
     sides = []
     for sign in (1, -1):
-        sides.append(session.sweep(["reset", f"dc idrive 0 {sign * DRIVE_MOST:.6g} {sign * step:.6g}"], vectors,
+        sides.append(session.sweep([*session.fresh(TEMPERATURE), f"dc idrive 0 {sign * DRIVE_MOST:.6g} {sign * step:.6g}"], vectors,
                                    DRIVE_STEPS + 1, f"model_static {sign:+d}"))
     curve = {name: list(reversed(sides[1][name][1:])) + sides[0][name] for name in vectors}
     wrong = [cm for cm in curve["cm"] if abs(cm - vdd / 2) > COMMON_MODE_LIMIT]
@@ -310,9 +365,9 @@ def distortion(session, vdd, rin, rf, folder):
     # open-loop gain near DC and at the fundamental and its harmonics
     gain = {"real": "real((v(outp)-v(outn))/(v(xdut.sump)-v(xdut.sumn)))",
             "imaginary": "imag((v(outp)-v(outn))/(v(xdut.sump)-v(xdut.sumn)))"}
-    low = session.sweep(["reset", "ac lin 1 10 10"], gain, 1, "model_dc_gain")
+    low = session.sweep([*session.fresh(TEMPERATURE), "ac lin 1 10 10"], gain, 1, "model_dc_gain")
     dc_gain = complex(low["real"][0], low["imaginary"][0])
-    high = session.sweep(["reset", f"ac lin 9 {THD_FREQUENCY:g} {9 * THD_FREQUENCY:g}"], gain, 9, "model_loop")
+    high = session.sweep([*session.fresh(TEMPERATURE), f"ac lin 9 {THD_FREQUENCY:g} {9 * THD_FREQUENCY:g}"], gain, 9, "model_loop")
     open_loop = [complex(a, b) for a, b in zip(high["real"], high["imaginary"])]
     beta = model.feedback_factor(rin, rf)
     figures = {
@@ -333,7 +388,7 @@ def distortion(session, vdd, rin, rf, folder):
     (folder / "model_distortion.txt").write_text("\n".join(lines) + "\n")
 
     noise_file = folder / "model_noise.raw"
-    session.command(["reset", f"noise v(outp,outn) idrive lin 1 {THD_FREQUENCY:g} {THD_FREQUENCY:g} 1",
+    session.command([*session.fresh(TEMPERATURE), f"noise v(outp,outn) idrive lin 1 {THD_FREQUENCY:g} {THD_FREQUENCY:g} 1",
                      "set filetype=ascii", f"write {noise_file}"], "model_noise")
     if not noise_file.is_file():
         raise BenchError(f"ngspice wrote no {noise_file}")
@@ -379,33 +434,30 @@ def bench(environment):
 
     session = ModelSession(deck, folder / "model.log", startup, vdd, levels=True)
     try:
-        reading = session.read(0)
-        values = session.values(circuit.expressions())
-        elements = circuit.elements(values)
-        transresistance, perturbed = transresistances(session, elements, nets, reading.difference / 2)
+        fitted = fit(session, circuit, nets, TEMPERATURE)
         figures = {}
         if not sampled:
-            rin, rf = feedback_resistors(circuit, values)
+            rin, rf = feedback_resistors(circuit, fitted.values)
             figures, _ = distortion(session, vdd, rin, rf, folder)
     except BaseException:
         session.close(check=False)
         raise
     session.close()
 
-    bare = [element for element, _ in elements]
-    predicted = model.offset(bare, transresistance)
-    report(folder / "model_offset.txt", bare, transresistance, predicted, reading.offset_mv * 1e-3, perturbed)
-    return {"offset_error_mv": abs(predicted * 1e3 - reading.offset_mv), "offset_model_mv": predicted * 1e3,
-            "offset_transistor_mv": reading.offset_mv, **figures}
+    predicted, measured = fitted.offset(), fitted.reading.difference / 2
+    report(folder / "model_offset.txt", fitted, predicted, measured)
+    return {"offset_error_mv": abs(predicted - measured) * 1e3, "offset_model_mv": predicted * 1e3,
+            "offset_transistor_mv": measured * 1e3, **figures}
 
 
-def report(path, elements, transresistance, predicted, measured, perturbed):
-    lines = [f"model {predicted * 1e3:.4f} mV, transistors {measured * 1e3:.4f} mV, {perturbed} nets perturbed", "",
-             "group contributions, mV"]
-    for group, share in sorted(model.offset_by_group(elements, transresistance).items(), key=lambda item: -abs(item[1])):
+def report(path, fitted, predicted, measured):
+    lines = [f"model {predicted * 1e3:.4f} mV, transistors {measured * 1e3:.4f} mV, "
+             f"{len(fitted.transresistance)} nets perturbed", "", "group contributions, mV"]
+    groups = model.offset_by_group(fitted.bare, fitted.transresistance)
+    for group, share in sorted(groups.items(), key=lambda item: -abs(item[1])):
         lines.append(f"  {group:32s} {share * 1e3:+.4f}")
     lines += ["", "transresistance, mV per uA"]
-    lines += [f"  {net:32s} {value * 1e-3:+.4f}" for net, value in sorted(transresistance.items())]
+    lines += [f"  {net:32s} {value * 1e-3:+.4f}" for net, value in sorted(fitted.transresistance.items())]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
