@@ -160,7 +160,9 @@ class Nonlinearity:
     residual: float = 0.0  # V, greatest misfit of the sweep
 
     def error(self, vout):
-        return sum(coefficient * vout ** order for order, coefficient in enumerate(self.coefficients) if order >= 2)
+        vout = numpy.asarray(vout, float)
+        return sum((coefficient * vout ** order for order, coefficient in enumerate(self.coefficients) if order >= 2),
+                   numpy.zeros_like(vout))
 
 
 def fit_nonlinearity(output, voltage, order=7):

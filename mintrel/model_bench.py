@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -234,6 +235,19 @@ def parse_vector(text, name, length):
 class ModelSession(Session):
     """The trim bench's session, which also prints values and sweeps in the same mismatch draw."""
 
+    def _exchange(self, commands, marker):
+        # The trim session's close drains the output up to its end mark, which a read that met the
+        # end of ngspice has already taken, so the mark goes back for the close.
+        try:
+            return super()._exchange(commands, marker)
+        except RuntimeError:
+            try:
+                self.process.wait(timeout=5)
+                self.lines.put(None)
+            except subprocess.TimeoutExpired:
+                pass
+            raise
+
     @staticmethod
     def fresh(temperature):
         return ["reset", f"option temp={temperature:g}"]
@@ -464,7 +478,7 @@ def report(path, fitted, predicted, measured):
 def main(environment=None):
     try:
         figures = bench(os.environ if environment is None else environment)
-    except (RuntimeError, ValueError, OSError, KeyError) as error:
+    except Exception as error:
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -1,0 +1,344 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+from mintrel import model, model_bench, model_netlist
+from mintrel.model import Element, ModelError, Nonlinearity
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+BENCH_NETS = "inp inn outp outn iref trim5 trim4 trim3 trim2 trim1 trim0 vdda 0".split()
+
+
+# DEVIATIONS
+
+def test_mos_current_error_known_answer():
+    # 1 mV over gm = 0.1 mS withholds 100 nA; 0.2 % more current factor and 0.1 % more width return 30 nA.
+    error = model.mos_current_error(1e-4, 1e-5, 1e-3, 1.002, 10.01e-6, 1e-6, 10e-6, 1e-6)
+    assert error == pytest.approx(7e-8, rel=1e-9)
+
+
+def test_mos_current_error_longer_channel_withholds():
+    assert model.mos_current_error(1e-4, 1e-5, 0.0, 1.0, 10e-6, 1.01e-6, 10e-6, 1e-6) == pytest.approx(1e-7)
+
+
+def test_rppd_sheet_deviation_known_answer():
+    # One sigma of sheet resistance on w=4u l=73u: 1.5 % um over sqrt(4.006 um x 73 um) is 0.0877 %.
+    deviation = model.rppd_deviation(1.0, 0.0, 0.0, 4.0, 73.0, 4.012, 73.0)
+    assert deviation == pytest.approx(8.7753e-4, rel=1e-4)
+
+
+def test_rppd_width_deviation_lowers_resistance():
+    # nsmm_w = 1 widens by 0.01 um / sqrt(73) = 1.1704 nm, so R falls by 1.1704e-3 / 4.012.
+    widened = 4.012 + 0.01 / math.sqrt(73.0)
+    deviation = model.rppd_deviation(0.0, 1.0, 0.0, 4.0, 73.0, widened, 73.0)
+    assert deviation == pytest.approx(-2.9172e-4, rel=1e-3)
+
+
+def test_chain_current_error_weights_segments_by_resistance():
+    # 100 uA through 500 + 1500 Ohm; only the short segment is 0.2 % high, so 0.05 % of 100 uA.
+    assert model.chain_current_error(-1e-4, [(500.0, 0.002), (1500.0, 0.0)]) == pytest.approx(5e-8, rel=1e-9)
+
+
+def test_chain_of_no_resistance_fails():
+    with pytest.raises(ModelError):
+        model.chain_current_error(1e-4, [])
+
+
+# OFFSET
+
+def test_offset_known_answer():
+    # A top source withholding 50 nA from FOLDTOPP and a pair half withholding 20 nA that FOLDTOPN
+    # would have given to NCS: 50n x (0 - (-2000)) + 20n x (2000 - 10) = 100 uV + 39.8 uV.
+    elements = [Element("xmtp", "top sources", "vdda", "xdut.foldtopp", 5e-8),
+                Element("xmnn", "n pair", "xdut.foldtopn", "xdut.ncs", 2e-8)]
+    transresistance = {"xdut.foldtopp": -2000.0, "xdut.foldtopn": 2000.0, "xdut.ncs": 10.0}
+    assert model.offset(elements, transresistance) == pytest.approx(1.398e-4, rel=1e-9)
+    assert model.offset_by_group(elements, transresistance) == pytest.approx(
+        {"top sources": 1e-4, "n pair": 3.98e-5}, rel=1e-9)
+
+
+def test_offset_changes_sign_with_the_side():
+    transresistance = {"xdut.foldtopp": -2000.0, "xdut.foldtopn": 2000.0}
+    p_side = [Element("xmtp", "top sources", "vdda", "xdut.foldtopp", 5e-8)]
+    n_side = [Element("xmtn", "top sources", "vdda", "xdut.foldtopn", 5e-8)]
+    assert model.offset(p_side, transresistance) == pytest.approx(-model.offset(n_side, transresistance))
+
+
+def test_net_errors_balance():
+    elements = [Element("a", "g", "vdda", "x", 3e-8), Element("b", "g", "x", "0", -1e-8)]
+    injected = model.net_errors(elements)
+    assert injected == pytest.approx({"vdda": 3e-8, "x": -4e-8, "0": 1e-8})
+    assert sum(injected.values()) == pytest.approx(0.0)
+
+
+# NETLIST AND CIRCUIT
+
+def read_block(path, name):
+    return model_netlist.block(model_netlist.subcircuits(Path(path).read_text())[name])
+
+
+def test_drawn_fingers_match_schematic():
+    names = model_netlist.match(read_block(CASES / "model_drawn.spice", "pair"),
+                                read_block(CASES / "model_schematic" / "pair.spice", "pair"))
+    assert names == {"x0": "xmnp", "x1": "xmnp", "x2": "xmnn", "x3": "xmnn", "x5": "xmt",
+                     "x6": "xrp", "x7": "xrp", "x8": "xrn", "x9": "xrn"}
+
+
+def test_chains_join_segments_through_inner_nets():
+    chains = read_block(CASES / "model_drawn.spice", "pair").chains
+    found = {frozenset(chain.names): (chain.ends, chain.l) for chain in chains}
+    assert found[frozenset({"x6", "x7"})] == (frozenset({"vdda", "foldtopp"}), pytest.approx(100e-6))
+    assert found[frozenset({"x8", "x9"})] == (frozenset({"vdda", "foldtopn"}), pytest.approx(100e-6))
+
+
+@pytest.mark.parametrize("case", ["model_drawn_stray.spice", "model_drawn_short.spice"])
+def test_unplaceable_drawn_device_fails(case):
+    with pytest.raises(model_netlist.NetlistError):
+        model_netlist.match(read_block(CASES / case, "pair"), read_block(CASES / "model_schematic" / "pair.spice", "pair"))
+
+
+def pair_values():
+    """An operating point of the drawn pair, every number chosen by hand."""
+    values = {"v(xdut.foldtopp)": 2.3, "v(xdut.foldtopn)": 2.3, "v(xdut.ncs)": 0.3, "v(vdda)": 3.3}
+    mos = {  # gm, ids, delvto, factuo, w, l
+        "x0": (1e-4, 2.5e-5, 1e-3, 1.0, 10e-6, 2e-6),
+        "x1": (1e-4, 2.5e-5, 0.0, 1.004, 10e-6, 2e-6),
+        "x2": (1e-4, 2.5e-5, -2e-3, 1.0, 10e-6, 2e-6),
+        "x3": (1e-4, 2.5e-5, 0.0, 1.0, 10.02e-6, 2e-6),
+        "x5": (2e-4, 5e-5, 1e-3, 1.0, 10e-6, 2e-6),
+    }
+    for name, numbers in mos.items():
+        for key, number in zip(("gm", "ids", "delvto", "factuo", "w", "l"), numbers):
+            values[f"@n.xdut.xpairs.{name}.nsg13_hv_nmos[{key}]"] = number
+    resistors = {"x6": (1.0, 500.0, 50.0), "x7": (0.0, 500.0, 50.0), "x8": (0.0, 600.0, 60.0), "x9": (0.0, 400.0, 40.0)}
+    for name, (sheet, resistance, length) in resistors.items():
+        read = {"nsmm_rsh": sheet, "nsmm_w": 0.0, "nsmm_l": 0.0, "weff_um": 2.012, "leff_um": length,
+                "r_dc": resistance, "ibody": -1e-4}
+        for key, number in read.items():
+            values[f"@n.xdut.xpairs.{name}.nr1[{key}]"] = number
+    return values
+
+
+def pair_circuit():
+    netlist = (CASES / "model_drawn.spice").read_text()
+    return model_bench.Circuit(netlist, CASES / "model_schematic", (CASES / "model_top.spice").read_text(), BENCH_NETS)
+
+
+def test_circuit_offset_known_answer():
+    # Withheld currents, high net to low net, and transresistances -2000, +2000 and 10 Ohm:
+    #   x0 delvto 1 mV:           +100 nA  foldtopp to ncs   -> 100n x (-2010) = -201.0 uV
+    #   x1 (swapped) factuo +0.4%: -100 nA  foldtopp to ncs   -> +201.0 uV
+    #   x2 delvto -2 mV:          -200 nA  foldtopn to ncs   -> -398.0 uV
+    #   x3 w +0.2 %:              -50 nA   foldtopn to ncs   -> -99.5 uV
+    #   x5 tail delvto 1 mV:      +200 nA  ncs to ground     -> +2.0 uV
+    #   xrp, x6 1 sigma of sheet: exp(0.015 / sqrt(2.006 x 50)) - 1 = 1.498877e-3 on 500 of 1000 Ohm
+    #                             of 100 uA: +74.944 nA  vdda to foldtopp -> +149.888 uV
+    # in all -345.612 uV.
+    circuit = pair_circuit()
+    assert circuit.nets() == ["xdut.foldtopn", "xdut.foldtopp", "xdut.ncs"]
+    elements = circuit.elements(pair_values())
+    transresistance = {"xdut.foldtopp": -2000.0, "xdut.foldtopn": 2000.0, "xdut.ncs": 10.0}
+    assert model.offset([element for element, _ in elements], transresistance) == pytest.approx(-3.456123e-4,
+                                                                                                abs=1e-9)
+
+
+def test_circuit_reads_every_value_it_uses():
+    circuit = pair_circuit()
+    values = pair_values()
+    assert set(circuit.expressions()) == set(values)
+    values.pop("@n.xdut.xpairs.x3.nsg13_hv_nmos[w]")
+    with pytest.raises(KeyError):
+        circuit.elements(values)
+
+
+def test_macro_schematic_is_its_own_drawing():
+    netlist = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice"))
+                        if path.stem != "mintrel")
+    circuit = model_bench.Circuit(netlist, ROOT / "spice", (ROOT / "spice" / "mintrel.spice").read_text(), BENCH_NETS)
+    groups = {device.group for device in circuit.devices}
+    assert {"n pair", "p pair", "steering mirror units", "top sources", "top degeneration", "DAC units"} <= groups
+    units = [device for device in circuit.devices if device.group == "DAC units"]
+    assert len(units) == 31 and all(device.nets[0].startswith("xdut.xdac.group") for device in units)
+
+
+# TRIM
+
+GROUP_CURRENTS = {1: 0.1e-6, 2: 0.2e-6, 4: 0.4e-6, 8: 0.8e-6, 16: 1.6e-6}
+
+
+def test_trim_offset_known_answer():
+    # Code 5 sinks groups 1 and 4, 0.5 uA, from FOLDTOPP: 0.5 uA x 2000 Ohm raises the offset by 1 mV.
+    assert model.trim_offset(5, -0.2e-3, GROUP_CURRENTS, -2000.0, 2100.0) == pytest.approx(0.8e-3, rel=1e-9)
+    assert model.trim_offset(-5, -0.2e-3, GROUP_CURRENTS, -2000.0, 2100.0) == pytest.approx(-1.25e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("code", [32, -32, 2.5])
+def test_trim_code_out_of_range_fails(code):
+    with pytest.raises(ModelError):
+        model.trim_offset(code, 0.0, GROUP_CURRENTS, -2000.0, 2000.0)
+
+
+def test_trim_steps_need_every_code():
+    transfer = {code: model.trim_offset(code, 0.0, GROUP_CURRENTS, -2000.0, 2000.0) for code in range(-31, 31)}
+    with pytest.raises(ModelError):
+        model.trim_steps(transfer)
+
+
+def test_worst_step_in_both_orders():
+    # Group 16 at 0.03 uA above its weight makes the 15/16 carries 0.26 mV, against 0.2 mV elsewhere.
+    currents = {**GROUP_CURRENTS, 16: 1.6e-6 + 0.3e-7}
+    transfer = {code: model.trim_offset(code, 0.0, currents, -2000.0, 2000.0) for code in range(-31, 32)}
+    steps = model.trim_steps(transfer)
+    assert model.worst(steps.values()) == pytest.approx(0.26e-3, rel=1e-9)
+    assert model.worst(reversed(list(steps.values()))) == pytest.approx(0.26e-3, rel=1e-9)
+    assert model.worst([-0.3, 0.2]) == -0.3 and model.worst([0.2, -0.3]) == -0.3
+
+
+def test_worst_thd_in_both_orders():
+    assert model.worst([-101.0, -97.5, -120.0], key=float) == -97.5
+    assert model.worst([-120.0, -97.5, -101.0], key=float) == -97.5
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ModelError):
+        model.worst([])
+
+
+# GAIN AND NOISE
+
+def test_closed_loop_gain_known_answer():
+    assert model.closed_loop_gain(1e4, 2000.0, 4000.0) == pytest.approx(2 / (1 + 3e-4), rel=1e-12)
+
+
+def test_feedback_factor_flat_when_compensated():
+    # Rf Cf = Rin Csum keeps beta at 1/3 at any frequency.
+    beta = model.feedback_factor(2000.0, 4000.0, 50e6, 2.4e-12, 1.2e-12)
+    assert beta == pytest.approx(1 / 3, rel=1e-9)
+    assert abs(model.feedback_factor(2000.0, 4000.0, 50e6, 2.4e-12, 0.0)) < 1 / 3
+
+
+def test_input_noise_known_answer():
+    # 12 nV at the output from the network and 4 nV at the summing nodes times 3, over a gain of 2.
+    assert model.input_noise(12e-9, 4e-9, 3.0, 2.0) == pytest.approx(math.sqrt(144 + 144) / 2 * 1e-9, rel=1e-12)
+
+
+# DISTORTION
+
+def test_harmonics_of_a_cube():
+    # cos^3 = 3/4 cos + 1/4 cos 3
+    parts = model.harmonics(lambda v: v ** 3, 2.0)
+    assert parts[1] == pytest.approx(6.0, rel=1e-9)
+    assert parts[3] == pytest.approx(2.0, rel=1e-9)
+    assert abs(parts[2]) < 1e-12 and abs(parts[5]) < 1e-12
+
+
+def test_thd_known_answer():
+    # d = 1e-3 vout^3 at 1 V gives 0.25 mV of third harmonic, divided by |1 + 100|.
+    amplifier = Nonlinearity([0.0, 0.05, 0.0, 1e-3], 1.5)
+    found = model.thd(1.0, lambda k: 100.0, amplifier)
+    assert found == pytest.approx(20 * math.log10(0.25e-3 / 101), abs=1e-9)
+
+
+def test_thd_network_part_takes_the_gain():
+    # n = 1e-6 vout^3 reaches the output times the gain: 2 x 0.25 uV.
+    network = Nonlinearity([0.0, 0.5, 0.0, 1e-6], 1.5)
+    quiet = Nonlinearity([0.0, 0.05], 1.5)
+    found = model.thd(1.0, lambda k: 100.0, quiet, network, 2.0)
+    assert found == pytest.approx(20 * math.log10(0.5e-6), abs=1e-9)
+
+
+def test_thd_beyond_the_fit_fails():
+    with pytest.raises(ModelError):
+        model.thd(1.2, lambda k: 100.0, Nonlinearity([0.0, 0.05, 0.0, 1e-3], 1.0))
+
+
+def test_thd_of_a_linear_stage_fails():
+    with pytest.raises(ModelError):
+        model.thd(1.0, lambda k: 100.0, Nonlinearity([0.0, 0.05], 1.5))
+
+
+def test_fit_recovers_a_cubic():
+    output = [step / 10 for step in range(-13, 14)]
+    first = [0.04 * v + 2e-4 * v ** 3 for v in output]
+    fitted = model.fit_nonlinearity(output, first)
+    assert fitted.coefficients[1] == pytest.approx(0.04, rel=1e-9)
+    assert fitted.coefficients[3] == pytest.approx(2e-4, rel=1e-6)
+    assert fitted.span == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short"])
+def test_fit_of_a_bad_sweep_fails(broken):
+    output = [step / 10 for step in range(-13, 14)]
+    first = [0.04 * v for v in output]
+    if broken == "nan":
+        first[4] = float("nan")
+    else:
+        output, first = output[:5], first[:5]
+    with pytest.raises(ModelError):
+        model.fit_nonlinearity(output, first)
+
+
+# BENCH OUTPUT
+
+def test_values_are_read():
+    text = "@n.x1.nr1[r_dc] = 1.0e+03\nv(xdut.ncs) = 3.0e-01\n"
+    assert model_bench.parse_values(text, ["@n.x1.nr1[r_dc]", "v(xdut.ncs)"]) == {"@n.x1.nr1[r_dc]": 1000.0,
+                                                                                  "v(xdut.ncs)": 0.3}
+
+
+@pytest.mark.parametrize("text", ["v(xdut.ncs) = 3.0e-01\n", "@n.x1.nr1[r_dc] = 1.0e+0x\nv(xdut.ncs) = 0.3\n",
+                                  "@n.x1.nr1[r_dc] = nan\nv(xdut.ncs) = 0.3\n", ""])
+def test_missing_or_garbled_value_fails(text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_values(text, ["@n.x1.nr1[r_dc]", "v(xdut.ncs)"])
+
+
+def test_vector_is_read():
+    text = "Index   v-sweep   model_vector\n-----\n0\t0.0\t1.5e-03\n1\t1.0\t-2.5e-03\n"
+    assert model_bench.parse_vector(text, "half", 2) == [1.5e-3, -2.5e-3]
+
+
+@pytest.mark.parametrize("text", ["0\t0.0\t1.5e-03\n", "0\t0.0\t1.5e-03\n1\t1.0\tabc\n",
+                                  "0\t0.0\t1.5e-03\n0\t0.0\t1.5e-03\n1\t1.0\t2e-3\n", "0\t0.0\t1.5e-03\n1\t1.0\tinf\n"])
+def test_missing_or_garbled_vector_fails(text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_vector(text, "half", 2)
+
+
+def test_command_fails_without_netlist(tmp_path, capsys):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3", "SIGNOFF_HEADER": str(CASES / "model_top.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "absent.spice")}
+    assert model_bench.main(environment) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_command_fails_without_environment(capsys):
+    assert model_bench.main({}) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("mode, said", [("garbled", "is not a number"), ("missing", "were not printed"),
+                                        ("ends", "ngspice")])
+def test_bad_simulation_prints_no_figure(tmp_path, capsys, monkeypatch, mode, said):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "ngspice"
+    fake.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'model_fake_ngspice.py'}\n")
+    fake.chmod(0o755)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice"))
+                                 if path.stem != "mintrel"))
+    environment = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "3.3", "SIGNOFF_SEED": "1",
+                   "SIGNOFF_HEADER": str(CASES / "model_top.spice"), "SIGNOFF_NETLIST": str(netlist),
+                   "SPICE_USERINIT_DIR": str(tmp_path), "MODEL_FAKE_MODE": mode,
+                   "PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    assert model_bench.main(environment) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert said in captured.err
