@@ -1,7 +1,8 @@
 CONFIG = signoff/mintrel.toml
 BENCHES = function startup loop sweep settle thd noise supply dac trim transition rails
 
-.PHONY: all gmid test signoff typical schematic check crossings clean layout pictures
+.PHONY: all gmid test signoff typical schematic check crossings clean layout pictures \
+	model-run model-trim model-temperature model-thd model-records
 
 all: gmid
 
@@ -48,6 +49,33 @@ SCHEMATIC_BENCHES = function loop sweep settle noise supply
 
 schematic:
 	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic --corner tt --out build/schematic
+
+# Records of the behavioural model, too long for CI, against the transistors where they can be.
+# model-run leaves the extracted netlist and the headers of the nominal tt run and of samples 1 and 2;
+# doc/model.rst keeps what the records print, failures too.
+MODEL_RUN = build/model_records/run
+MODEL_RECORDS = build/model_records
+
+model-run: layout
+	signoff sim $(CONFIG) model --corner tt --samples 2 -j 1 --out $(MODEL_RUN)
+
+model-trim: model-run
+	python3 -m mintrel.model_records trim --run $(MODEL_RUN) --sample 1 --out $(MODEL_RECORDS)/trim.txt
+
+model-temperature: model-run
+	python3 -m mintrel.model_records temperature --run $(MODEL_RUN) --sample 1 --out $(MODEL_RECORDS)/temperature.txt
+
+model-thd: model-run
+	python3 -m mintrel.model_records thd --run $(MODEL_RUN) --out $(MODEL_RECORDS)/thd.txt
+
+# Every record runs even when one fails, and the target fails if any did.
+model-records: model-run
+	status=0; \
+	python3 -m mintrel.model_records thd --run $(MODEL_RUN) --out $(MODEL_RECORDS)/thd.txt || status=1; \
+	python3 -m mintrel.model_records trim --run $(MODEL_RUN) --sample 1 --out $(MODEL_RECORDS)/trim.txt || status=1; \
+	python3 -m mintrel.model_records temperature --run $(MODEL_RUN) --sample 1 \
+	  --out $(MODEL_RECORDS)/temperature.txt || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -248,6 +249,12 @@ class ModelSession(Session):
                 pass
             raise
 
+    def set_levels(self, temperature):
+        # The levels transient ramps VDDA from zero with the trim pins at their levels, and after a read
+        # at code 31 it stopped at 0.2 ns on a time step too small, so it always runs at code 0.
+        self._exchange(["alterparam trim_code=0"], "model_levels_code")
+        super().set_levels(temperature)
+
     @staticmethod
     def fresh(temperature):
         return ["reset", f"option temp={temperature:g}"]
@@ -287,6 +294,7 @@ class Fit:
     elements: list  # (Element, channel current in A)
     transresistance: dict  # net: V of (OUTP-OUTN)/2 per A
     values: dict
+    seconds: tuple = (0.0, 0.0)  # wall time of the transistors' reading and of the model's own steps
 
     @property
     def bare(self):
@@ -318,11 +326,13 @@ FOLD_P, FOLD_N = "xdut.foldtopp", "xdut.foldtopn"
 
 
 def fit(session, circuit, nets, temperature=27.0):
+    started = time.monotonic()
     reading = session.read(0, temperature)
+    read = time.monotonic()
     values = session.values(circuit.expressions())
     elements = circuit.elements(values)
     transresistance = transresistances(session, elements, nets, reading.difference / 2, temperature)
-    return Fit(reading, elements, transresistance, values)
+    return Fit(reading, elements, transresistance, values, (read - started, time.monotonic() - read))
 
 
 def transresistances(session, elements, nets, half_difference, temperature):
@@ -358,52 +368,37 @@ def feedback_resistors(circuit, values):
     return sum(found["rin"]) / 2, sum(found["rf"]) / 2
 
 
-def distortion(session, vdd, rin, rf, folder):
-    """Open-loop static curve, loop gain at the harmonics, and the model's THD, gain and noise."""
-    step = DRIVE_MOST / DRIVE_STEPS
+def static_curves(session, vdd, drive=DRIVE_MOST, steps=DRIVE_STEPS, temperature=TEMPERATURE):
+    """d(vout) and n(vout) from a closed-loop DC sweep of the input pins, each side from zero."""
     vectors = {"out": "v(outp)-v(outn)", "first": "v(xdut.firstp)-v(xdut.firstn)", "in": "v(inp)-v(inn)",
-               "sum": "v(xdut.sump)-v(xdut.sumn)", "cm": "(v(outp)+v(outn))/2"}
+               "cm": "(v(outp)+v(outn))/2"}
     sides = []
     for sign in (1, -1):
-        sides.append(session.sweep([*session.fresh(TEMPERATURE), f"dc idrive 0 {sign * DRIVE_MOST:.6g} {sign * step:.6g}"], vectors,
-                                   DRIVE_STEPS + 1, f"model_static {sign:+d}"))
+        analysis = [*session.fresh(temperature), f"dc idrive 0 {sign * drive:.6g} {sign * drive / steps:.6g}"]
+        sides.append(session.sweep(analysis, vectors, steps + 1, f"model_static {sign:+d}"))
     curve = {name: list(reversed(sides[1][name][1:])) + sides[0][name] for name in vectors}
     wrong = [cm for cm in curve["cm"] if abs(cm - vdd / 2) > COMMON_MODE_LIMIT]
     if wrong:
         raise BenchError(f"the output common mode reached {wrong[0]:.4f} V in the static sweep")
-    if min(curve["out"]) > -THD_AMPLITUDE or max(curve["out"]) < THD_AMPLITUDE:
-        raise BenchError(f"the static sweep spans {min(curve['out']):.3f} to {max(curve['out']):.3f} V only")
-    amplifier = model.fit_nonlinearity(curve["out"], curve["first"])
-    network = model.fit_nonlinearity(curve["out"], curve["in"])
+    return model.fit_nonlinearity(curve["out"], curve["first"]), model.fit_nonlinearity(curve["out"], curve["in"])
 
-    # open-loop gain near DC and at the fundamental and its harmonics
-    gain = {"real": "real((v(outp)-v(outn))/(v(xdut.sump)-v(xdut.sumn)))",
-            "imaginary": "imag((v(outp)-v(outn))/(v(xdut.sump)-v(xdut.sumn)))"}
-    low = session.sweep([*session.fresh(TEMPERATURE), "ac lin 1 10 10"], gain, 1, "model_dc_gain")
-    dc_gain = complex(low["real"][0], low["imaginary"][0])
-    high = session.sweep([*session.fresh(TEMPERATURE), f"ac lin 9 {THD_FREQUENCY:g} {9 * THD_FREQUENCY:g}"], gain, 9, "model_loop")
-    open_loop = [complex(a, b) for a, b in zip(high["real"], high["imaginary"])]
-    beta = model.feedback_factor(rin, rf)
-    figures = {
-        "thd_db": model.thd(THD_AMPLITUDE, lambda k: beta * open_loop[k - 1], amplifier, network, rf / rin),
-        "gain": abs(model.closed_loop_gain(dc_gain, rin, rf)),
-        "dc_gain_db": 20 * math.log10(abs(dc_gain)),
-    }
 
-    loop = lambda k: beta * open_loop[k - 1]
-    inside, outside = model.harmonics(amplifier.error, THD_AMPLITUDE), model.harmonics(network.error, THD_AMPLITUDE)
-    lines = [f"amplifier d(vout): fit residual {amplifier.residual * 1e6:.3f} uV, span {amplifier.span:.3f} V",
-             f"network n(vout): fit residual {network.residual * 1e6:.3f} uV, span {network.span:.3f} V",
-             f"dc gain {abs(dc_gain):.1f}, Rin {rin:.1f} Ohm, Rf {rf:.1f} Ohm", "",
-             "harmonic  |T|        amplifier part (V)  network part (V)"]
-    for k in model.HARMONICS:
-        lines.append(f"{k:8d}  {abs(loop(k)):9.2f}  {abs(inside[k] / (1 + loop(k))):.3e}           "
-                     f"{abs(rf / rin * outside[k]):.3e}")
-    (folder / "model_distortion.txt").write_text("\n".join(lines) + "\n")
+def open_loop_gains(session, frequencies, temperature=TEMPERATURE):
+    """Complex A = (OUTP-OUTN) / (SUMP-SUMN) in the closed loop, at equally spaced frequencies."""
+    ratio = "(v(outp)-v(outn))/(v(xdut.sump)-v(xdut.sumn))"
+    gain = {"real": f"real({ratio})", "imaginary": f"imag({ratio})"}
+    count = len(frequencies)
+    analysis = f"ac lin {count} {frequencies[0]:g} {frequencies[-1]:g}"
+    found = session.sweep([*session.fresh(temperature), analysis], gain, count, "model_loop")
+    return [complex(a, b) for a, b in zip(found["real"], found["imaginary"])]
 
+
+def model_noise(session, folder, beta, gain, temperature=TEMPERATURE):
+    """Input-referred density (V/rtHz) at THD_FREQUENCY from the network and the amplifier's .noise parts."""
     noise_file = folder / "model_noise.raw"
-    session.command([*session.fresh(TEMPERATURE), f"noise v(outp,outn) idrive lin 1 {THD_FREQUENCY:g} {THD_FREQUENCY:g} 1",
-                     "set filetype=ascii", f"write {noise_file}"], "model_noise")
+    noise_file.unlink(missing_ok=True)
+    session.command([*session.fresh(temperature), f"noise v(outp,outn) idrive lin 1 {THD_FREQUENCY:g} "
+                     f"{THD_FREQUENCY:g} 1", "set filetype=ascii", f"write {noise_file}"], "model_noise")
     if not noise_file.is_file():
         raise BenchError(f"ngspice wrote no {noise_file}")
     try:
@@ -416,9 +411,34 @@ def distortion(session, vdd, rin, rf, folder):
     noise_gain = 1 / abs(beta)
     feedback_density = output * math.sqrt(parts["feedback resistors"])
     amplifier_density = output * math.sqrt(1 - parts["feedback resistors"] - parts[REST]) / noise_gain
+    return model.input_noise(feedback_density, amplifier_density, noise_gain, gain)
+
+
+def distortion(session, vdd, rin, rf, folder):
+    """The model's THD at 2 Vpp and 100 kHz, its gain and its noise."""
+    amplifier, network = static_curves(session, vdd)
+    dc_gain = open_loop_gains(session, [10.0])[0]
+    open_loop = open_loop_gains(session, [k * THD_FREQUENCY for k in range(1, 10)])
+    beta = model.feedback_factor(rin, rf)
+
+    def loop(k):
+        return beta * open_loop[k - 1]
+
+    inside, outside = model.harmonics(amplifier.error, THD_AMPLITUDE), model.harmonics(network.error, THD_AMPLITUDE)
+    lines = [f"amplifier d(vout): fit residual {amplifier.residual * 1e6:.3f} uV, span {amplifier.span:.3f} V",
+             f"network n(vout): fit residual {network.residual * 1e6:.3f} uV, span {network.span:.3f} V",
+             f"dc gain {abs(dc_gain):.1f}, Rin {rin:.1f} Ohm, Rf {rf:.1f} Ohm", "",
+             "harmonic  |T|        amplifier part (V)  network part (V)"]
+    for k in model.HARMONICS:
+        lines.append(f"{k:8d}  {abs(loop(k)):9.2f}  {abs(inside[k] / (1 + loop(k))):.3e}           "
+                     f"{abs(rf / rin * outside[k]):.3e}")
+    (folder / "model_distortion.txt").write_text("\n".join(lines) + "\n")
+
     gain_at = abs(model.closed_loop_gain(open_loop[0], rin, rf, THD_FREQUENCY))
-    figures["noise_nv"] = model.input_noise(feedback_density, amplifier_density, noise_gain, gain_at) * 1e9
-    return figures, (amplifier, network)
+    return {"thd_db": model.thd(THD_AMPLITUDE, loop, amplifier, network, rf / rin),
+            "gain": abs(model.closed_loop_gain(dc_gain, rin, rf)),
+            "dc_gain_db": 20 * math.log10(abs(dc_gain)),
+            "noise_nv": model_noise(session, folder, beta, gain_at) * 1e9}
 
 
 # BENCH
@@ -452,7 +472,7 @@ def bench(environment):
         figures = {}
         if not sampled:
             rin, rf = feedback_resistors(circuit, fitted.values)
-            figures, _ = distortion(session, vdd, rin, rf, folder)
+            figures = distortion(session, vdd, rin, rf, folder)
     except BaseException:
         session.close(check=False)
         raise
@@ -466,7 +486,9 @@ def bench(environment):
 
 def report(path, fitted, predicted, measured):
     lines = [f"model {predicted * 1e3:.4f} mV, transistors {measured * 1e3:.4f} mV, "
-             f"{len(fitted.transresistance)} nets perturbed", "", "group contributions, mV"]
+             f"{len(fitted.transresistance)} nets perturbed",
+             f"{fitted.seconds[0]:.1f} s for the transistors' reading (levels transient and operating point), "
+             f"{fitted.seconds[1]:.1f} s for the model's values and perturbations", "", "group contributions, mV"]
     groups = model.offset_by_group(fitted.bare, fitted.transresistance)
     for group, share in sorted(groups.items(), key=lambda item: -abs(item[1])):
         lines.append(f"  {group:32s} {share * 1e3:+.4f}")

@@ -1,0 +1,297 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from mintrel import model
+from mintrel.kit import KitError, write_startup
+from mintrel.model_bench import (ROOT, BenchError, Circuit, ModelSession, THD_FREQUENCY, bench_nets, feedback_resistors,
+                                 fit, open_loop_gains, parse_values, perturbation_lines, static_curves)
+from mintrel.trim import MACRO_OPTIONS, problems, write_deck
+
+CODES = range(-31, 32)
+SHARES = (0.0, 0.5, 1.0)  # source common mode over VDDA
+TEMPERATURES = (-40.0, 27.0, 105.0)
+AMPLITUDES = (0.25, 0.5, 1.0, 1.25, 1.5)  # V peak of OUTP-OUTN
+FREQUENCIES = (10e3, 30e3, 100e3, 300e3, 1e6)
+RECORD_DRIVE = 9.5e-3  # A into the input pins, past 1.6 V of OUTP-OUTN
+RECORD_STEPS = 19
+
+
+class Record:
+    """Lines of a record, written as they come, so that a record that stops keeps what it reached."""
+
+    def __init__(self, path, title, command):
+        self.path = Path(path)
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.file = open(self.path, "w", buffering=1)
+        self.add(title, f"command: {command}", "")
+
+    def add(self, *lines):
+        for line in lines:
+            self.file.write(line + "\n")
+            print(line, flush=True)
+
+    def close(self, error=None):
+        self.add("", f"record failed: {error}" if error else "record complete")
+        self.file.close()
+
+
+# RUN FOLDER
+
+def sources(run, sample):
+    """Header and netlist that a model bench run left for its nominal run or one sample."""
+    where = Path(run) / "spec" / "model" / (f"tt_sample_{sample}" if sample else "tt")
+    header, netlist = where / "header.spice", where / "cells.spice"
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist; run make model-run first")
+    found = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise BenchError(f"{header} sets no vdd")
+    return header.resolve(), netlist.resolve(), float(found[1])
+
+
+def session_for(folder, header, netlist, vdd, share=0.5):
+    """A model session whose shorted inputs sit at share x VDDA."""
+    folder.mkdir(parents=True, exist_ok=True)
+    top = ROOT / "spice" / "mintrel.spice"
+    probe = write_deck(folder / "model.sp", header, netlist, top, MACRO_OPTIONS)
+    circuit = Circuit(netlist.read_text(), ROOT / "spice", top.read_text(), bench_nets(probe.read_text()))
+    nets = circuit.nets()
+    guesses = [*MACRO_OPTIONS, f".param source_share={share:g}",
+               ".nodeset v(xdut.sump)={(2*source_share+0.5)*vdd/3} v(xdut.sumn)={(2*source_share+0.5)*vdd/3}",
+               "", *perturbation_lines(nets)]
+    deck = write_deck(folder / "model.sp", header, netlist, top, guesses)
+    text = deck.read_text()
+    shorted = re.compile(r"^vmid mid 0 \{vdd/2\}$", re.MULTILINE)
+    if len(shorted.findall(text)) != 1:
+        raise BenchError("the trim deck's shorted-input source was not found")
+    deck.write_text(shorted.sub("vmid mid 0 {source_share*vdd}", text))
+    try:
+        startup = write_startup(folder / "startup")
+    except KitError as error:
+        raise BenchError(str(error)) from None
+    return ModelSession(deck, folder / "model.log", startup, vdd, levels=True), circuit, nets
+
+
+def transfer_against_transistors(record, session, fitted, temperature):
+    """Model and transistor offset at every code; returns both transfers in V."""
+    modelled, measured = {}, {}
+    record.add(f"{'code':>5} {'model mV':>10} {'transistors mV':>15} {'difference mV':>14}")
+    for code in CODES:
+        modelled[code] = fitted.trim_offset(code)
+        measured[code] = session.read(code, temperature).offset_mv * 1e-3
+        record.add(f"{code:5d} {modelled[code] * 1e3:10.4f} {measured[code] * 1e3:15.4f} "
+                   f"{(modelled[code] - measured[code]) * 1e3:14.4f}")
+    return modelled, measured
+
+
+def summary(record, modelled, measured):
+    difference = model.worst(modelled[code] - measured[code] for code in CODES)
+    record.add(f"worst difference {difference * 1e3:+.4f} mV",
+               f"greatest step: model {model.worst(model.trim_steps(modelled).values()) * 1e3:.4f} mV, "
+               f"transistors {model.worst(model.trim_steps(measured).values()) * 1e3:.4f} mV")
+
+
+# RECORDS
+
+def trim_record(record, run, sample, folder):
+    header, netlist, vdd = sources(run, sample)
+    for share in SHARES:
+        record.add(f"source common mode {share * vdd:.3f} V")
+        session, circuit, nets = session_for(folder / f"trim_{share:g}", header, netlist, vdd, share)
+        try:
+            fitted = fit(session, circuit, nets)
+            record.add(f"model untrimmed {fitted.offset() * 1e3:+.4f} mV, transistors "
+                       f"{fitted.reading.offset_mv:+.4f} mV, step per unit of FOLDTOPP "
+                       f"{-fitted.transresistance['xdut.foldtopp'] * fitted.dac_groups()[1] * 1e3:.4f} mV")
+            summary(record, *transfer_against_transistors(record, session, fitted, 27.0))
+        except BaseException:
+            session.close(check=False)
+            raise
+        session.close()
+        record.add("")
+
+
+def temperature_record(record, run, sample, folder):
+    header, netlist, vdd = sources(run, sample)
+    session, circuit, nets = session_for(folder / "temperature", header, netlist, vdd)
+    transfers = {}
+    try:
+        for temperature in TEMPERATURES:
+            record.add(f"temperature {temperature:g} C")
+            fitted = fit(session, circuit, nets, temperature)
+            record.add(f"model untrimmed {fitted.offset() * 1e3:+.4f} mV, transistors "
+                       f"{fitted.reading.offset_mv:+.4f} mV")
+            transfers[temperature] = transfer_against_transistors(record, session, fitted, temperature)
+            summary(record, *transfers[temperature])
+            record.add("")
+    except BaseException:
+        session.close(check=False)
+        raise
+    session.close()
+    record.add("drift per code against 27 C, uV/C (model, transistors), worst of -40 and 105 C")
+    for code in CODES:
+        drifts = []
+        for which in (0, 1):
+            middle = transfers[27.0][which][code]
+            drifts.append(model.worst([(transfers[-40.0][which][code] - middle) / 67 * 1e6,
+                                       (transfers[105.0][which][code] - middle) / 78 * 1e6]))
+        record.add(f"{code:5d} {drifts[0]:9.3f} {drifts[1]:9.3f}")
+
+
+def thd_record(record, run, folder):
+    header, netlist, vdd = sources(run, None)
+    session, circuit, nets = session_for(folder / "thd", header, netlist, vdd)
+    try:
+        reading = session.read(0)
+        rin, rf = feedback_resistors(circuit, session.values(circuit.expressions()))
+        amplifier, network = static_curves(session, vdd, RECORD_DRIVE, RECORD_STEPS)
+        record.add(f"output offset at code 0 {reading.offset_mv:+.4f} mV, Rin {rin:.1f} Ohm, Rf {rf:.1f} Ohm",
+                   f"static fit spans {amplifier.span:.3f} V, residuals {amplifier.residual * 1e6:.3f} uV "
+                   f"(FIRSTP-FIRSTN) and {network.residual * 1e6:.3f} uV (INP-INN)", "")
+        beta = model.feedback_factor(rin, rf)
+        loops = {frequency: open_loop_gains(session, [k * frequency for k in range(1, 10)])
+                 for frequency in FREQUENCIES}
+    except BaseException:
+        session.close(check=False)
+        raise
+    session.close()
+    record.add("THD in dB, amplitude in V peak of OUTP-OUTN across, frequency down",
+               f"{'kHz':>8}" + "".join(f"{amplitude:>9.2f}" for amplitude in AMPLITUDES))
+    for frequency in FREQUENCIES:
+        row = []
+        for amplitude in AMPLITUDES:
+            try:
+                row.append(f"{model.thd(amplitude, lambda k: beta * loops[frequency][k - 1], amplifier, network, rf / rin):9.1f}")
+            except model.ModelError:
+                row.append(f"{'beyond':>9}")
+        record.add(f"{frequency / 1e3:8g}" + "".join(row))
+    record.add("", f"loop gain |T| at the fundamental: " + ", ".join(
+        f"{abs(beta * loops[frequency][0]):.1f} at {frequency / 1e3:g} kHz" for frequency in FREQUENCIES))
+    if THD_FREQUENCY not in FREQUENCIES:
+        raise BenchError("the record misses the specification's frequency")
+
+
+# Single devices of the pair and degeneration sizes, each altered in turn from its own mismatch draw.
+DEVICE_DECK = """* model device check
+.include "{header}"
+vdn dn 0 2.0
+vgn gn 0 0.85
+xmn dn gn 0 0 sg13_hv_nmos w=17u l=6u
+vdp dp 0 1.3
+vgp gp 0 2.45
+vsp sp 0 3.3
+xmp dp gp sp sp sg13_hv_pmos w=35u l=2.85u
+vr r 0 1.0
+xr r 0 0 rppd w=4u l=36.5u
+.control
+set numdgt=10
+{steps}
+.endc
+.end
+"""
+ALTERATIONS = {"delvto": ("+", 1e-3), "factuo": ("*", 1.01), "w": ("*", 1.01), "l": ("*", 1.01)}
+DEVICE_VECTORS = {"n": "@n.xmn.nsg13_hv_nmos", "p": "@n.xmp.nsg13_hv_pmos"}
+RPPD = "@n.xr.nr1"
+
+
+def device_steps():
+    """Control lines: a first operating point, one per alteration, and one with the rppd draw undone."""
+    reads = " ".join(f"{vector}[{name}]" for vector in DEVICE_VECTORS.values() for name in ("ids", "gm", *ALTERATIONS))
+    rppd = " ".join(f"{RPPD}[{name}]" for name in ("nsmm_rsh", "nsmm_w", "nsmm_l", "weff_um", "leff_um"))
+    lines = ["op", 'echo "step first"', f"print {reads} {rppd} i(vr)"]
+    for name in ALTERATIONS:
+        for side, vector in DEVICE_VECTORS.items():
+            # The kept values live in the constant plot, because each operating point opens a new plot.
+            lines += [f"let const.model_kept = {vector}[{name}]",
+                      f"let const.model_set = const.model_kept {ALTERATIONS[name][0]} {ALTERATIONS[name][1]}",
+                      f"alter {vector}[{name}] = $&const.model_set", "op", f'echo "step {side} {name}"',
+                      f"print {vector}[ids]", f"alter {vector}[{name}] = $&const.model_kept"]
+    lines += [f"alter {RPPD}[{name}] = 0" for name in ("nsmm_rsh", "nsmm_w", "nsmm_l")]
+    lines += ["op", 'echo "step rppd"', "print i(vr)"]
+    return lines
+
+
+def device_record(record, run, sample, folder):
+    header, _, _ = sources(run, sample)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "devices.sp"
+    deck.write_text(DEVICE_DECK.format(header=header, steps="\n".join(device_steps())))
+    try:
+        startup = write_startup(folder / "startup")
+    except KitError as error:
+        raise BenchError(str(error)) from None
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(startup)))
+    (folder / "devices.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or problems(done.stdout + done.stderr):
+        raise BenchError(f"ngspice: {'; '.join(problems(done.stdout + done.stderr)[:3]) or done.returncode}")
+    steps = {}
+    for part in done.stdout.split("step ")[1:]:
+        title, _, rest = part.partition("\n")
+        steps[title.strip()] = rest
+    first = steps.get("first", "")
+    wanted = [f"{vector}[{name}]" for vector in DEVICE_VECTORS.values() for name in ("ids", "gm", *ALTERATIONS)]
+    base = parse_values(first, wanted + [f"{RPPD}[{name}]" for name in ("nsmm_rsh", "nsmm_w", "nsmm_l", "weff_um",
+                                                                         "leff_um")] + ["i(vr)"])
+    record.add("relative change of |ID| per relative change of each parameter (per volt for delvto, over gm)",
+               f"{'parameter':>10} {'nmos':>9} {'pmos':>9} {'model':>7}")
+    for name, (how, size) in ALTERATIONS.items():
+        row = []
+        for side, vector in DEVICE_VECTORS.items():
+            changed = parse_values(steps.get(f"{side} {name}", ""), [f"{vector}[ids]"])[f"{vector}[ids]"]
+            current = base[f"{vector}[ids]"]
+            if name == "delvto":
+                row.append((changed - current) / size / base[f"{vector}[gm]"])
+            else:
+                row.append((changed / current - 1) / (size - 1))
+        expected = {"delvto": -1, "factuo": 1, "w": 1, "l": -1}[name]
+        record.add(f"{name:>10} {row[0]:9.4f} {row[1]:9.4f} {expected:7d}")
+    undone = parse_values(steps.get("rppd", ""), ["i(vr)"])["i(vr)"]
+    measured = undone / base["i(vr)"] - 1
+    predicted = model.rppd_deviation(*(base[f"{RPPD}[{name}]"] for name in ("nsmm_rsh", "nsmm_w", "nsmm_l")), 4.0,
+                                     36.5, base[f"{RPPD}[weff_um]"], base[f"{RPPD}[leff_um]"])
+    record.add("", f"rppd w=4u l=36.5u, nsmm_rsh {base[RPPD + '[nsmm_rsh]']:+.4f}, nsmm_w {base[RPPD + '[nsmm_w]']:+.4f}, "
+               f"nsmm_l {base[RPPD + '[nsmm_l]']:+.4f}: resistance deviation {measured:+.4e} from the operating "
+               f"point, {predicted:+.4e} from the model")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mintrel.model_records")
+    parser.add_argument("record", choices=("trim", "temperature", "thd", "devices"))
+    parser.add_argument("--run", required=True, help="out folder of a signoff sim run of the model bench")
+    parser.add_argument("--sample", type=int, default=1)
+    parser.add_argument("--out", required=True)
+    options = parser.parse_args(arguments)
+    folder = Path(options.out).with_suffix("").resolve()
+    titles = {"trim": "trim transfer, model against transistors, at three source common modes",
+              "temperature": "offset per code at -40, 27 and 105 C, model against transistors",
+              "thd": "model THD over amplitude and frequency, tt, source common mode VDDA/2",
+              "devices": "the model's deviation coefficients against single devices of the kit"}
+    record = Record(options.out, titles[options.record], "python3 -m mintrel.model_records " + " ".join(
+        sys.argv[1:] if arguments is None else arguments))
+    started = time.monotonic()
+    try:
+        if options.record == "trim":
+            trim_record(record, options.run, options.sample, folder)
+        elif options.record == "temperature":
+            temperature_record(record, options.run, options.sample, folder)
+        elif options.record == "devices":
+            device_record(record, options.run, options.sample, folder)
+        else:
+            thd_record(record, options.run, folder)
+    except Exception as error:
+        record.close(f"{type(error).__name__}: {error}")
+        return 1
+    record.add("", f"{time.monotonic() - started:.0f} s")
+    record.close()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
