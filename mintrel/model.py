@@ -1,7 +1,6 @@
-import cmath
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy
 
@@ -77,15 +76,6 @@ def offset_by_group(elements, transresistance):
         share = element.error * (transresistance.get(element.high, 0.0) - transresistance.get(element.low, 0.0))
         shares[element.group] = shares.get(element.group, 0.0) + share
     return shares
-
-
-def net_errors(elements):
-    """Current (A) that the deviations inject into each net."""
-    injected = {}
-    for element in elements:
-        injected[element.low] = injected.get(element.low, 0.0) - element.error
-        injected[element.high] = injected.get(element.high, 0.0) + element.error
-    return injected
 
 
 # GAIN
@@ -203,12 +193,6 @@ def thd(amplitude, loop_gain, amplifier, network=None, gain=2.0):
     if not power > 0:
         raise ModelError("the model holds no distortion at all")
     return 10 * math.log10(power / amplitude ** 2)
-
-
-def single_pole(dc_gain, unity_frequency):
-    """A(f) of one pole from the DC gain and the unity-gain frequency."""
-    pole = unity_frequency / dc_gain
-    return lambda frequency: dc_gain / (1 + 1j * frequency / pole)
 
 
 def main():

@@ -10,7 +10,7 @@ from pathlib import Path
 from mintrel import model
 from mintrel.fallback import FALLBACK, REST, FigureError, read_raw, shares
 from mintrel.kit import KitError, write_startup
-from mintrel.model import Element, ModelError
+from mintrel.model import Element
 from mintrel.model_netlist import NetlistError, block, dummy, match, subcircuits
 from mintrel.trim import MACRO_OPTIONS, Session, problems, write_deck
 
@@ -178,7 +178,9 @@ def perturbation_lines(nets):
     for index, net in enumerate(nets):
         lines += [f".param inject_{index}=0 inject_at_{index}=-1",
                   f"binject_{index} 0 {net} i={{inject_{index}}}*(abs(v(model_select)-{{inject_at_{index}}})<0.5)"]
-    lines += ["", "* INPUT DRIVE", "idrive inn inp dc 0 ac 1m"]
+    lines += ["", "* INPUT DRIVE", "* The sine runs only in the records' transient check.",
+              ".param model_drive_amplitude=0 model_drive_frequency=100k",
+              "idrive inn inp dc 0 ac 1m sin(0 {model_drive_amplitude} {model_drive_frequency})"]
     return lines
 
 
@@ -383,9 +385,8 @@ def static_curves(session, vdd, drive=DRIVE_MOST, steps=DRIVE_STEPS, temperature
     return model.fit_nonlinearity(curve["out"], curve["first"]), model.fit_nonlinearity(curve["out"], curve["in"])
 
 
-def open_loop_gains(session, frequencies, temperature=TEMPERATURE):
+def open_loop_gains(session, frequencies, temperature=TEMPERATURE, ratio="(v(outp)-v(outn))/(v(xdut.sump)-v(xdut.sumn))"):
     """Complex A = (OUTP-OUTN) / (SUMP-SUMN) in the closed loop, at equally spaced frequencies."""
-    ratio = "(v(outp)-v(outn))/(v(xdut.sump)-v(xdut.sumn))"
     gain = {"real": f"real({ratio})", "imaginary": f"imag({ratio})"}
     count = len(frequencies)
     analysis = f"ac lin {count} {frequencies[0]:g} {frequencies[-1]:g}"

@@ -4,7 +4,6 @@ from dataclasses import dataclass, field
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 RESISTOR_MODEL = "rppd"
-SUPPLIES = ("vdda", "0")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SIZE_TOLERANCE = 2e-3  # relative, drawn against schematic sizes
 
@@ -23,7 +22,7 @@ def value(text):
 # NETLIST READING
 
 @dataclass
-class Element:
+class Instance:
     name: str
     nets: list
     model: str
@@ -61,7 +60,7 @@ def subcircuits(text):
         elif current is not None and words[0].startswith("x"):
             fixed = [word for word in words if "=" not in word]
             parameters = dict(word.split("=", 1) for word in words if "=" in word)
-            current.elements.append(Element(fixed[0], fixed[1:-1], fixed[-1], parameters))
+            current.elements.append(Instance(fixed[0], fixed[1:-1], fixed[-1], parameters))
     return found
 
 

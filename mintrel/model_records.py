@@ -107,7 +107,7 @@ def trim_record(record, run, sample, folder):
         try:
             fitted = fit(session, circuit, nets)
             record.add(f"model untrimmed {fitted.offset() * 1e3:+.4f} mV, transistors "
-                       f"{fitted.reading.offset_mv:+.4f} mV, step per unit of FOLDTOPP "
+                       f"{fitted.reading.offset_mv:+.4f} mV, model LSB step "
                        f"{-fitted.transresistance['xdut.foldtopp'] * fitted.dac_groups()[1] * 1e3:.4f} mV")
             summary(record, *transfer_against_transistors(record, session, fitted, 27.0))
         except BaseException:
@@ -119,10 +119,12 @@ def trim_record(record, run, sample, folder):
 
 def temperature_record(record, run, sample, folder):
     header, netlist, vdd = sources(run, sample)
-    session, circuit, nets = session_for(folder / "temperature", header, netlist, vdd)
     transfers = {}
-    try:
-        for temperature in TEMPERATURES:
+    for temperature in TEMPERATURES:
+        # One session a temperature: a levels transient at 27 C after one at -40 C in the same
+        # session stopped at 0.2 ns on a time step too small.
+        session, circuit, nets = session_for(folder / f"temperature_{temperature:g}", header, netlist, vdd)
+        try:
             record.add(f"temperature {temperature:g} C")
             fitted = fit(session, circuit, nets, temperature)
             record.add(f"model untrimmed {fitted.offset() * 1e3:+.4f} mV, transistors "
@@ -130,10 +132,10 @@ def temperature_record(record, run, sample, folder):
             transfers[temperature] = transfer_against_transistors(record, session, fitted, temperature)
             summary(record, *transfers[temperature])
             record.add("")
-    except BaseException:
-        session.close(check=False)
-        raise
-    session.close()
+        except BaseException:
+            session.close(check=False)
+            raise
+        session.close()
     record.add("drift per code against 27 C, uV/C (model, transistors), worst of -40 and 105 C")
     for code in CODES:
         drifts = []
@@ -144,6 +146,34 @@ def temperature_record(record, run, sample, folder):
         record.add(f"{code:5d} {drifts[0]:9.3f} {drifts[1]:9.3f}")
 
 
+# Transistor checks of the THD table where the model expects the most distortion.
+CHECKS = ((1e6, 0.5, 3e-6), (1e6, 1.0, 3e-6), (1e6, 1.5, 3e-6))  # Hz, V peak of OUTP-OUTN, s before the window
+CHECK_STEP = 0.25e-9  # s, fixed tmax
+
+
+def transistor_thd(session, frequency, drive, start):
+    """THD (dB) and amplitude (V) of OUTP-OUTN over two periods from start of a transient with a sine drive."""
+    stop = start + 2 / frequency
+    # The linearized record holds both ends of the two periods, and the repeated end leaked a sine
+    # lagging 3 degrees into the harmonics at -89 dB, so the last point is left out.
+    last = round(2 / frequency / CHECK_STEP) - 1
+    commands = [f"alterparam model_drive_amplitude={drive:.6g}", f"alterparam model_drive_frequency={frequency:g}",
+                "reset", "option temp=27 reltol=1e-5", "save outp outn",
+                f"tran {CHECK_STEP:g} {stop:g} {start:g} {CHECK_STEP:g}",
+                "linearize v(outp) v(outn)", f"let check_out = v(outp)[0,{last}] - v(outn)[0,{last}]",
+                f"let check_phase = 2 * pi * {frequency:g} * (time[0,{last}] - {start:g})", "let check_power = 0"]
+    commands += ["let check_fundamental = sqrt(mean(check_out * cos(check_phase))^2 + "
+                 "mean(check_out * sin(check_phase))^2)"]
+    for order in model.HARMONICS:
+        commands += [f"let check_power = check_power + mean(check_out * cos({order} * check_phase))^2 + "
+                     f"mean(check_out * sin({order} * check_phase))^2"]
+    commands += ["let check_thd = 10 * log10(4 * check_power) - 20 * log10(2 * check_fundamental)",
+                 "let check_amplitude = 2 * check_fundamental", "print check_thd check_amplitude",
+                 "destroy all", "delete all", "alterparam model_drive_amplitude=0"]
+    found = parse_values(session.command(commands, f"model_check {frequency:g}"), ["check_thd", "check_amplitude"])
+    return found["check_thd"], found["check_amplitude"]
+
+
 def thd_record(record, run, folder):
     header, netlist, vdd = sources(run, None)
     session, circuit, nets = session_for(folder / "thd", header, netlist, vdd)
@@ -151,12 +181,19 @@ def thd_record(record, run, folder):
         reading = session.read(0)
         rin, rf = feedback_resistors(circuit, session.values(circuit.expressions()))
         amplifier, network = static_curves(session, vdd, RECORD_DRIVE, RECORD_STEPS)
+        transfer = open_loop_gains(session, [10.0], ratio="(v(outp)-v(outn))")[0].real / 1e-3
         record.add(f"output offset at code 0 {reading.offset_mv:+.4f} mV, Rin {rin:.1f} Ohm, Rf {rf:.1f} Ohm",
                    f"static fit spans {amplifier.span:.3f} V, residuals {amplifier.residual * 1e6:.3f} uV "
                    f"(FIRSTP-FIRSTN) and {network.residual * 1e6:.3f} uV (INP-INN)", "")
         beta = model.feedback_factor(rin, rf)
         loops = {frequency: open_loop_gains(session, [k * frequency for k in range(1, 10)])
                  for frequency in FREQUENCIES}
+        checks = []
+        for frequency, amplitude, start in CHECKS:
+            found = transistor_thd(session, frequency, amplitude / transfer, start)
+            beta_loop = [beta * gain for gain in open_loop_gains(session, [k * frequency for k in range(1, 10)])]
+            checks.append((frequency, start, found, model.thd(found[1], lambda k: beta_loop[k - 1], amplifier,
+                                                                   network, rf / rin)))
     except BaseException:
         session.close(check=False)
         raise
@@ -171,8 +208,12 @@ def thd_record(record, run, folder):
             except model.ModelError:
                 row.append(f"{'beyond':>9}")
         record.add(f"{frequency / 1e3:8g}" + "".join(row))
-    record.add("", f"loop gain |T| at the fundamental: " + ", ".join(
-        f"{abs(beta * loops[frequency][0]):.1f} at {frequency / 1e3:g} kHz" for frequency in FREQUENCIES))
+    record.add("", "loop gain |T| at the fundamental: " + ", ".join(
+        f"{abs(beta * loops[frequency][0]):.1f} at {frequency / 1e3:g} kHz" for frequency in FREQUENCIES), "",
+        f"transistor checks, transient with a fixed step of {CHECK_STEP * 1e9:g} ns and reltol 1e-5")
+    for frequency, start, (measured, reached), modelled in checks:
+        record.add(f"{frequency / 1e3:g} kHz, {reached:.3f} V peak, two periods from {start * 1e6:g} us: "
+                   f"transistors {measured:.1f} dB, model {modelled:.1f} dB")
     if THD_FREQUENCY not in FREQUENCIES:
         raise BenchError("the record misses the specification's frequency")
 
@@ -190,7 +231,7 @@ xmp dp gp sp sp sg13_hv_pmos w=35u l=2.85u
 vr r 0 1.0
 xr r 0 0 rppd w=4u l=36.5u
 .control
-set numdgt=10
+set numdgt=12
 {steps}
 .endc
 .end
@@ -200,65 +241,56 @@ DEVICE_VECTORS = {"n": "@n.xmn.nsg13_hv_nmos", "p": "@n.xmp.nsg13_hv_pmos"}
 RPPD = "@n.xr.nr1"
 
 
-def device_steps():
-    """Control lines: a first operating point, one per alteration, and one with the rppd draw undone."""
-    reads = " ".join(f"{vector}[{name}]" for vector in DEVICE_VECTORS.values() for name in ("ids", "gm", *ALTERATIONS))
-    rppd = " ".join(f"{RPPD}[{name}]" for name in ("nsmm_rsh", "nsmm_w", "nsmm_l", "weff_um", "leff_um"))
-    lines = ["op", 'echo "step first"', f"print {reads} {rppd} i(vr)"]
-    for name in ALTERATIONS:
-        for side, vector in DEVICE_VECTORS.items():
-            # The kept values live in the constant plot, because each operating point opens a new plot.
-            lines += [f"let const.model_kept = {vector}[{name}]",
-                      f"let const.model_set = const.model_kept {ALTERATIONS[name][0]} {ALTERATIONS[name][1]}",
-                      f"alter {vector}[{name}] = $&const.model_set", "op", f'echo "step {side} {name}"',
-                      f"print {vector}[ids]", f"alter {vector}[{name}] = $&const.model_kept"]
-    lines += [f"alter {RPPD}[{name}] = 0" for name in ("nsmm_rsh", "nsmm_w", "nsmm_l")]
-    lines += ["op", 'echo "step rppd"', "print i(vr)"]
-    return lines
+BASE_VALUES = ([f"{vector}[{name}]" for vector in DEVICE_VECTORS.values() for name in ("ids", "gm", *ALTERATIONS)]
+               + [f"{RPPD}[{name}]" for name in ("nsmm_rsh", "nsmm_w", "nsmm_l", "weff_um", "leff_um")] + ["i(vr)"])
+
+
+def run_devices(folder, header, startup, name, steps, wanted):
+    """One batch run of the device deck; the values it printed."""
+    deck = folder / f"devices_{name}.sp"
+    deck.write_text(DEVICE_DECK.format(header=header, steps="\n".join(steps)))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(startup)))
+    text = done.stdout + done.stderr
+    (folder / f"devices_{name}.log").write_text(text)
+    if done.returncode != 0 or problems(text):
+        raise BenchError(f"ngspice: {'; '.join(problems(text)[:3]) or done.returncode}")
+    return parse_values(text, wanted)
 
 
 def device_record(record, run, sample, folder):
     header, _, _ = sources(run, sample)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "devices.sp"
-    deck.write_text(DEVICE_DECK.format(header=header, steps="\n".join(device_steps())))
     try:
         startup = write_startup(folder / "startup")
     except KitError as error:
         raise BenchError(str(error)) from None
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(startup)))
-    (folder / "devices.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or problems(done.stdout + done.stderr):
-        raise BenchError(f"ngspice: {'; '.join(problems(done.stdout + done.stderr)[:3]) or done.returncode}")
-    steps = {}
-    for part in done.stdout.split("step ")[1:]:
-        title, _, rest = part.partition("\n")
-        steps[title.strip()] = rest
-    first = steps.get("first", "")
-    wanted = [f"{vector}[{name}]" for vector in DEVICE_VECTORS.values() for name in ("ids", "gm", *ALTERATIONS)]
-    base = parse_values(first, wanted + [f"{RPPD}[{name}]" for name in ("nsmm_rsh", "nsmm_w", "nsmm_l", "weff_um",
-                                                                         "leff_um")] + ["i(vr)"])
-    record.add("relative change of |ID| per relative change of each parameter (per volt for delvto, over gm)",
+    base = run_devices(folder, header, startup, "base", ["op", f"print {' '.join(BASE_VALUES)}"], BASE_VALUES)
+    record.add("relative change of |ID| per relative change of each parameter (per volt over gm for delvto)",
                f"{'parameter':>10} {'nmos':>9} {'pmos':>9} {'model':>7}")
     for name, (how, size) in ALTERATIONS.items():
         row = []
         for side, vector in DEVICE_VECTORS.items():
-            changed = parse_values(steps.get(f"{side} {name}", ""), [f"{vector}[ids]"])[f"{vector}[ids]"]
-            current = base[f"{vector}[ids]"]
+            kept = base[f"{vector}[{name}]"]
+            value = kept + size if how == "+" else kept * size
+            current = f"{vector}[ids]"
+            changed = run_devices(folder, header, startup, f"{side}_{name}",
+                                  [f"alter {vector}[{name}] = {value:.12g}", "op", f"print {current}"], [current])
             if name == "delvto":
-                row.append((changed - current) / size / base[f"{vector}[gm]"])
+                row.append((changed[current] - base[current]) / size / base[f"{vector}[gm]"])
             else:
-                row.append((changed / current - 1) / (size - 1))
+                row.append((changed[current] / base[current] - 1) / (size - 1))
         expected = {"delvto": -1, "factuo": 1, "w": 1, "l": -1}[name]
         record.add(f"{name:>10} {row[0]:9.4f} {row[1]:9.4f} {expected:7d}")
-    undone = parse_values(steps.get("rppd", ""), ["i(vr)"])["i(vr)"]
+    undone = run_devices(folder, header, startup, "rppd", [*(f"alter {RPPD}[{name}] = 0" for name in
+                                                             ("nsmm_rsh", "nsmm_w", "nsmm_l")), "op", "print i(vr)"],
+                         ["i(vr)"])["i(vr)"]
     measured = undone / base["i(vr)"] - 1
     predicted = model.rppd_deviation(*(base[f"{RPPD}[{name}]"] for name in ("nsmm_rsh", "nsmm_w", "nsmm_l")), 4.0,
                                      36.5, base[f"{RPPD}[weff_um]"], base[f"{RPPD}[leff_um]"])
     record.add("", f"rppd w=4u l=36.5u, nsmm_rsh {base[RPPD + '[nsmm_rsh]']:+.4f}, nsmm_w {base[RPPD + '[nsmm_w]']:+.4f}, "
                f"nsmm_l {base[RPPD + '[nsmm_l]']:+.4f}: resistance deviation {measured:+.4e} from the operating "
-               f"point, {predicted:+.4e} from the model")
+               f"points, {predicted:+.4e} from the model")
 
 
 def main(arguments=None):

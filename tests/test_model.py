@@ -68,13 +68,6 @@ def test_offset_changes_sign_with_the_side():
     assert model.offset(p_side, transresistance) == pytest.approx(-model.offset(n_side, transresistance))
 
 
-def test_net_errors_balance():
-    elements = [Element("a", "g", "vdda", "x", 3e-8), Element("b", "g", "x", "0", -1e-8)]
-    injected = model.net_errors(elements)
-    assert injected == pytest.approx({"vdda": 3e-8, "x": -4e-8, "0": 1e-8})
-    assert sum(injected.values()) == pytest.approx(0.0)
-
-
 # NETLIST AND CIRCUIT
 
 def read_block(path, name):
