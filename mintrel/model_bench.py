@@ -307,17 +307,24 @@ class Fit:
 
     def dac_groups(self):
         """Sum of the unit currents of each DAC group, by weight."""
-        groups = {}
+        groups = dict.fromkeys(DAC_WEIGHTS, 0.0)
+        units = 0
         for element, current in self.elements:
             if element.group != "DAC units":
                 continue
             found = re.search(r"\.group(\d+)$", element.high)
-            if not found:
+            if not found or int(found[1]) not in groups:
                 raise BenchError(f"DAC unit {element.name} drains into {element.high}, no group line")
-            groups[int(found[1])] = groups.get(int(found[1]), 0.0) + current
-        if sorted(groups) != [1, 2, 4, 8, 16]:
-            raise BenchError(f"DAC groups {sorted(groups)}")
+            groups[int(found[1])] += current
+            units += 1
+        if not units:
+            raise BenchError("the netlist holds no DAC unit")
         return groups
+
+    def trim_step(self):
+        """Largest input-referred change (V) between adjacent codes from -31 to +31."""
+        transfer = {code: self.trim_offset(code) for code in range(-31, 32)}
+        return max(abs(step) for step in model.trim_steps(transfer).values())
 
     def trim_offset(self, code):
         return model.trim_offset(code, self.offset(), self.dac_groups(), self.transresistance[FOLD_P],
@@ -325,6 +332,7 @@ class Fit:
 
 
 FOLD_P, FOLD_N = "xdut.foldtopp", "xdut.foldtopn"
+DAC_WEIGHTS = (1, 2, 4, 8, 16)
 
 
 def fit(session, circuit, nets, temperature=27.0):
@@ -474,6 +482,7 @@ def bench(environment):
         if not sampled:
             rin, rf = feedback_resistors(circuit, fitted.values)
             figures = distortion(session, vdd, rin, rf, folder)
+            figures["trim_step_mv"] = fitted.trim_step() * 1e3
     except BaseException:
         session.close(check=False)
         raise
