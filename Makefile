@@ -2,7 +2,7 @@ CONFIG = signoff/mintrel.toml
 BENCHES = function startup loop sweep settle thd noise supply dac trim transition rails
 
 .PHONY: all gmid test signoff typical schematic check crossings clean layout pictures \
-	model-run model-trim model-temperature model-thd model-records
+	model-run model-trim model-temperature model-thd model-devices model-records
 
 all: gmid
 
@@ -68,6 +68,9 @@ model-temperature: model-run
 model-thd: model-run
 	python3 -m mintrel.model_records thd --run $(MODEL_RUN) --out $(MODEL_RECORDS)/thd.txt
 
+model-devices: model-run
+	python3 -m mintrel.model_records devices --run $(MODEL_RUN) --sample 1 --out $(MODEL_RECORDS)/devices.txt
+
 # Every record runs even when one fails, and the target fails if any did.
 model-records: model-run
 	status=0; \
@@ -75,6 +78,7 @@ model-records: model-run
 	python3 -m mintrel.model_records trim --run $(MODEL_RUN) --sample 1 --out $(MODEL_RECORDS)/trim.txt || status=1; \
 	python3 -m mintrel.model_records temperature --run $(MODEL_RUN) --sample 1 \
 	  --out $(MODEL_RECORDS)/temperature.txt || status=1; \
+	python3 -m mintrel.model_records devices --run $(MODEL_RUN) --sample 1 --out $(MODEL_RECORDS)/devices.txt || status=1; \
 	exit $$status
 
 clean:

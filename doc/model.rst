@@ -45,7 +45,7 @@ series) and δ_k the relative deviation of each segment.
      - the kit's mismatch library of sg13_hv_nmos and sg13_hv_pmos, which draws delvto, factuo, w
        and l for each instance; the bench reads them back as the instance's own parameters after
        the operating point
-   * - the four coefficients of ε_MOS (-1, 1, 1 and -1 for |I_D|)
+   * - the four coefficients of ε_MOS (-1, 1, 1 and -1 for \|I_D\|)
      - PSP; checked on single devices of the kit (devices record below)
    * - δ of an rppd segment
      - the statistical variation section of the kit's R3_CMC model code with the kit's rppd card
@@ -73,13 +73,17 @@ below that carries deviations of a few percent of 10 nA, under 1 uV at the outpu
 transresistance. The sweep's first point must repeat the transistors' offset within 1 uV, or the
 bench fails.
 
-At tt the bench perturbs 65 or 66 nets. The folding nodes and the first-stage outputs give about
-2.1 mV per uA, with opposite signs on the P and N sides, and the sources of the degenerated top
-sources and loop 1 sinks about 1.9 mV per uA. The bottom and top tracking sources' own sources
-give 0.4 to 0.5 mV per uA, and the common nets (NCS, PCS, the bias lines, the DAC group lines at
-code 0) give under 0.05 mV per uA, mostly below 0.005. The steering mirror units stay in the model
-at every common mode, with whatever current and transresistance the operating point gives them;
-at VDDA/2 they carry the keep-alive current only and add under 1 uV.
+At tt the bench perturbs 65 or 66 nets. Over the 30 samples of M1 (below) the folding nodes and
+the first-stage outputs give 2.08 to 2.15 mV per uA, with opposite signs on the P and N sides, and
+the sources of the degenerated top sources and loop 1 sinks 1.84 to 1.90 mV per uA. The sources
+of the top and bottom tracking outputs give 0.38 to 0.52 mV per uA. Common nets are not zero: the
+tracking gate lines TRACKTOP and TRACKBOT give between -0.66 and +0.63 mV per uA, depending on the
+sample, because each feeds a P and an N output whose mismatch turns a common current into a
+differential one. The switch diodes, the VDDA/2 divider of loop 2 and the bias lines stay under
+0.17 mV per uA, and NCS, PCS and the DAC group lines at code 0 under 0.005 mV per uA. The steering
+mirror units stay in the model at every common mode, with whatever current and transresistance
+the operating point gives them; at VDDA/2 they carry the keep-alive current only and add about
+1 uV rms.
 
 Trim
 ----
@@ -178,20 +182,20 @@ width. The model therefore never depends on the extractor's device numbers.
 Time
 ~~~~
 
-A sample takes about 22 s of wall time. About 19 s of it is the transistors' reading, which the
-model shares with the trim bench: the 36 us levels transient (17 s) and the operating point from
-its nodesets. The model's own steps (values and perturbation sweep) take about 3.5 s. We tried
-the operating point from the fixed tt levels alone, which would save the transient, and it fell
-back to the transient method on the first sample, so the levels transient stays. The run without
-a sample adds about 15 s for distortion and noise.
+A sample takes about 22 s of wall time. In M1 the transistors' reading took 16.4 to 21.7 s: the
+36 us levels transient (about 17 s) and the operating point from its nodesets, as in the trim
+bench. The model's own steps (values and perturbation sweep) took 3.9 to 5.1 s. An operating
+point from the fixed tt levels alone, which would save the transient, fell back to the transient
+method on sample 1, so the levels transient stays. The run without a sample adds about 16 s for
+distortion and noise.
 
 Results
 -------
 
-The runs are below. M1 is the sign-off bench itself, the others are the make targets of the
-records, which leave their output in build/model_records/NAME.txt. Each record runs on the
-netlists and headers that R0 leaves: the nominal tt run for the THD record and mismatch sample 1
-for the others.
+The runs are below. M1 is the sign-off bench itself. R1 to R4 are the commands that the make
+targets model-trim, model-temperature, model-thd and model-devices run after R0, with their output in
+build/model_records/NAME.txt. They run on the netlists and headers that R0 leaves: the nominal tt
+run for the THD record and mismatch sample 1 for the others.
 
 .. list-table::
    :header-rows: 1
@@ -207,20 +211,23 @@ for the others.
      - ``make model-run``
      - extracted
    * - R1
-     - ``make model-trim``
+     - ``python3 -m mintrel.model_records trim --run build/model_records/run --sample 1 --out
+       build/model_records/trim.txt``
      - extracted, sample 1
    * - R2
-     - ``make model-temperature``
+     - ``python3 -m mintrel.model_records temperature --run build/model_records/run --sample 1
+       --out build/model_records/temperature.txt``
      - extracted, sample 1
    * - R3
-     - ``make model-thd``
+     - ``python3 -m mintrel.model_records thd --run build/model_records/run --out
+       build/model_records/thd.txt``
      - extracted, nominal
    * - R4
      - ``python3 -m mintrel.model_records devices --run build/model_records/run --sample 1 --out
        build/model_records/devices.txt``
      - single kit devices, sample 1 header
 
-``make model-records`` runs R1 to R3 in turn after R0, each even when another fails.
+``make model-records`` runs R0 and then R3, R1, R2 and R4, each even when another fails.
 
 Pre-trim offset (M1)
 ~~~~~~~~~~~~~~~~~~~~
@@ -277,8 +284,8 @@ The groups' contributions, as rms over the 30 samples:
    * - every other group
      - under 0.01 mV each
 
-The degeneration resistors of the top sources are the largest single group, as case 14 of the
-design review expected. The loop 1 sinks come close to the n pair, because they carry the whole
+The degeneration resistors of the top sources are the largest single group, as the design review
+expected when it asked the model to carry every rppd's deviation. The loop 1 sinks come close to the n pair, because they carry the whole
 128 uA of each bottom sink on fingers of 6 um by 1 um.
 
 Trim transfer (R1)
@@ -402,7 +409,7 @@ OUTP-OUTN:
      - -97.7
      - -92.9
 
-The loop gain |T| at the fundamental is 1652 at 10 kHz, 165 at 100 kHz and 16.5 at 1 MHz, and
+The loop gain \|T\| at the fundamental is 1652 at 10 kHz, 165 at 100 kHz and 16.5 at 1 MHz, and
 HD3 of the output stage sets every figure. The fit of FIRSTP-FIRSTN leaves 6.6 uV of misfit over
 the wide span (0.12 uV over the +-1.35 V of the bench), so figures below about -130 dB show the
 shape of the model rather than a resolved number.

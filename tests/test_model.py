@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from mintrel import model, model_bench, model_netlist
+from mintrel import model, model_bench, model_netlist, model_records
 from mintrel.model import Element, ModelError, Nonlinearity
 
 CASES = Path(__file__).parent / "cases"
@@ -335,3 +335,23 @@ def test_bad_simulation_prints_no_figure(tmp_path, capsys, monkeypatch, mode, sa
     captured = capsys.readouterr()
     assert captured.out == ""
     assert said in captured.err
+
+
+# RECORDS
+
+def test_record_without_run_fails_and_says_so(tmp_path, capsys):
+    out = tmp_path / "trim.txt"
+    assert model_records.main(["trim", "--run", str(tmp_path / "absent"), "--out", str(out)]) == 1
+    lines = out.read_text().splitlines()
+    assert lines[-1].startswith("record failed: BenchError") and "make model-run" in lines[-1]
+
+
+def test_record_needs_the_supply_of_its_header(tmp_path):
+    where = tmp_path / "spec" / "model" / "tt_sample_1"
+    where.mkdir(parents=True)
+    (where / "header.spice").write_text("* tt sample 1\n.temp 27\n")
+    (where / "cells.spice").write_text("")
+    with pytest.raises(model_bench.BenchError):
+        model_records.sources(tmp_path, 1)
+    (where / "header.spice").write_text("* tt sample 1\n.param vdd=3.3\n")
+    assert model_records.sources(tmp_path, 1)[2] == 3.3
