@@ -5,8 +5,8 @@ The model predicts the macro's pre-trim input offset, its trim transfer, the clo
 input noise and the distortion from one operating point of the macro as the sign-off simulates it:
 the four drawn blocks as extracted netlists, bias, output_stage, cmfb and feedback as schematics,
 at the corner and mismatch sample under test. mintrel/model.py holds the equations,
-mintrel/model_bench.py fits them in the command bench ``model``, and mintrel/model_records.py runs
-the longer records below.
+mintrel/model_netlist.py reads the netlists, mintrel/model_bench.py fits the equations in the
+command bench ``model``, and mintrel/model_records.py runs the longer records below.
 
 "Input-referred" means (OUTP-OUTN)/2, as in the trim bench. Every figure on this page comes from
 the extracted core at tt unless a row says otherwise.

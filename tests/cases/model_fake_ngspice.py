@@ -2,10 +2,7 @@ import os
 import re
 import sys
 
-# A stand-in for ngspice in pipe mode that answers the model bench's commands. MODEL_FAKE_MODE
-# spoils one kind of answer: garbled or missing device values, or an end before the operating point.
-
-MODE = os.environ.get("MODEL_FAKE_MODE", "")
+MODE = os.environ.get("MODEL_FAKE_MODE", "")  # garbled, missing or ends: the answer that goes wrong
 READING = {"trim_seen": 0, "trim_diff": 0.001, "trim_cm": 1.65, "trim_supply": 3.3, "trim_level": 0.0,
            "trim_nswitch": 0.0, "trim_pswitch": 0.0, "trim_ntail": 1.1e-4, "trim_ptail": 1.1e-4}
 plots = 0
