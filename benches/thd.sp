@@ -86,9 +86,12 @@ foreach share 0 0.5 1
   let const.wrong_each[const.index] = wrong
 
   * harmonics 1 to 9 over the last two periods
+  * The record's last point repeats its first one period on, and keeping it leaks the fundamental
+  * into every harmonic (a clean sine read -78.5 dB of third harmonic at 0.3 rad of phase).
   linearize v(outp) v(outn)
-  let vout = v(outp) - v(outn)
-  let phase = 2 * pi * 100k * time
+  let last = length(time) - 2
+  let vout = (v(outp) - v(outn))[0, last]
+  let phase = 2 * pi * 100k * time[0, last]
   let fundamental = sqrt(mean(vout * cos(phase))^2 + mean(vout * sin(phase))^2)
   let harmonic_power = 0
   let order = 2

@@ -73,7 +73,9 @@ first cut's netlists and sign-off logs. A case marked open is on signoff/pending
    * - 11
      - CI time dominated by command benches.
      - CI time
-     - Trim by operating points in one ngspice session per sample, fixed tmax in settle and thd.
+     - Trim by operating points in one ngspice session per sample, fixed tmax in settle and thd. The
+       model bench fits each sample from one operating point and one perturbation sweep, about 22 s
+       a sample.
      - CI wall time in the README
    * - 12
      - Post-trim drift near the stretch limit.
@@ -89,13 +91,14 @@ first cut's netlists and sign-off logs. A case marked open is on signoff/pending
    * - 14
      - The model misses the degeneration resistors' mismatch.
      - breaks model_offset
-     - Degeneration resistors at 300 um2 or more. The model is not built yet.
-     - open, model bench
+     - Degeneration resistors at 300 um2 or more. The model reads every rppd segment's drawn sheet,
+       width and length deviations and weights each chain by its transresistance.
+     - model bench, model_offset
    * - 15
      - Switch loop regenerates at ss_3v0_m40c with strong-inversion switches.
      - breaks function at ss_3v0_m40c
      - Weak-inversion switches and tails of at most 0.2 V.
-     - loop bench switch loop gain, open at the corners
+     - sweep bench, switch_loop_gain at every corner
    * - 16
      - Switch-reference replicas cost 220 uA.
      - supply margin

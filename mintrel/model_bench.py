@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -237,19 +236,6 @@ def parse_vector(text, name, length):
 
 class ModelSession(Session):
     """The trim bench's session, which also prints values and sweeps in the same mismatch draw."""
-
-    def _exchange(self, commands, marker):
-        # The trim session's close drains the output up to its end mark, which a read that met the
-        # end of ngspice has already taken, so the mark goes back for the close.
-        try:
-            return super()._exchange(commands, marker)
-        except RuntimeError:
-            try:
-                self.process.wait(timeout=5)
-                self.lines.put(None)
-            except subprocess.TimeoutExpired:
-                pass
-            raise
 
     def set_levels(self, temperature):
         # The levels transient ramps VDDA from zero with the trim pins at their levels, and after a read

@@ -435,6 +435,8 @@ class Session:
             except queue.Empty:
                 raise SimulationError(f"ngspice gave no {marker} within {READING_TIMEOUT:.0f} s") from None
             if line is None:
+                # The end mark goes back on the queue, so that close finds it.
+                self.lines.put(None)
                 raise SimulationError(f"ngspice ended before {marker}")
             self.log.write(line)
             if line.strip() == marker:

@@ -2,6 +2,7 @@ import os
 import random
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -400,3 +401,19 @@ def test_levels_are_set_from_the_transient():
 def test_bad_level_raises(text):
     with pytest.raises(trim.SimulationError):
         _LevelsSession(text).set_levels(27)
+
+
+def test_session_that_ends_early_closes_at_once(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text('#!/bin/sh\nread line\nread line\necho trim_ready\nread line\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    deck = tmp_path / "trim.sp"
+    deck.write_text("* stand-in\n.end\n")
+    session = trim.Session(deck, tmp_path / "session.log", tmp_path, 3.3)
+    with pytest.raises(trim.SimulationError):
+        session.read(0)
+    started = time.monotonic()
+    session.close(check=False)
+    assert time.monotonic() - started < 10

@@ -152,20 +152,26 @@ row is met there, the saturation margin by 117.1 mV at least.
 | mintrel/trim_command.py, mintrel/trim_readings.py | the production trim command (readings from a tester file or from ngspice, a report per part and an exit status per lot) and its reader of the tester file format |
 | mintrel/kit.py | the kit paths and the ngspice start-up file that loads its OSDI models, shared by the scripts that run ngspice |
 | mintrel/fallback.py | the post step of every bench, which refuses a run with a fallback operating point |
+| mintrel/model.py | the behavioural model's equations (offset from each matched group's deviations, trim step, closed-loop gain, noise, distortion) |
+| mintrel/model_bench.py, mintrel/model_netlist.py | the model bench, which fits the model from one operating point and a perturbation sweep of each sample on the extracted netlist, and its reader of the netlist's matched groups |
+| mintrel/model_records.py | the model's records outside CI (`make model-records`) |
 | signoff/ | the sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
 | crossings/ | configurations for the range crossings, run outside CI |
 | tests/ | pytest cases, and tests/faults/ with the planted faults |
-| doc/ | the design review table, design notes, recorded attempts, the crossings note, the production trim note and the layout pictures |
+| doc/ | the datasheet with its plots (doc/plots.py draws them from a run folder), the design review table, design notes, recorded attempts, the crossings note, the model note, the production trim note and the layout pictures |
 
 ## Running
 
-Tests, which is what CI runs:
+The main job and the tests:
 
 ```
-make gmid layout
+bash .ci/run
 python3 -m pytest -q tests
-for config in signoff/*.toml; do case $config in *.limits.toml) ;; *) signoff run $config -j "$(nproc)" ;; esac; done
 ```
+
+.ci/run is what CI runs. It installs what it needs, builds the gm/ID tables and the layout, runs the
+tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. The
+second command runs the tests alone once the first has installed pytest, numpy and gdstk.
 
 Production trim is `python3 -m mintrel.trim readings FILE` on a tester's readings, or
 `python3 -m mintrel.trim simulate --corner tt --seed N` on simulated parts. doc/trim.rst gives the
@@ -173,7 +179,9 @@ procedure, the file format and the exit statuses.
 
 Every bench at the typical corner, with a results table in each run's spec/table.md, is
 `make typical`. `make schematic` runs the main benches on the schematics alone, `make crossings`
-the range crossings, and `make pictures` redraws the layout pictures.
+the range crossings, `make model-records` the model's records of doc/model.rst, and `make pictures`
+redraws the layout pictures. `make plots RUN=FOLDER` redraws the datasheet's plots from a sign-off
+run folder (build/signoff/mintrel after `signoff run`) and needs matplotlib.
 
 The project needs ngspice, KLayout with Python, the IHP SG13G2 kit under $PDK_ROOT, gdstk from PyPI,
 and `signoff`, the sign-off tool installed on the machine (`signoff help`). Only a run whose last
