@@ -398,3 +398,26 @@ loop and sweep benches raise levels for theirs as the other benches already did.
 transient now starts from zero as the start-up bench does. The trim bench on the schematics then
 passed both samples at tt (0.118 and 0.098 mV after trim, ``signoff sim signoff/mintrel.toml trim
 --corner tt --samples 2 --schematic``).
+
+Leakage in the THD record
+-------------------------
+
+The THD bench read -100.0 dB at all three source common modes. Its record holds two periods of
+100 kHz on a 4 ns grid from 10 to 30 us, and the last point repeats the first one period on. With
+that point kept, the mean over the record leaks the fundamental into every harmonic. In a small
+deck with the bench's arithmetic, a sine with a third harmonic at -100 dB read -78.5 dB at 0.3 rad
+of phase, so the figure depended on the phase of the output and could overstate the distortion.
+The bench now drops the last point, and the same deck reads -100.0 dB. On the extracted core at tt
+the bench then read -116.9 dB at the worst of the three common modes (``signoff sim
+signoff/mintrel.toml thd --corner tt``).
+
+Offset contributors
+-------------------
+
+The model bench splits each sample's pre-trim offset by matched group. Over the 30 samples at tt
+the largest shares (rms) are the top sources' degeneration resistors (0.37 mV), the loop 1 sinks
+(0.34 mV), the n pair (0.31 mV) and the p pair (0.22 mV), from ``signoff sim
+signoff/mintrel.toml model --corner tt -j 1`` on the extracted core (doc/model.rst). The loop 1
+sinks carry the whole bottom current, so their mismatch reaches the folding nodes as directly as
+the pairs'. The untrimmed offset stays within the DAC's range with the margin of the
+offset_untrimmed_range row.
