@@ -344,7 +344,7 @@ views. The README's results table gives both views with their runs.
 Margins
 -------
 
-We aimed for 10 % of margin at the worst corner. On the extracted core (the README's run C2) the
+We aimed for 10 % of margin at the worst corner. On the extracted core (the README's run C4) the
 rows with the least margin, and what sets each, are:
 
 - supply_current, 1.963 mA against 2 mA at tt (1.9 %). The two drivers take 0.78 to 0.80 mA of it,

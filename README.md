@@ -12,6 +12,9 @@ most of the parasitics (input_pairs, current_switch, folded_cascode, trim_dac) a
 kit's PCells by one gdstk script, and the macro's benches run on their extracted netlists. Bias,
 output_stage, cmfb and feedback are simulated as schematics with estimated wire loads.
 
+doc/datasheet.rst is the macro's datasheet, with its figures over the four corners and its
+curves. doc/model.rst describes the behavioural model and doc/trim.rst the production trim.
+
 ## Block diagram
 
 ```
@@ -46,12 +49,12 @@ Magic extracted with wiring capacitance, and bias, output_stage, cmfb and feedba
 
 | Run | Command | View |
 |---|---|---|
-| C2 | `.ci/run` on a clean clone of commit 2e7ed0f with an empty HOME, which runs `signoff run` on every configuration in signoff/ | extracted |
+| C4 | `.ci/run` on a clean clone of commit acc7791 with an empty HOME, which runs `signoff run` on every configuration in signoff/ | extracted |
 | S2 | `make schematic` on commit 2e7ed0f (function, loop, sweep, settle, noise and supply at tt, through `signoff sim --schematic`) | schematic |
 
-Every binding row of the specification holds at every corner it names on the extracted core,
-except the two rows of the behavioural model, which is not built yet. signoff/pending lists what
-is open.
+Every row of the specification holds at every corner it names on the extracted core, and the
+sign-off of every configuration ends in SIGNOFF PASS (run C4). signoff/pending holds one row, the
+tool row on LU.b described under Drawn core.
 
 | Row | Limit | tt | ss_3v0_105c | ss_3v0_m40c | ff_3v6_m40c |
 |---|---|---|---|---|---|
@@ -64,14 +67,15 @@ is open.
 | pm_diff | 55 deg | 70.4 deg | 72.7 deg | 73.5 deg | 67.3 deg |
 | pm_cm | 45 deg | 51.5 deg | 55.5 deg | 53.8 deg | 46.7 deg |
 | settling | 200 ns | 61.2 ns | 83.2 ns | 68.5 ns | 46.3 ns |
-| thd (tt only) | -66 dB | -100.0 dB | | | |
+| thd (tt only) | -66 dB | -116.9 dB | | | |
 | noise | 25 nV/rtHz | 19.0 | 23.7 | 16.3 | 15.4 |
 | supply_current (tt only) | 2 mA | 1.963 mA | | | |
 | trim_step | 0.4 mV | 0.244 mV | 0.309 mV | 0.204 mV | 0.194 mV |
 | offset_trimmed (30 samples, tt) | 0.6 mV | 0.115 mV | | | |
 | offset_trimmed_temp (30 samples, tt) | 2 mV | 0.378 mV | | | |
-| offset_drift (stretch, 30 samples, tt) | 5 uV/C | 4.48 uV/C | | | |
-| model_offset, model_thd | 0.3 mV, -80 dB | model not built | | | |
+| offset_drift (stretch, 30 samples, tt) | 5 uV/C | 4.47 uV/C | | | |
+| model_offset (30 samples, tt) | 0.3 mV | 0.059 mV (model against extracted) | | | |
+| model_thd (stretch, tt) | -80 dB | -122.7 dB (model) | | | |
 | transition_pulse (own row) | 1 mV | 0 mV | 0 mV | 0 mV | 0 mV |
 | saturation_margin (own row) | at least 100 mV | 156.6 mV | 120.0 mV | 140.3 mV | 153.2 mV |
 | switch_loop_gain (own row) | 0.5 | 2.3e-8 | 0.0027 | 0.00054 | 4.1e-18 |
@@ -79,7 +83,7 @@ is open.
 | rails_output_cm (own row, 30 samples, tt) | 25 mV | 11.3 mV | | | |
 | rails_driver_least, rails_driver_most (own rows) | 300 to 500 uA | 330 to 464 uA | | | |
 
-The main figures at tt on the schematic (S2) against the extracted core (C2):
+The main figures at tt on the schematic (S2) against the extracted core (C4):
 
 | Figure | Schematic | Extracted |
 |---|---|---|
@@ -97,7 +101,7 @@ The main figures at tt on the schematic (S2) against the extracted core (C2):
 layout/draw.py places the kit's PCells for the four blocks and writes build/layout/NAME.gds
 (`make layout`). Each block has its own sign-off configuration, which runs the kit's DRC deck,
 LVS with Magic and Netgen, extraction with capacitance, and an own row from a block bench that
-loads the block with its next stage. The figures below are from C2.
+loads the block with its next stage. The figures below are from C4.
 
 | Block | Matching | Area | Wiring | Own row | Worst figure |
 |---|---|---|---|---|---|
@@ -117,6 +121,11 @@ project, each with the check that must catch it:
 | feedback_three_units.patch | the OUTN-side feedback resistor wired from three 1 kOhm units instead of four | function_typical (mintrel) |
 | dac_unit_wrong_group.patch | the DAC's LSB unit drawn on the GROUP2 line, in the layout only | LVS (trim_dac) |
 | dac_lsb_in_group2.patch | the DAC's LSB unit tied to GROUP2 in both schematic and layout, so LVS matches | trim_step (mintrel) |
+
+C4 caught all three. The third also moves a figure of the behavioural model. On a patched copy at
+tt without mismatch, the model bench's trim step went from 0.244 to 0.733 mV, and the DAC bench's
+from 0.244 to 0.733 mV (`signoff sim signoff/mintrel.toml model --corner tt --samples 0` and
+`signoff sim signoff/mintrel.toml dac --corner tt`).
 
 The specification asks for an own script that measures LU.b and the wide-metal spacing rules. The
 sign-off's DRC runs the kit's deck, which holds LU.b and the Metal1 to TopMetal2 wide-spacing
@@ -190,9 +199,10 @@ signoff/pending, which also lists every part not built yet. .ci/run installs pyt
 gdstk from PyPI, draws the layout, runs the tests and every configuration in signoff/, and prints
 signoff/pending.
 
-A whole CI run (C2) on a clean clone with an empty HOME took 21 min 41 s of wall time on this
-machine with 8 cores, 20 min 43 s of it in the tests and sign-off runs. No operating point fell
-back at any corner. The largest single process of a bench run peaked at 183 MB of resident memory
-(the noise bench at ss_3v0_m40c, measured with GNU time around `signoff sim`, whose own Python
-counts too). The loop, sweep, settle and DAC benches at the same corner peaked at 119 MB, and the
-trim bench on two samples at 118 MB, both measured on a commit before C2 with the same benches.
+A whole CI run (C4) on a clean clone with an empty HOME took 24 min 47 s of wall time on this
+machine with 8 cores, 23 min 46 s of it in the tests and sign-off runs. No operating point fell
+back at any corner. Peak resident memory was measured with GNU time around `signoff sim`, whose
+own Python counts too, and is largest for the model bench, at 365 MB (tt, nominal run and two
+samples, on the commit of C4). The noise bench at ss_3v0_m40c peaked at 183 MB, the loop,
+sweep, settle and DAC benches at the same corner at 119 MB and the trim bench on two samples at
+118 MB, all measured on commits before C4.
