@@ -478,12 +478,22 @@ The rppd's draw (nsmm_rsh -0.0116, nsmm_w +1.8878, nsmm_l +1.2590) moved its res
 -6.159e-4 in the operating points against -6.205e-4 from the model. The 0.7 % that the model
 gives too much is the contact resistance, which does not vary with the draw.
 
+Planted fault
+-------------
+
+tests/faults/dac_lsb_in_group2.patch ties the DAC's LSB unit to GROUP2 in both schematic and
+layout, which LVS cannot see. On a copy with the patch applied, the model bench at tt without
+mismatch (``signoff sim signoff/mintrel.toml model --corner tt --samples 0``) gave a trim step of
+0.733 mV against 0.244 mV on the project, and the DAC bench on the transistors gave 0.733 mV, so
+the sign-off's trim_step row catches the fault and the model follows it.
+
 Open points
 -----------
 
 - A sample takes about 22 s against the aim of 20 s, because the levels transient alone takes
   17 s.
 - The model is fitted at tt only, where its rows are. The records cover mismatch sample 1 alone.
-- The model's THD at 2 Vpp and 100 kHz (-122.2 to -122.7 dB) stands against -100.0 dB from the
-  thd bench. The thd bench keeps both ends of its two periods as the first version of the check
-  above did, so part of that figure may be the same leak; we have not run it again.
+- The model's THD at 2 Vpp and 100 kHz is fitted at source common mode VDDA/2 alone. There it
+  reads -122.7 dB against -123.2 dB from the thd bench on the transistors (run C4 of the README,
+  after the bench stopped keeping both ends of its two periods), while the thd bench's worst
+  common mode, source common mode 0, reads -116.9 dB.
