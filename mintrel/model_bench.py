@@ -8,13 +8,11 @@ from pathlib import Path
 
 from mintrel import model
 from mintrel.fallback import FALLBACK, REST, FigureError, read_raw, shares
-from mintrel.kit import KitError, write_startup
 from mintrel.model import Element
 from mintrel.model_netlist import NetlistError, block, dummy, match, subcircuits
-from mintrel.trim import MACRO_OPTIONS, Session, problems, write_deck
+from mintrel.trim import MACRO_OPTIONS, Session, bench_files, problems, startup_folder, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-NEEDED = ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 SUPPLIES = ("vdda", "0")
 
 LEAST_NET_CURRENT = 10e-9  # A; a net that carries less is not perturbed
@@ -439,27 +437,15 @@ def distortion(session, vdd, rin, rf, folder):
 # BENCH
 
 def bench(environment):
-    missing = [name for name in NEEDED if not environment.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    folder = Path(environment["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(environment["SIGNOFF_VDD"])
-    header, netlist = Path(environment["SIGNOFF_HEADER"]).resolve(), Path(environment["SIGNOFF_NETLIST"]).resolve()
-    top = ROOT / "spice" / "mintrel.spice"
-    for path in (header, netlist, top):
-        if not path.is_file():
-            raise BenchError(f"{path} does not exist")
+    files = bench_files(environment)
+    folder, vdd, header, netlist, top = files.folder, files.vdd, files.header, files.netlist, files.top
     sampled = bool(environment.get("SIGNOFF_SEED"))
 
     probe = write_deck(folder / "model.sp", header, netlist, top, MACRO_OPTIONS)
     circuit = Circuit(netlist.read_text(), ROOT / "spice", top.read_text(), bench_nets(probe.read_text()))
     nets = circuit.nets()
     deck = write_deck(folder / "model.sp", header, netlist, top, [*MACRO_OPTIONS, "", *perturbation_lines(nets)])
-    try:
-        startup = environment.get("SPICE_USERINIT_DIR") or write_startup(folder / "startup")
-    except KitError as error:
-        raise BenchError(str(error)) from None
+    startup = startup_folder(environment, folder)
 
     session = ModelSession(deck, folder / "model.log", startup, vdd, levels=True)
     try:

@@ -524,25 +524,46 @@ def search_simulated(runs, vdd, averaging=False):
     return trim
 
 
-def bench(environment, top=None):
-    """The figures of one corner and mismatch sample."""
+@dataclass(frozen=True)
+class BenchFiles:
+    folder: Path  # the run's own folder
+    vdd: float
+    header: Path
+    netlist: Path
+    top: Path
+
+
+def bench_files(environment, top=None):
+    """The run folder, supply and files that the sign-off hands a command bench."""
     missing = [name for name in NEEDED if not environment.get(name)]
     if missing:
         raise TrimError(f"{', '.join(missing)} not set")
     folder = Path(environment["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(environment["SIGNOFF_VDD"])
-    guesses = () if top else MACRO_OPTIONS
-    top = Path(top or ROOT / "spice" / "mintrel.spice").resolve()
-    for path in (environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], top):
-        if not Path(path).is_file():
+    files = BenchFiles(folder, float(environment["SIGNOFF_VDD"]), Path(environment["SIGNOFF_HEADER"]).resolve(),
+                       Path(environment["SIGNOFF_NETLIST"]).resolve(),
+                       Path(top or ROOT / "spice" / "mintrel.spice").resolve())
+    for path in (files.header, files.netlist, files.top):
+        if not path.is_file():
             raise SimulationError(f"{path} does not exist")
-    deck = write_deck(folder / "trim.sp", Path(environment["SIGNOFF_HEADER"]).resolve(),
-                      Path(environment["SIGNOFF_NETLIST"]).resolve(), top, guesses)
+    return files
+
+
+def startup_folder(environment, folder):
+    """The sign-off's ngspice start-up folder, or one written here with the kit's OSDI models."""
     try:
-        startup = environment.get("SPICE_USERINIT_DIR") or write_startup(folder / "startup")
+        return environment.get("SPICE_USERINIT_DIR") or write_startup(Path(folder) / "startup")
     except KitError as error:
         raise SimulationError(str(error)) from None
+
+
+def bench(environment, top=None):
+    """The figures of one corner and mismatch sample."""
+    files = bench_files(environment, top)
+    folder, vdd = files.folder, files.vdd
+    guesses = () if top else MACRO_OPTIONS
+    deck = write_deck(folder / "trim.sp", files.header, files.netlist, files.top, guesses)
+    startup = startup_folder(environment, folder)
 
     runs = Bench(deck, folder, startup, vdd, levels=bool(guesses))
     try:
