@@ -206,3 +206,7 @@ own Python counts too, and is largest for the model bench, at 365 MB (tt, nomina
 samples, on the commit of C4). The noise bench at ss_3v0_m40c peaked at 183 MB, the loop,
 sweep, settle and DAC benches at the same corner at 119 MB and the trim bench on two samples at
 118 MB, all measured on commits before C4.
+
+A later clean-clone run (C5) on commit d92cf25, which moved the trim and model benches' reading
+of the sign-off's run folder into one function, printed the same 271 figures as C4, ended in
+SIGNOFF PASS on every configuration and took 23 min 57 s.
