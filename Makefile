@@ -27,21 +27,25 @@ layout:
 pictures: layout
 	klayout -zz -r layout/picture.py
 
-# Each configuration's shortest bench once at the range crossings, outside CI; doc/crossings.rst keeps the figures.
-CROSSINGS = ss_3v6_m40c ff_3v0_105c ff_3v6_m40c_rcwcs ss_3v0_105c_rcbcs
+# The macro's function, loop, noise and settle benches and each drawn block's own bench at every
+# range crossing, outside CI; doc/crossings.rst keeps the figures. Crossings run in parallel under
+# make -j, one ngspice each.
+CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
 BLOCKS = input_pairs current_switch folded_cascode trim_dac
+CROSSING_BENCHES = function loop noise settle
+CROSSING_LOGS = $(foreach corner,$(CROSSINGS),build/crossings/$(corner).log)
 
 crossings: layout
+	rm -rf build/crossings
+	$(MAKE) $(CROSSING_LOGS)
+	for log in $(CROSSING_LOGS); do echo "$$log"; grep '^row' $$log || echo "  no row printed"; done
+
+build/crossings/%.log:
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  signoff sim crossings/mintrel.toml function --corner $$corner --out build/crossings/mintrel_$$corner \
-	    > build/crossings/mintrel_$$corner.log 2>&1; \
+	{ signoff sim crossings/mintrel.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/mintrel_$* -j 1; \
 	  for block in $(BLOCKS); do \
-	    signoff sim crossings/$$block.toml $$block --corner $$corner --out build/crossings/$${block}_$$corner \
-	      > build/crossings/$${block}_$$corner.log 2>&1; \
-	  done; \
-	done
-	for log in build/crossings/*.log; do echo "$$log"; grep '^row' $$log || echo "  no row printed"; done
+	    signoff sim crossings/$$block.toml $$block --corner $* --out build/crossings/$${block}_$* -j 1; \
+	  done; } > $@.part 2>&1; mv $@.part $@
 
 # The main benches at the typical corner with every block as its schematic, for the comparison
 # with the extracted core in the design notes.
