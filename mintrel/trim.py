@@ -22,7 +22,9 @@ HOT = 105.0
 COMMON_MODE_LIMIT = 0.025  # V from vdd/2
 SWITCH_SHARE = 1.1  # of its own tail, the most that either current switch may carry
 SWITCH_BOTH = 5e-6  # A, both switches above this is the latched state
+STEERED_SHARE = 0.5  # of its own tail, the least that the switch at a rail must carry
 SATURATION = 0.25  # V of |OUTP-OUTN|, far beyond any trimmable offset
+RAIL_SWITCHES = {0.0: "n", 1.0: "p"}  # source share: the switch that carries its tail there
 SUPPLY_TOLERANCE = 0.001  # V
 LEVEL_SHARE = 0.1  # of vdd, summed over the six trim pins
 AGREEMENT_MV = 0.010  # fresh run against the search at the chosen code
@@ -108,7 +110,8 @@ class Guard:
         self.sequences = set()
         self.plots = set()
 
-    def check(self, reading, code):
+    def check(self, reading, code, steered=None):
+        """steered names the switch ("n" or "p") that must carry its tail, at a rail."""
         if reading is None:
             raise MissingReading(f"no reading at code {code}")
         if reading.status != "ok":
@@ -139,6 +142,12 @@ class Guard:
             raise OutOfRange(f"reading {reading.sequence} at code {code}: the switches carry {switches[0] * 1e6:.1f} "
                              f"and {switches[1] * 1e6:.1f} uA from tails of {tails[0] * 1e6:.1f} and "
                              f"{tails[1] * 1e6:.1f} uA, not the intended state")
+        if steered:
+            on = "np".index(steered)
+            if switches[on] < STEERED_SHARE * tails[on] or switches[1 - on] > SWITCH_BOTH:
+                raise OutOfRange(f"reading {reading.sequence} at code {code}: the switches carry "
+                                 f"{switches[0] * 1e6:.1f} and {switches[1] * 1e6:.1f} uA, but the {steered} switch "
+                                 f"must carry its tail of {tails[on] * 1e6:.1f} uA at this source common mode")
         if abs(reading.difference) > SATURATION:
             raise OutOfRange(f"reading {reading.sequence} at code {code}: OUTP-OUTN = {reading.difference:.4f} V, "
                              "the amplifier is saturated")
@@ -213,6 +222,14 @@ def search(measure, vdd, fresh=None, averaging=False, target_error_mv=TARGET_ERR
     in_range = any(_crossed(value, start) for value in offsets.values())
     residual = take(fresh, confirming, code) if fresh else take(measure, searching, code)
     return Trim(code, residual, start, in_range, dict(offsets), taken)
+
+
+def common_mode_figures(low_mv, high_mv, vdd):
+    """offset_rails_mv and cmrr_db from signed offsets at source common mode 0 and VDDA."""
+    # A difference below 1 nV reads as 1 nV, so that a circuit without common-mode error still
+    # prints a finite CMRR.
+    difference = max(abs(high_mv - low_mv) * 1e-3, 1e-9)
+    return max(abs(low_mv), abs(high_mv)), 20 * math.log10(vdd / difference)
 
 
 def temperature_figures(residual_mv, cold_mv, hot_mv):
@@ -316,18 +333,34 @@ MACRO_OPTIONS = [
 _LEVEL = re.compile(r"^(level_\w+)\s*=\s*(\S+)\s*$")
 
 
-# Switch and tail currents come from replicas of XMSN and XMSP (current_switch) and XMTN and XMTP
-# (input_pairs) at their sizes, because the extracted blocks keep no device names.
+# Switch and tail currents come from replicas at the sizes of the devices in current_switch and
+# input_pairs, because the extracted blocks keep no device names. The n switch is read through a copy
+# of its PMOS diode (XMPD1 to XMPD5), as in the rails bench. A copy of XMSN misses the switch's own
+# mismatch by about 4 % rms, and at a rail the switch carries its whole tail, near the guard's limit.
 SENSE = ROOT / "benches" / "sense.spice"
 REPLICAS = [
-    "xsense_switch_msn xdut.xswitch.nswitch xdut.vrefn xdut.ncs 0 sense_nmos w=165u l=0.5u ng=11",
+    "xsense_switch_mpd xdut.xswitch.nswitch xdut.xswitch.nswitch vdda vdda sense_pmos w=150u l=1u ng=5",
     "xsense_switch_msp xdut.xswitch.pswitch xdut.vrefp xdut.pcs xdut.pcs sense_pmos w=396u l=0.5u ng=11",
     "xsense_pairs_mtn xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11",
     "xsense_pairs_mtp xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11",
 ]
 
 
-def write_deck(path, header, netlist, top, guesses=()):
+def source_lines(source_share, guesses):
+    """The shorted inputs at VDDA/2, or at source_share x VDDA as a parameter that a session can alter."""
+    if source_share is None:
+        return ["vmid mid 0 {vdd/2}"]
+    lines = [f".param source_share={source_share:g}",
+             "vmid mid 0 dc {source_share*vdd} pwl(0 {source_share*vdd*(1-levels)} 10u {source_share*vdd})"]
+    # The summing nodes sit at (2 x source + output) / 3 through Rin and Rf, so their nodesets follow the
+    # source. This later nodeset takes the place of the one at VDDA/2 in the guesses.
+    if guesses:
+        lines.append(".nodeset v(xdut.sump)={(1-levels)*(2*source_share+0.5)*vdd/3} "
+                     "v(xdut.sumn)={(1-levels)*(2*source_share+0.5)*vdd/3}")
+    return lines
+
+
+def write_deck(path, header, netlist, top, guesses=(), source_share=None):
     lines = [
         "* mintrel production trim bench",
         f'.include "{header}"',
@@ -345,7 +378,7 @@ def write_deck(path, header, netlist, top, guesses=()):
         "* SUPPLY AND SHORTED INPUTS",
         "* The ramps run only while levels is 1, in the levels transient.",
         "vsupply vdda 0 dc {vdd} pwl(0 {vdd*(1-levels)} 10u {vdd})",
-        "vmid mid 0 {vdd/2}",
+        *source_lines(source_share, guesses),
         "rsourcep mid inp 50",
         "rsourcen mid inn 50",
         "",
@@ -381,7 +414,7 @@ _MEASURE = [
     "let trim_supply = v(vdda)",
     "let trim_level = " + " + ".join(f"abs(v(trim{index}) - v(vdda)*(v(trim{index}) gt trim_half))"
                                       for index in range(6)),
-    "let trim_nswitch = @n.xsense_switch_msn.xm.nsg13_hv_nmos[ids]",
+    "let trim_nswitch = @n.xsense_switch_mpd.xm.nsg13_hv_pmos[ids]",
     "let trim_pswitch = @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]",
     "let trim_ntail = @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids]",
     "let trim_ptail = @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]",
@@ -394,14 +427,16 @@ _MEASURE = [
 class Session:
     """One ngspice process in pipe mode, so that every reading keeps the sample's mismatch draw."""
 
-    def __init__(self, deck, log, startup, vdd, levels=False):
+    def __init__(self, deck, log, startup, vdd, levels=False, source_share=None):
         self.guard = Guard(vdd)
         self.sequence = 0
         self.levels = levels
         self.levels_temperature = None
+        self.source_share = source_share  # as written in the deck, None for the fixed VDDA/2
         self.closed = False
         self.log = open(log, "w", buffering=1)
         self.lines = queue.Queue()
+        deck = Path(deck).resolve()
         # stdbuf keeps ngspice's output line by line, or the end marker waits in its buffer.
         try:
             self.process = subprocess.Popen(
@@ -459,14 +494,26 @@ class Session:
         self._exchange([*settings, "alterparam levels=0"], f"trim_levels_set {temperature:g}")
         self.levels_temperature = temperature
 
-    def read(self, code, temperature=SEARCH_TEMPERATURE):
+    def set_source(self, share):
+        """Moves the shorted inputs to share x VDDA; the levels transient then runs again."""
+        text = self._exchange([f"alterparam source_share={share:g}"], f"trim_source {share:g}")
+        found = problems(text)
+        if found:
+            raise SimulationError(f"the source common mode could not be set: {'; '.join(found[:2])}")
+        self.source_share = share
+        self.levels_temperature = None
+
+    def read(self, code, temperature=SEARCH_TEMPERATURE, source_share=None):
+        if source_share is not None and source_share != self.source_share:
+            self.set_source(source_share)
         if self.levels and temperature != self.levels_temperature:
             self.set_levels(temperature)
         self.sequence += 1
         text = self._exchange([f"alterparam trim_code={code}", "reset", f"option temp={temperature:g}", "op",
                                f'echo "trim_reading {self.sequence} $curplot"', *_MEASURE],
                               f"trim_end {self.sequence}")
-        return self.guard.check(parse_reading(text, self.sequence, temperature), code)
+        return self.guard.check(parse_reading(text, self.sequence, temperature), code,
+                                RAIL_SWITCHES.get(self.source_share))
 
     def close(self, check=True):
         if self.closed:
@@ -492,22 +539,35 @@ class Session:
 class Bench:
     """The search session and the fresh one, never both at once."""
 
-    def __init__(self, deck, folder, startup, vdd, levels=False):
+    def __init__(self, deck, folder, startup, vdd, levels=False, source_share=None):
         self.deck, self.folder, self.startup, self.vdd, self.levels = deck, Path(folder), startup, vdd, levels
+        self.source_share = source_share
         self.searching = self.confirming = None
+        self.fresh_logs = 0
+
+    def session(self, name):
+        return Session(self.deck, self.folder / name, self.startup, self.vdd, self.levels, self.source_share)
 
     def measure(self, code):
         if self.searching is None:
-            self.searching = Session(self.deck, self.folder / "trim_search.log", self.startup, self.vdd, self.levels)
+            self.searching = self.session("trim_search.log")
         return self.searching.read(code)
 
-    def fresh(self, code, temperature=SEARCH_TEMPERATURE):
+    def fresh(self, code, temperature=SEARCH_TEMPERATURE, source_share=None):
         if self.searching is not None:
             self.searching.close()
             self.searching = None
         if self.confirming is None:
-            self.confirming = Session(self.deck, self.folder / "trim_fresh.log", self.startup, self.vdd, self.levels)
-        return self.confirming.read(code, temperature)
+            self.fresh_logs += 1
+            self.confirming = self.session("trim_fresh.log" if self.fresh_logs == 1 else
+                                           f"trim_fresh_{self.fresh_logs}.log")
+        return self.confirming.read(code, temperature, source_share)
+
+    def drop_fresh(self):
+        """Ends a fresh session that failed, so that the next reading starts a new one."""
+        if self.confirming is not None:
+            self.confirming.close(check=False)
+            self.confirming = None
 
     def close(self, check=True):
         for session in (self.searching, self.confirming):
@@ -562,14 +622,16 @@ def bench(environment, top=None):
     files = bench_files(environment, top)
     folder, vdd = files.folder, files.vdd
     guesses = () if top else MACRO_OPTIONS
-    deck = write_deck(folder / "trim.sp", files.header, files.netlist, files.top, guesses)
+    deck = write_deck(folder / "trim.sp", files.header, files.netlist, files.top, guesses, source_share=0.5)
     startup = startup_folder(environment, folder)
 
-    runs = Bench(deck, folder, startup, vdd, levels=bool(guesses))
+    runs = Bench(deck, folder, startup, vdd, levels=bool(guesses), source_share=0.5)
     try:
         trim = search_simulated(runs, vdd)
         cold = runs.fresh(trim.code, COLD).offset_mv
         hot = runs.fresh(trim.code, HOT).offset_mv
+        low = runs.fresh(trim.code, source_share=0.0).offset_mv
+        high = runs.fresh(trim.code, source_share=1.0).offset_mv
     except BaseException:
         runs.close(check=False)
         raise
@@ -577,9 +639,13 @@ def bench(environment, top=None):
 
     if not trim.in_range:
         print(f"trim: code {trim.code} ends the range and leaves {trim.offset_mv:.3f} mV", file=sys.stderr)
+    print(f"trim: code {trim.code} reads {low:+.4f} mV at source common mode 0 and {high:+.4f} mV at VDDA",
+          file=sys.stderr)
     offset_temp, drift = temperature_figures(trim.offset_mv, cold, hot)
+    offset_rails, cmrr = common_mode_figures(low, high, vdd)
     return {"trim_code": trim.code, "offset_untrimmed_mv": trim.untrimmed_mv, "offset_trimmed_mv": abs(trim.offset_mv),
-            "offset_temp_mv": offset_temp, "drift_uv_per_c": drift}
+            "offset_temp_mv": offset_temp, "drift_uv_per_c": drift, "offset_rails_mv": offset_rails,
+            "cmrr_db": cmrr}
 
 
 def main(environment=None, top=None):

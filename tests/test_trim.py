@@ -1,3 +1,4 @@
+import math
 import os
 import random
 import subprocess
@@ -275,18 +276,28 @@ def test_standin_bench(tmp_path, capsys):
     setting = environment(tmp_path)
     assert trim.main(setting, top=STANDIN) == 0
     printed = figures(capsys.readouterr().out)
-    assert list(printed) == ["trim_code", "offset_untrimmed_mv", "offset_trimmed_mv", "offset_temp_mv", "drift_uv_per_c"]
+    assert list(printed) == ["trim_code", "offset_untrimmed_mv", "offset_trimmed_mv", "offset_temp_mv", "drift_uv_per_c",
+                             "offset_rails_mv", "cmrr_db"]
 
     session = trim.Session(Path(setting["SIGNOFF_DIR"]) / "trim.sp", tmp_path / "sweep.log",
-                           setting["SPICE_USERINIT_DIR"], VDD)
+                           setting["SPICE_USERINIT_DIR"], VDD, source_share=0.5)
     try:
         offsets = {code: session.read(code).offset_mv for code in range(-trim.CODE_LIMIT, trim.CODE_LIMIT + 1)}
+        best = min(offsets, key=lambda code: abs(offsets[code]))
+        low = session.read(best, source_share=0.0).offset_mv
+        high = session.read(best, source_share=1.0).offset_mv
     finally:
         session.close()
+
+    # The stand-in's resistor from INP to OUTP raises the offset by about 2 mV from 0 to VDDA.
+    assert 1.8 < high - low < 2.2
+    assert low < offsets[best] < high
+    assert printed["offset_rails_mv"] == pytest.approx(max(abs(low), abs(high)), abs=1e-5)
+    assert printed["cmrr_db"] == pytest.approx(20 * math.log10(VDD / (high - low) * 1e3), abs=1e-3)
+    assert 63.5 < printed["cmrr_db"] < 65.0
     steps = [offsets[code + 1] - offsets[code] for code in range(-trim.CODE_LIMIT, trim.CODE_LIMIT)]
     assert all(0.2 < step < 0.3 for step in steps)
     assert 2.2 < offsets[0] < 2.6
-    best = min(offsets, key=lambda code: abs(offsets[code]))
     assert printed["trim_code"] == best < 0
     assert printed["offset_untrimmed_mv"] == pytest.approx(offsets[0], abs=1e-5)
     assert printed["offset_trimmed_mv"] == pytest.approx(abs(offsets[best]), abs=1e-5)
@@ -315,6 +326,16 @@ def test_standin_without_switch_net_fails(tmp_path, capsys):
     assert "OperatingPointError" in printed.err
 
 
+def test_standin_without_steered_switch_fails(tmp_path, capsys):
+    # The n switch's inverter tied on, so the n switch stays off at source common mode 0.
+    stuck = tmp_path / "stuck.spice"
+    stuck.write_text(STANDIN.read_text().replace("XMINVN VREFN INP VSSA", "XMINVN VREFN VDDA VSSA"))
+    assert trim.main(environment(tmp_path), top=stuck) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "OutOfRange" in printed.err and "the n switch must carry its tail" in printed.err
+
+
 def test_command_fails_without_netlist(tmp_path):
     setting = environment(tmp_path)
     setting["SIGNOFF_NETLIST"] = str(tmp_path / "absent.spice")
@@ -322,6 +343,120 @@ def test_command_fails_without_netlist(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# SOURCE COMMON MODE
+
+@pytest.mark.parametrize("low, high, rails", [(-1.20, 0.50, 1.20), (0.50, -1.20, 1.20), (0.30, -0.90, 0.90),
+                                              (-0.90, 0.30, 0.90)])
+def test_common_mode_figures(low, high, rails):
+    offset_rails, cmrr = trim.common_mode_figures(low, high, VDD)
+    assert offset_rails == pytest.approx(rails)
+    assert cmrr == pytest.approx(20 * math.log10(VDD / (abs(high - low) * 1e-3)))
+
+
+def test_common_mode_figures_without_error_stay_finite():
+    assert trim.common_mode_figures(0.25, 0.25, VDD) == (0.25, pytest.approx(20 * math.log10(VDD / 1e-9)))
+
+
+def test_default_deck_keeps_its_source_at_half_supply(tmp_path):
+    text = trim.write_deck(tmp_path / "trim.sp", "header", "cells", "top", trim.MACRO_OPTIONS).read_text()
+    assert "\nvmid mid 0 {vdd/2}\n" in text
+    assert "source_share" not in text
+
+
+def test_deck_with_a_source_share(tmp_path):
+    text = trim.write_deck(tmp_path / "trim.sp", "header", "cells", "top", trim.MACRO_OPTIONS,
+                           source_share=0.125).read_text()
+    lines = text.splitlines()
+    assert ".param source_share=0.125" in lines
+    assert "vmid mid 0 dc {source_share*vdd} pwl(0 {source_share*vdd*(1-levels)} 10u {source_share*vdd})" in lines
+    # The summing-node nodeset that follows the source comes after the guesses' own.
+    sums = [index for index, line in enumerate(lines) if line.startswith(".nodeset v(xdut.sump)")]
+    assert len(sums) == 2 and "source_share" in lines[sums[1]]
+    bare = trim.write_deck(tmp_path / "bare.sp", "header", "cells", "top", source_share=0.0).read_text()
+    assert "nodeset" not in bare
+
+
+def rail_reading(code, switches, tails=(110e-6, 112e-6)):
+    return trim.Reading(1, "op1", code, 1e-3, VDD / 2, VDD, 0.0, switch_n=switches[0], switch_p=switches[1],
+                        tail_n=tails[0], tail_p=tails[1])
+
+
+@pytest.mark.parametrize("steered, switches", [("n", (111e-6, 0.0)), ("p", (0.2e-6, 113e-6)), (None, (0.2e-6, 0.0))])
+def test_steered_switch_passes(steered, switches):
+    assert trim.Guard(VDD).check(rail_reading(0, switches), 0, steered).offset_mv == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("steered, switches", [
+    ("n", (0.2e-6, 0.0)),  # neither switch on at source common mode 0
+    ("n", (0.2e-6, 113e-6)),  # the wrong switch
+    ("p", (111e-6, 0.0)),
+    ("p", (0.2e-6, 50e-6)),  # the p switch carries less than half its tail
+])
+def test_wrong_switch_at_a_rail_raises(steered, switches):
+    with pytest.raises(trim.OutOfRange):
+        trim.Guard(VDD).check(rail_reading(0, switches), 0, steered)
+
+
+class _SyntheticSession(trim.Session):
+    """A session whose ngspice is a synthetic part of 1.30 mV at VDDA/2, with rails that add to it."""
+
+    rails, garbled = {}, None
+
+    def __init__(self, deck, log, startup, vdd, levels=False, source_share=None):
+        self.guard, self.sequence, self.levels, self.levels_temperature = trim.Guard(vdd), 0, levels, None
+        self.source_share, self.code, self.temperature = source_share, 0, 27
+        self.part = Part(1.30)
+
+    def _exchange(self, commands, marker):
+        for command in commands:
+            name, _, value = command.partition("=")
+            if name == "alterparam trim_code":
+                self.code = int(value)
+            elif name == "option temp":
+                self.temperature = float(value)
+        if not marker.startswith("trim_end "):
+            return ""
+        offset = self.part.true_offset_mv(self.code) + self.rails.get(self.source_share, 0.0)
+        difference = "4.7x-03" if self.source_share == self.garbled else f"{2 * offset * 1e-3:.10e}"
+        switches = {0.0: (111e-6, 0.0), 1.0: (0.2e-6, 112e-6)}.get(self.source_share, (0.2e-6, 0.0))
+        return "\n".join([
+            f"Doing analysis at TEMP = {self.temperature:f} and TNOM = 27.000000",
+            f"trim_reading {self.sequence} op{self.sequence}",
+            f"trim_seen = {self.code}", f"trim_diff = {difference}", f"trim_cm = {VDD / 2}", f"trim_supply = {VDD}",
+            f"trim_level = {0.001}", f"trim_nswitch = {switches[0]}", f"trim_pswitch = {switches[1]}",
+            "trim_ntail = 110e-6", "trim_ptail = 112e-6", ""])
+
+    def close(self, check=True):
+        pass
+
+
+def synthetic(monkeypatch, rails, garbled=None):
+    monkeypatch.setattr(_SyntheticSession, "rails", rails)
+    monkeypatch.setattr(_SyntheticSession, "garbled", garbled)
+    monkeypatch.setattr(trim, "Session", _SyntheticSession)
+
+
+@pytest.mark.parametrize("rails", [{0.0: -1.40, 1.0: 0.60}, {0.0: 0.60, 1.0: -1.40}])
+def test_bench_rail_figures(tmp_path, monkeypatch, capsys, rails):
+    synthetic(monkeypatch, rails)
+    assert trim.main(environment(tmp_path), top=STANDIN) == 0
+    printed = figures(capsys.readouterr().out)
+    residual = 1.30 - 5 * 0.27
+    assert printed["trim_code"] == -5
+    assert printed["offset_trimmed_mv"] == pytest.approx(abs(residual), abs=1e-6)
+    assert printed["offset_rails_mv"] == pytest.approx(abs(residual - 1.40), abs=1e-6)
+    assert printed["cmrr_db"] == pytest.approx(20 * math.log10(VDD / 2.0e-3), abs=1e-4)
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0])
+def test_bench_with_a_garbled_rail_reading_fails(tmp_path, monkeypatch, capsys, share):
+    synthetic(monkeypatch, {0.0: -1.40, 1.0: 0.60}, garbled=share)
+    assert trim.main(environment(tmp_path), top=STANDIN) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "GarbledReading" in printed.err
 
 
 # SWITCH STATE
