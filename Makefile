@@ -2,7 +2,7 @@ CONFIG = signoff/mintrel.toml
 BENCHES = function startup loop sweep settle thd noise supply dac trim transition rails
 
 .PHONY: all gmid test signoff typical schematic check crossings clean layout pictures \
-	model-run model-trim model-temperature model-thd model-devices model-records
+	model-run model-trim model-temperature model-thd model-devices model-records offset-common-mode
 
 all: gmid
 
@@ -79,6 +79,22 @@ model-records: model-run
 	python3 -m mintrel.model_records temperature --run $(MODEL_RUN) --sample 1 \
 	  --out $(MODEL_RECORDS)/temperature.txt || status=1; \
 	python3 -m mintrel.model_records devices --run $(MODEL_RUN) --sample 1 --out $(MODEL_RECORDS)/devices.txt || status=1; \
+	exit $$status
+
+# Trimmed offset over source common mode, outside CI. The sign-off's trim run leaves each sample's
+# seeded header and netlist, and the sweep trims each sample at VDDA/2 and reads it at nine source
+# common modes from 0 to VDDA. Both always run, and the target fails if either did.
+COMMON_MODE = build/common_mode
+SAMPLES = 30
+
+offset-common-mode: layout
+	mkdir -p $(COMMON_MODE)
+	status=0; \
+	signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) -j 2 --out $(COMMON_MODE)/run \
+	  > $(COMMON_MODE)/run.log 2>&1 || status=1; \
+	grep '^row' $(COMMON_MODE)/run.log || echo "no row printed"; \
+	python3 -m mintrel.trim_command sweep --run $(COMMON_MODE)/run --samples $(SAMPLES) --jobs 2 \
+	  --out $(COMMON_MODE)/offset.txt || status=1; \
 	exit $$status
 
 clean:

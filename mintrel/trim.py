@@ -659,9 +659,9 @@ def main(environment=None, top=None):
     return 0
 
 
-# Without arguments this is the sign-off's trim bench. With them it is the production command.
 if __name__ == "__main__":
     if sys.argv[1:]:
-        from mintrel.trim_command import main as command
-        sys.exit(command(sys.argv[1:]))
+        print("python3 -m mintrel.trim is the sign-off's trim bench and takes no arguments; "
+              "the production trim is python3 -m mintrel.trim_command", file=sys.stderr)
+        sys.exit(2)
     sys.exit(main())

@@ -345,6 +345,14 @@ def test_command_fails_without_netlist(tmp_path):
     assert done.stdout == ""
 
 
+def test_command_takes_no_arguments():
+    done = subprocess.run([sys.executable, "-m", "mintrel.trim", "readings", "lot.csv"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "python3 -m mintrel.trim_command" in done.stderr
+
+
 # SOURCE COMMON MODE
 
 @pytest.mark.parametrize("low, high, rails", [(-1.20, 0.50, 1.20), (0.50, -1.20, 1.20), (0.30, -0.90, 0.90),

@@ -1,4 +1,5 @@
 import io
+import math
 import os
 import random
 import subprocess
@@ -29,17 +30,18 @@ def pin_levels(code, vdd=VDD):
 class Site:
     """One site of a tester on a synthetic part, whose DAC is the one in trim_parts.toml."""
 
-    def __init__(self, name, offset_mv, noise_mv=0.0, seed=0, number=0):
+    def __init__(self, name, offset_mv, noise_mv=0.0, seed=0, number=0, common_mode=VDD / 2, slope=0.0):
         self.name, self.offset_mv, self.noise_mv = name, offset_mv, noise_mv
         self.random = random.Random(seed)
         self.number = number
         self.sequence = 0
+        self.common_mode, self.slope = common_mode, slope  # V of the source, and mV of offset per V from VDDA/2
 
     def true_offset_mv(self, code):
         dac = PARTS["dac"]
         step = dac["positive_step_mv"] if code >= 0 else dac["negative_step_mv"]
         moved = step * abs(code) + dac["carry_mv"] * (abs(code) >= 16)
-        return self.offset_mv + (moved if code >= 0 else -moved)
+        return self.offset_mv + self.slope * (self.common_mode - VDD / 2) + (moved if code >= 0 else -moved)
 
     def line(self, code):
         self.sequence += 1
@@ -82,6 +84,8 @@ def measure_lot(path, sites, most_rounds=200):
 
 def rows(text):
     lines = text.splitlines()
+    assert lines[0].startswith("source common mode ")
+    lines = lines[1:]
     assert lines[0].split() == ["part", "code", "residual_mv", "untrimmed_mv", "readings", "verdict"]
     found = {}
     for line in lines[1:]:
@@ -122,6 +126,41 @@ def test_trimmed_lot_exits_zero(tmp_path):
     assert status == trim_command.TRIMMED
     assert {part: row["code"] for part, row in rows(out).items()} == {"P1": -5, "P2": 8, "P3": -16}
     assert lot_line(out) == "lot: 3 parts, 3 trimmed, 0 not trimmable, 0 with bad readings, limit 0.6 mV, exit 0"
+
+
+def test_report_names_half_supply_by_default(tmp_path):
+    status, out, err = command("readings", measure_lot(tmp_path / "lot.csv", [Site("P1", 1.30)]))
+    assert out.splitlines()[0] == "source common mode 1.650 V (VDDA/2)"
+
+
+# TRIM AT ANOTHER SOURCE COMMON MODE
+# Both parts read 1.30 mV and -2.10 mV at VDDA/2 and 1.5 mV more for each volt of source common mode,
+# so at 0.40 V they read -0.575 and -3.975 mV: codes 2 (residual -0.075 mV) and 16 (residual 0.145 mV).
+
+def test_trim_at_a_given_common_mode(tmp_path):
+    sites = [Site("P1", 1.30, common_mode=0.40, slope=1.5), Site("P2", -2.10, number=1, common_mode=0.40, slope=1.5)]
+    status, out, err = command("readings", measure_lot(tmp_path / "lot.csv", sites), "--common-mode", "0.4")
+    found = rows(out)
+    assert status == trim_command.TRIMMED, out
+    assert out.splitlines()[0] == "source common mode 0.400 V"
+    assert (found["P1"]["code"], found["P2"]["code"]) == (2, 16)
+    assert found["P1"]["untrimmed_mv"] == pytest.approx(-0.575, abs=1e-4)
+    assert found["P1"]["residual_mv"] == pytest.approx(-0.075, abs=1e-4)
+    assert found["P2"]["untrimmed_mv"] == pytest.approx(-3.975, abs=1e-4)
+    assert found["P2"]["residual_mv"] == pytest.approx(-3.975 + 16 * 0.25 + 0.12, abs=1e-4)
+
+
+def test_garbled_reading_at_a_given_common_mode_fails(tmp_path):
+    sites = [Site("P1", 1.30, common_mode=0.40, slope=1.5), Site("P2", -2.10, number=1, common_mode=0.40, slope=1.5)]
+    path = measure_lot(tmp_path / "lot.csv", sites)
+    path.write_text("\n".join(_first_of_p1(lambda line: [_field(line, "outp_outn_v", "-1.15x-03")])(
+        path.read_text().splitlines())) + "\n")
+    status, out, err = command("readings", path, "--common-mode", "0.4")
+    found = rows(out)
+    assert status == trim_command.BAD_READINGS
+    assert found["P1"]["verdict"] == "bad-readings" and found["P2"]["verdict"] == "trimmed"
+    assert "P1: GarbledReading: " in out
+    assert out.splitlines()[0] == "source common mode 0.400 V"
 
 
 def test_averaging_takes_more_readings_from_a_noisy_part(tmp_path):
@@ -269,7 +308,9 @@ def test_missing_file(tmp_path):
 
 @pytest.mark.parametrize("argv", [["readings"], ["readings", "lot.csv", "--vdd", "-3.3"], ["simulate", "--seed", "0"],
                                   ["simulate", "--corner", "xx"], ["simulate", "--netlist", "absent.spice"],
-                                  ["next", "lot.csv"]])
+                                  ["next", "lot.csv"], ["readings", "lot.csv", "--common-mode", "-0.1"],
+                                  ["simulate", "--common-mode", "3.4"], ["readings", "lot.csv", "--common-mode", "1.6x"],
+                                  ["sweep", "--run", "run", "--out", "table.txt"]])
 def test_wrong_command_line(argv):
     assert command(*argv)[0] == trim_command.USAGE
 
@@ -325,7 +366,7 @@ def test_header_without_mismatch(monkeypatch):
 
 
 def simulate(tmp_path, *argv, top=STANDIN):
-    done = subprocess.run([sys.executable, "-m", "mintrel.trim", "simulate", "--top", str(top), "--out",
+    done = subprocess.run([sys.executable, "-m", "mintrel.trim_command", "simulate", "--top", str(top), "--out",
                            str(tmp_path / "run"), *argv], cwd=ROOT, env=dict(os.environ), capture_output=True,
                           text=True, timeout=300)
     return done.returncode, done.stdout, done.stderr
@@ -375,3 +416,57 @@ def test_standin_fallback_is_a_bad_reading(tmp_path):
     assert status == trim_command.BAD_READINGS
     assert rows(out)["tt_nominal"]["verdict"] == "bad-readings"
     assert "tt_nominal: OperatingPointError" in out
+
+
+def test_standin_trimmed_at_source_common_mode_zero(tmp_path):
+    # The stand-in reads about 1.0 mV less at source common mode 0 than at VDDA/2.
+    status, out, err = simulate(tmp_path / "middle")
+    middle = rows(out)["tt_nominal"]
+    status, out, err = simulate(tmp_path / "low", "--common-mode", "0")
+    low = rows(out)["tt_nominal"]
+    assert status == trim_command.TRIMMED, err
+    assert out.splitlines()[0] == "source common mode 0.000 V"
+    assert 0.85 < middle["untrimmed_mv"] - low["untrimmed_mv"] < 1.15
+    assert abs(low["residual_mv"]) < 0.15
+    assert low["code"] > middle["code"]
+    assert "source_share=0" in (tmp_path / "low" / "run" / "tt_nominal" / "trim.sp").read_text()
+
+
+# COMMON-MODE SWEEP
+
+def sweep_run(folder, samples):
+    """A run folder as the sign-off leaves it, with the stand-in's header and an empty netlist for each sample."""
+    from tests.test_trim import environment
+    for sample in samples:
+        where = folder / "spec" / "trim" / f"tt_sample_{sample}"
+        setting = environment(where)
+        assert Path(setting["SIGNOFF_HEADER"]).parent == where
+    return folder
+
+
+def test_sweep_on_the_standin(tmp_path):
+    run = sweep_run(tmp_path / "run", [1, 3])
+    out = tmp_path / "records" / "offset.txt"
+    status = trim_command.sweep(run, out, [1, 2, 3], jobs=2, top=STANDIN)
+    lines = out.read_text().splitlines()
+    assert status == trim_command.BAD_READINGS
+    first = next(index for index, line in enumerate(lines) if line.split()[:2] == ["sample", "code"]) + 1
+    last = next(index for index, line in enumerate(lines) if line.split()[:1] == ["sigma"])
+    table = {line.split()[0]: line.split()[1:] for line in lines[first:last]}
+    assert list(table) == ["1", "2", "3"]
+    assert table["2"] == ["failed"] * 11
+    for sample in ("1", "3"):
+        offsets = [float(value) for value in table[sample][1:10]]
+        steps = [after - before for before, after in zip(offsets, offsets[1:])]
+        # About 2 mV from 0 to VDDA in eight equal steps, rising with the source.
+        assert all(0.22 < step < 0.28 for step in steps)
+        assert abs(offsets[4]) < 0.15
+        assert float(table[sample][10]) == pytest.approx(20 * math.log10(VDD / (offsets[8] - offsets[0]) * 1e3), abs=0.01)
+    assert lines[-1] == "3 samples, 1 failed"
+    assert any(line.startswith("sample 2 failed: MissingReading: ") for line in lines)
+
+
+def test_sweep_without_a_run_fails_every_sample(tmp_path):
+    out = tmp_path / "offset.txt"
+    assert trim_command.sweep(tmp_path / "absent", out, [1, 2]) == trim_command.BAD_READINGS
+    assert out.read_text().splitlines()[-1] == "2 samples, 2 failed"
