@@ -8,6 +8,12 @@ the trim pins and measures OUTP-OUTN. The input-referred offset at that code is
 mintrel/trim_command.py runs that search on tester readings or on parts simulated in ngspice, and
 reports the code, the residual and a verdict for every part.
 
+The specification's procedure trims at a source common mode of VDDA/2. An application that works
+at one source common mode can trim there instead, since the code is a pin level that the
+microcontroller can rewrite. The code found at VDDA/2 does not hold the offset at the rails,
+because each side's Rf/Rin ratio mismatch and the handover between the input pairs turn the source
+common mode into output offset. The trim bench reads it there (see below).
+
 Both sources of readings go through one guard, so a reading that can't be trusted stops its part
 with its own error instead of moving the code.
 
@@ -37,16 +43,14 @@ the offset on its starting side.
 Command line
 ------------
 
-Without arguments, ``python3 -m mintrel.trim`` is the sign-off's trim bench. It reads SIGNOFF_* from
-the environment, runs the search on one simulated sample, then reads the chosen code at -40 C and
-105 C, and prints trim_code, offset_untrimmed_mv, offset_trimmed_mv, offset_temp_mv and
-drift_uv_per_c. With arguments it is the production command:
+The production command is ``python3 -m mintrel.trim_command``:
 
 .. code-block:: sh
 
-   python3 -m mintrel.trim readings lot.csv
-   python3 -m mintrel.trim next lot.csv --part W07-X12Y03
-   python3 -m mintrel.trim simulate --corner tt --seed 1 2 3
+   python3 -m mintrel.trim_command readings lot.csv
+   python3 -m mintrel.trim_command next lot.csv --part W07-X12Y03
+   python3 -m mintrel.trim_command simulate --corner tt --seed 1 2 3
+   python3 -m mintrel.trim_command readings lot.csv --common-mode 0.4
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +71,11 @@ drift_uv_per_c. With arguments it is the production command:
      - ``--limit MV``
      - the specification's offset_trimmed limit (0.6 mV)
      - largest residual of a trimmed part, either sign
+   * -
+     - ``--common-mode V``
+     - VDDA/2
+     - source common mode at which the tester shorted INP and INN, 0 to VDDA; it is named in the
+       report
    * - next FILE
      - ``--part NAME``
      - required
@@ -92,9 +101,56 @@ drift_uv_per_c. With arguments it is the production command:
      - build/trim/CORNER
      - run folder, one subfolder per part with its deck and ngspice logs
    * -
+     - ``--common-mode V``
+     - VDDA/2
+     - source common mode of the shorted inputs, 0 to VDDA; the levels transient runs there too
+   * -
      - ``--average``, ``--limit``
      - off, 0.6 mV
      - as above; a simulation has no noise, so averaging only repeats it
+   * - sweep
+     - ``--run DIR``, ``--samples N``
+     - required
+     - a sign-off trim run folder and its samples 1 to N (see Offset over source common mode)
+   * -
+     - ``--out FILE``, ``--jobs N``
+     - required, 1
+     - the text table, and samples simulated at once (1 or 2)
+
+The search is the same at every source common mode, and so is the guard. The limit stays the
+specification's unless ``--limit`` is given.
+
+Trim bench
+----------
+
+``python3 -m mintrel.trim`` without arguments is the sign-off's trim bench, and it refuses
+arguments. It reads SIGNOFF_* from the environment and runs the search on one simulated sample at
+VDDA/2 and 27 C. The fresh session then reads the chosen code at -40 C and 105 C, and at 27 C with
+the inputs shorted at source common mode 0 and at VDDA. It prints these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Content
+   * - trim_code
+     - the code found at VDDA/2
+   * - offset_untrimmed_mv
+     - signed offset at code 0
+   * - offset_trimmed_mv
+     - \|offset\| at the code, from the fresh reading
+   * - offset_temp_mv, drift_uv_per_c
+     - greatest \|offset\| at -40 and 105 C, and the greater drift from 27 C
+   * - offset_rails_mv
+     - greater \|offset\| at source common mode 0 and VDDA
+   * - cmrr_db
+     - 20 log10(VDDA / \|offset(VDDA) - offset(0)\|), input-referred, from the same two readings
+
+Every reading passes the same guard. At a rail one input pair is off, so its switch must carry at
+least half of its tail and the other switch must be off. The levels transient that gives the
+nodesets runs again at each source common mode, because an operating point at the rail from the
+nodesets of VDDA/2 fell back to the transient method on sample 1 at tt, extracted view (the
+fallback is refused). The bench also writes the signed rail offsets to its log.
 
 Readings file
 -------------
@@ -127,7 +183,7 @@ name exactly these columns in this order:
      - the code the tester set, -31 to 31 (negative with TRIM5 high)
    * - outp_outn_v
      - V
-     - OUTP-OUTN with INP and INN shorted at VDDA/2
+     - OUTP-OUTN with INP and INN shorted at VDDA/2, or at ``--common-mode``
    * - output_cm_v
      - V
      - (OUTP+OUTN) / 2
@@ -214,9 +270,10 @@ The report lists every part:
    * - verdict
      - trimmed, out-of-range, over-limit or bad-readings
 
-A part with bad readings shows ``-`` for every figure, because no figure is taken from readings
-that failed. Below the table each part that is not trimmed gets one line with the reason, and the
-last line counts the lot and names the exit status.
+The first line names the source common mode of the trim, with "(VDDA/2)" after it for the
+specification's procedure. A part with bad readings shows ``-`` for every figure, because no figure
+is taken from readings that failed. Below the table each part that is not trimmed gets one line
+with the reason, and the last line counts the lot and names the exit status.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +302,9 @@ the mismatch sections and ``.option seed=N`` when a seed is given, so seed N is 
 mismatch sample N. The corner sets the process, VDDA and the passives, and the search always runs
 at 27 C. The kit is found through PDK_ROOT, and mintrel/kit.py writes the ngspice start-up file.
 The deck is the sign-off bench's own (write_deck) with the macro's starting guesses and the levels
-transient. Parts run one after the other, each in one ngspice process on one thread.
+transient. With ``--common-mode`` the deck's shorted-input source is a parameter, which ramps up
+with VDDA in the levels transient. Parts run one after the other, each in one ngspice process on
+one thread.
 
 We ran seed 2 at tt on both views. The extracted view takes the cells netlist that a sign-off run
 leaves in its run folder, which holds the four drawn blocks as extracted and the other four as
@@ -253,9 +312,9 @@ schematics:
 
 .. code-block:: sh
 
-   python3 -m mintrel.trim simulate --corner tt --seed 2
+   python3 -m mintrel.trim_command simulate --corner tt --seed 2
    signoff sim signoff/mintrel.toml trim --corner tt --samples 2 --out build/trim_extracted
-   python3 -m mintrel.trim simulate --corner tt --seed 2 --netlist build/trim_extracted/spec/trim/tt_sample_2/cells.spice
+   python3 -m mintrel.trim_command simulate --corner tt --seed 2 --netlist build/trim_extracted/spec/trim/tt_sample_2/cells.spice
 
 .. list-table::
    :header-rows: 1
@@ -286,12 +345,104 @@ On each view the code, the untrimmed offset and the size of the residual equal t
 at sample 2 (``signoff sim`` with ``--schematic`` for the schematic view). The two views differ
 because extraction splits and renumbers the devices, which then draw other mismatch.
 
+Offset over source common mode
+------------------------------
+
+The own row offset_trimmed_rails takes offset_rails_mv from the trim bench on the 30 mismatch
+samples at tt. For the whole curve, ``make offset-common-mode`` runs the trim bench on those
+samples with the sign-off, which leaves each sample's seeded header and netlist in its run folder,
+and then ``sweep`` on them:
+
+.. code-block:: sh
+
+   signoff sim signoff/mintrel.toml trim --corner tt --samples 30 -j 2 --out build/common_mode/run
+   python3 -m mintrel.trim_command sweep --run build/common_mode/run --samples 30 --jobs 2 --out build/common_mode/offset.txt
+
+``sweep`` trims each sample by the search at VDDA/2 and 27 C, then reads that code at nine source
+common modes from 0 to VDDA in eighths, each after its own levels transient. The table in
+build/common_mode/offset.txt has a line per sample with the code, the signed offset at each source
+common mode and the CMRR from the two rails, and a line with the sigma of each column. A sample or
+a point that fails reads ``failed``, and its error is listed below the table. Every sample and
+point is written before the command exits with 4 if any failed, and the target fails if the
+sign-off run or the sweep did. ``SAMPLES=N`` limits both to samples 1 to N.
+
+We ran it on three samples (``make offset-common-mode SAMPLES=3`` on commit bdd9db3, extracted
+view, tt, 27 C). The offsets are in mV, and at 0, VDDA/2 and VDDA they equal the trim bench's
+readings of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code
+     - 0 V
+     - 0.41 V
+     - 0.83 V
+     - 1.24 V
+     - 1.65 V
+     - 2.06 V
+     - 2.48 V
+     - 2.89 V
+     - 3.3 V
+     - CMRR
+   * - 1
+     - 0
+     - -1.221
+     - -1.060
+     - -0.744
+     - -0.266
+     - -0.024
+     - 0.101
+     - 0.225
+     - 0.329
+     - 0.463
+     - 65.8 dB
+   * - 2
+     - -4
+     - -0.083
+     - -0.252
+     - -0.138
+     - 0.047
+     - -0.077
+     - -0.284
+     - -0.527
+     - -0.736
+     - -0.932
+     - 71.8 dB
+   * - 3
+     - -2
+     - -0.395
+     - -0.469
+     - -0.241
+     - 0.003
+     - -0.053
+     - -0.136
+     - -0.018
+     - -0.024
+     - -0.118
+     - 81.5 dB
+
+Sample 1 meets offset_trimmed_rails with 0.28 mV to spare, and three samples say little about the
+spread over 30. The offset is not a straight line in the source common mode. On sample 3 the
+greatest \|offset\| (0.469 mV at 0.41 V) lies between the rails, so the two rail readings do not
+bound it on every sample.
+
+A trim bench sample took 140 to 157 s in that run and 129 to 131 s on samples 1 and 2 alone
+(``signoff sim signoff/mintrel.toml trim --corner tt --samples 2 -j 2``), against 83 to 86 s before
+the rail readings, each with two samples at once. The sweep took 203 to 224 s a sample, so the
+whole target on 30 samples needs roughly an hour and a half.
+
 Tests
 -----
 
 tests/test_trim.py holds the search on synthetic parts of known sign and size (both signs, the 15/16
 carry, beyond both ends of the range, fixed-seed noise), the garbled, stale, repeated and
-out-of-range readings, and the stand-in circuit in ngspice. tests/test_trim_command.py runs the
-command line: synthetic sites that measure through ``next``, one test for each error in the table
-above, whole files that can't be used, and ``simulate`` on the stand-in, where the command must
-agree with the sign-off bench.
+out-of-range readings, the switch state at each rail, the rail figures of a synthetic part with
+unequal rails in both orders and a garbled rail reading, and the stand-in circuit in ngspice. The
+stand-in's resistor from INP to OUTP raises its offset by 2.0 mV from source common mode 0 to VDDA,
+and an inverter on INP turns each of its switches on at its rail. tests/test_trim_command.py runs
+the command line: synthetic sites that measure through ``next``, a lot trimmed at a source common
+mode of 0.4 V with a known offset there, one test for each error in the table above (and a garbled
+reading at 0.4 V), whole files that can't be used, ``simulate`` on the stand-in at VDDA/2 and at
+source common mode 0, where the command must agree with the sign-off bench, and ``sweep`` on the
+stand-in with one sample missing.

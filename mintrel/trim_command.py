@@ -204,7 +204,10 @@ def sweep(run, out, samples, corner="tt", jobs=1, top=None):
     work = out.parent / out.stem
 
     def one(sample):
-        return sweep_sample(folders[sample], work / f"sample_{sample}", sample, top=top)
+        row = sweep_sample(folders[sample], work / f"sample_{sample}", sample, top=top)
+        print(f"sample {sample}: code {'-' if row.code is None else row.code}, "
+              f"{len(row.failures())} failed", file=sys.stderr, flush=True)
+        return row
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         rows = list(pool.map(one, samples))
