@@ -1,5 +1,4 @@
 import math
-import sys
 from dataclasses import dataclass
 
 import numpy
@@ -19,25 +18,35 @@ class ModelError(RuntimeError):
 
 
 # DEVIATIONS
-# Every element's deviation becomes the current it withholds from its own channel, at the operating
-# point's terminal voltages. The current flows from the element's higher terminal to its lower one.
+# Every element's drawn deviation becomes the current it withholds from its own channel, at the
+# terminal voltages and currents of the nominal operating point. The current flows from the element's
+# higher terminal to its lower one.
 
-def mos_current_error(gm, current, delvto, factuo, w, l, drawn_w, drawn_l):
-    """Current (A) that a MOS withholds: gm times its threshold shift, less its current-factor and size gain."""
-    return gm * delvto - abs(current) * ((factuo - 1) + (w / drawn_w - 1) - (l / drawn_l - 1))
+def mos_current_error(gm, current, delvto, factuo, w, l, drawn_w, drawn_l, width=1.0, length=-1.0):
+    """Current (A) that a MOS withholds: gm times its threshold shift, less its current-factor and size gain.
+
+    width and length are the relative change of the current per relative change of W and of L at
+    fixed terminal voltages, 1 and -1 for a long channel.
+    """
+    return gm * delvto - abs(current) * ((factuo - 1) + width * (w / drawn_w - 1) + length * (l / drawn_l - 1))
+
+
+def rppd_size_deviation(nsmm_w, nsmm_l, w_um, l_um):
+    """Width and length (um) that an rppd segment's draw adds to its effective size."""
+    width = w_um + RPPD_WIDTH_OFFSET
+    return nsmm_w * SMM_W / math.sqrt(l_um), nsmm_l * SMM_L / math.sqrt(width)
 
 
 def rppd_deviation(nsmm_rsh, nsmm_w, nsmm_l, w_um, l_um, weff_um, leff_um):
-    """Relative resistance deviation of one rppd segment from its drawn value.
+    """Relative resistance deviation of one rppd segment from its nominal value.
 
     nsmm_* are the instance's drawn numbers of sigma, w_um and l_um the drawn size, and weff_um and
-    leff_um the effective size that the operating point reports (deviations included).
+    leff_um the effective size of the segment without mismatch, as a nominal operating point reports it.
     """
     width = w_um + RPPD_WIDTH_OFFSET
     sheet = math.exp(0.01 * nsmm_rsh * SMM_RSH / math.sqrt(width * l_um)) - 1
-    dw = nsmm_w * SMM_W / math.sqrt(l_um)
-    dl = nsmm_l * SMM_L / math.sqrt(width)
-    return (1 + sheet) * (1 + dl / (leff_um - dl)) / (1 + dw / (weff_um - dw)) - 1
+    dw, dl = rppd_size_deviation(nsmm_w, nsmm_l, w_um, l_um)
+    return (1 + sheet) * (1 + dl / leff_um) / (1 + dw / weff_um) - 1
 
 
 def chain_current_error(current, segments):
@@ -193,12 +202,3 @@ def thd(amplitude, loop_gain, amplifier, network=None, gain=2.0):
     if not power > 0:
         raise ModelError("the model holds no distortion at all")
     return 10 * math.log10(power / amplitude ** 2)
-
-
-def main():
-    from mintrel.model_bench import main as bench_main
-    return bench_main()
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -8,9 +8,11 @@ from pathlib import Path
 
 from mintrel import model
 from mintrel.kit import KitError, write_startup
-from mintrel.model_bench import (ROOT, BenchError, Circuit, ModelSession, THD_FREQUENCY, bench_nets, feedback_resistors,
-                                 fit, open_loop_gains, parse_values, perturbation_lines, static_curves)
-from mintrel.trim import MACRO_OPTIONS, problems, write_deck
+from mintrel.model_bench import (ROOT, BenchError, Circuit, ModelSession, THD_FREQUENCY, bench_nets, dac_groups,
+                                 feedback_resistors, fit_point, fit_session, model_deck, open_loop_gains, parse_values,
+                                 perturbation_lines, point_offset, point_trim_offset, read_deviations, size_coefficients,
+                                 static_curves)
+from mintrel.trim import problems
 
 CODES = range(-31, 32)
 SHARES = (0.0, 0.5, 1.0)  # source common mode over VDDA
@@ -55,35 +57,70 @@ def sources(run, sample):
     return header.resolve(), netlist.resolve(), float(found[1])
 
 
-def session_for(folder, header, netlist, vdd, share=0.5):
-    """A model session whose shorted inputs sit at share x VDDA."""
-    folder.mkdir(parents=True, exist_ok=True)
-    top = ROOT / "spice" / "mintrel.spice"
-    probe = write_deck(folder / "model.sp", header, netlist, top, MACRO_OPTIONS)
-    circuit = Circuit(netlist.read_text(), ROOT / "spice", top.read_text(), bench_nets(probe.read_text()))
-    nets = circuit.nets()
-    guesses = [*MACRO_OPTIONS, f".param source_share={share:g}",
-               ".nodeset v(xdut.sump)={(2*source_share+0.5)*vdd/3} v(xdut.sumn)={(2*source_share+0.5)*vdd/3}",
-               "", *perturbation_lines(nets)]
-    deck = write_deck(folder / "model.sp", header, netlist, top, guesses)
-    text = deck.read_text()
-    shorted = re.compile(r"^vmid mid 0 \{vdd/2\}$", re.MULTILINE)
-    if len(shorted.findall(text)) != 1:
-        raise BenchError("the trim deck's shorted-input source was not found")
-    deck.write_text(shorted.sub("vmid mid 0 {source_share*vdd}", text))
+def startup_for(folder):
     try:
-        startup = write_startup(folder / "startup")
+        return write_startup(folder / "startup")
     except KitError as error:
         raise BenchError(str(error)) from None
-    return ModelSession(deck, folder / "model.log", startup, vdd, levels=True), circuit, nets
 
 
-def transfer_against_transistors(record, session, fitted, temperature):
+def session_for(folder, header, netlist, vdd, share=0.5):
+    """A model session whose shorted inputs sit at share x VDDA, and the circuit of its netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    top = ROOT / "spice" / "mintrel.spice"
+    probe = model_deck(folder / "model.sp", header, netlist, top, share)
+    circuit = Circuit(netlist.read_text(), ROOT / "spice", top.read_text(), bench_nets(probe.read_text()))
+    deck = model_deck(folder / "model.sp", header, netlist, top, share, perturbation_lines(circuit.nets()))
+    return ModelSession(deck, folder / "model.log", startup_for(folder), vdd, levels=True), circuit
+
+
+class Seed:
+    """A mismatch sample of the run: its drawn deviations, and nominal fits on the run's nominal header."""
+
+    def __init__(self, run, sample, folder):
+        self.header, self.netlist, self.vdd = sources(run, sample)
+        self.nominal, _, _ = sources(run, None)
+        self.folder = folder
+        folder.mkdir(parents=True, exist_ok=True)
+        self.startup = startup_for(folder)
+        self.top = ROOT / "spice" / "mintrel.spice"
+        deck = model_deck(folder / "seed.sp", self.header, self.netlist, self.top)
+        self.circuit = Circuit(self.netlist.read_text(), ROOT / "spice", self.top.read_text(),
+                               bench_nets(deck.read_text()))
+        self.deviations = read_deviations(deck, folder, self.startup, self.vdd, self.circuit)
+
+    def fit(self, name, share, temperature):
+        """A nominal point at share and temperature, from a session with its own levels transient there."""
+        place = self.folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        session = fit_session(place, "nominal", self.nominal, self.netlist, self.top, self.circuit, self.vdd,
+                              self.startup, share)
+        try:
+            point, values = fit_point(session, self.circuit, self.circuit.nets(), temperature)
+        except BaseException:
+            session.close(check=False)
+            raise
+        session.close()
+        for (_, path), (width, length) in size_coefficients(place, self.nominal, self.circuit, {name: values},
+                                                            self.vdd, self.startup, temperature).items():
+            point["devices"][path].update(width=width, length=length)
+        untrimmed = point_offset(point, self.circuit, self.deviations)
+        groups = dac_groups(point, self.circuit, self.deviations)
+        return point, untrimmed, groups
+
+    def session(self, name, share):
+        place = self.folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        deck = model_deck(place / "seed.sp", self.header, self.netlist, self.top, share)
+        return ModelSession(deck, place / "seed.log", self.startup, self.vdd, levels=True)
+
+
+def transfer_against_transistors(record, session, modelled_at, temperature):
     """Model and transistor offset at every code; returns both transfers in V."""
     modelled, measured = {}, {}
     record.add(f"{'code':>5} {'model mV':>10} {'transistors mV':>15} {'difference mV':>14}")
     for code in CODES:
-        modelled[code] = fitted.trim_offset(code)
+        modelled[code] = modelled_at(code)
         measured[code] = session.read(code, temperature).offset_mv * 1e-3
         record.add(f"{code:5d} {modelled[code] * 1e3:10.4f} {measured[code] * 1e3:15.4f} "
                    f"{(modelled[code] - measured[code]) * 1e3:14.4f}")
@@ -100,16 +137,16 @@ def summary(record, modelled, measured):
 # RECORDS
 
 def trim_record(record, run, sample, folder):
-    header, netlist, vdd = sources(run, sample)
+    seed = Seed(run, sample, folder)
     for share in SHARES:
-        record.add(f"source common mode {share * vdd:.3f} V")
-        session, circuit, nets = session_for(folder / f"trim_{share:g}", header, netlist, vdd, share)
+        record.add(f"source common mode {share * seed.vdd:.3f} V")
+        point, untrimmed, groups = seed.fit(f"trim_{share:g}", share, 27.0)
+        session = seed.session(f"trim_{share:g}", share)
         try:
-            fitted = fit(session, circuit, nets)
-            record.add(f"model untrimmed {fitted.offset() * 1e3:+.4f} mV, transistors "
-                       f"{fitted.reading.offset_mv:+.4f} mV, model LSB step "
-                       f"{-fitted.transresistance['xdut.foldtopp'] * fitted.dac_groups()[1] * 1e3:.4f} mV")
-            summary(record, *transfer_against_transistors(record, session, fitted, 27.0))
+            record.add(f"model untrimmed {untrimmed * 1e3:+.4f} mV, model LSB step "
+                       f"{-point['transresistance']['xdut.foldtopp'] * groups[1] * 1e3:.4f} mV")
+            summary(record, *transfer_against_transistors(
+                record, session, lambda code: point_trim_offset(point, code, untrimmed, groups), 27.0))
         except BaseException:
             session.close(check=False)
             raise
@@ -118,18 +155,17 @@ def trim_record(record, run, sample, folder):
 
 
 def temperature_record(record, run, sample, folder):
-    header, netlist, vdd = sources(run, sample)
+    seed = Seed(run, sample, folder)
     transfers = {}
     for temperature in TEMPERATURES:
         # One session a temperature: a levels transient at 27 C after one at -40 C in the same
         # session stopped at 0.2 ns on a time step too small.
-        session, circuit, nets = session_for(folder / f"temperature_{temperature:g}", header, netlist, vdd)
+        point, untrimmed, groups = seed.fit(f"temperature_{temperature:g}", 0.5, temperature)
+        session = seed.session(f"temperature_{temperature:g}", 0.5)
         try:
-            record.add(f"temperature {temperature:g} C")
-            fitted = fit(session, circuit, nets, temperature)
-            record.add(f"model untrimmed {fitted.offset() * 1e3:+.4f} mV, transistors "
-                       f"{fitted.reading.offset_mv:+.4f} mV")
-            transfers[temperature] = transfer_against_transistors(record, session, fitted, temperature)
+            record.add(f"temperature {temperature:g} C", f"model untrimmed {untrimmed * 1e3:+.4f} mV")
+            transfers[temperature] = transfer_against_transistors(
+                record, session, lambda code: point_trim_offset(point, code, untrimmed, groups), temperature)
             summary(record, *transfers[temperature])
             record.add("")
         except BaseException:
@@ -176,7 +212,7 @@ def transistor_thd(session, frequency, drive, start):
 
 def thd_record(record, run, folder):
     header, netlist, vdd = sources(run, None)
-    session, circuit, nets = session_for(folder / "thd", header, netlist, vdd)
+    session, circuit = session_for(folder / "thd", header, netlist, vdd)
     try:
         reading = session.read(0)
         rin, rf = feedback_resistors(circuit, session.values(circuit.expressions()))
@@ -261,10 +297,7 @@ def run_devices(folder, header, startup, name, steps, wanted):
 def device_record(record, run, sample, folder):
     header, _, _ = sources(run, sample)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        startup = write_startup(folder / "startup")
-    except KitError as error:
-        raise BenchError(str(error)) from None
+    startup = startup_for(folder)
     base = run_devices(folder, header, startup, "base", ["op", f"print {' '.join(BASE_VALUES)}"], BASE_VALUES)
     record.add("relative change of |ID| per relative change of each parameter (per volt over gm for delvto)",
                f"{'parameter':>10} {'nmos':>9} {'pmos':>9} {'model':>7}")
@@ -286,8 +319,10 @@ def device_record(record, run, sample, folder):
                                                              ("nsmm_rsh", "nsmm_w", "nsmm_l")), "op", "print i(vr)"],
                          ["i(vr)"])["i(vr)"]
     measured = undone / base["i(vr)"] - 1
-    predicted = model.rppd_deviation(*(base[f"{RPPD}[{name}]"] for name in ("nsmm_rsh", "nsmm_w", "nsmm_l")), 4.0,
-                                     36.5, base[f"{RPPD}[weff_um]"], base[f"{RPPD}[leff_um]"])
+    drawn = [base[f"{RPPD}[{name}]"] for name in ("nsmm_rsh", "nsmm_w", "nsmm_l")]
+    widened, lengthened = model.rppd_size_deviation(drawn[1], drawn[2], 4.0, 36.5)
+    predicted = model.rppd_deviation(*drawn, 4.0, 36.5, base[f"{RPPD}[weff_um]"] - widened,
+                                     base[f"{RPPD}[leff_um]"] - lengthened)
     record.add("", f"rppd w=4u l=36.5u, nsmm_rsh {base[RPPD + '[nsmm_rsh]']:+.4f}, nsmm_w {base[RPPD + '[nsmm_w]']:+.4f}, "
                f"nsmm_l {base[RPPD + '[nsmm_l]']:+.4f}: resistance deviation {measured:+.4e} from the operating "
                f"points, {predicted:+.4e} from the model")
