@@ -479,7 +479,7 @@ class Session:
             text.append(line)
 
     def set_levels(self, temperature):
-        commands = ["alterparam levels=1", "reset", f"option temp={temperature:g}", "tran 20n 36u uic"]
+        commands = ["alterparam levels=1", "reset", f"option temp={temperature:g}", "tran 200n 36u uic"]
         for node in LEVEL_NODES:
             commands += [f"let level_{node} = 1e99", f"meas tran level_{node} find v(xdut.{node}) at={LEVELS_AT}"]
         commands += ["print " + " ".join(f"level_{node}" for node in LEVEL_NODES), "destroy $curplot"]
