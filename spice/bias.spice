@@ -37,13 +37,23 @@ XPCP VCP VCP NCT VDDA sg13_hv_pmos w=33.4u l=0.5u
 XN3 VCP TAILN VSSA VSSA sg13_hv_nmos w=10u l=2u
 
 * NMOS CASCODE GATE
-* The diode runs at four times the cascodes' current density, nearer its zero-temperature point, so
-* VCN gains about 50 mV over the cascodes' VGS from -40 to 105 C. The folding nodes then sit low when
-* cold, where the cascodes need it at fast devices and slow resistors, and high when hot, where the
-* bottom tracking outputs need it at source common mode 0. A unit-density diode missed 100 mV at both.
-XP2 VCN TAILP VDDA VDDA sg13_hv_pmos w=30u l=2u
-XNCN VCN VCN SCN VSSA sg13_hv_nmos w=2.5u l=0.5u
-XRCN SCN VSSA VSSA rppd w=1u l=415u
+* VCN is a cascode unit over FOLDCOPY, the level the folding nodes should take. FOLDCOPY is about half
+* of a copy of loop 1's replica level plus XP3's current through the two halves in parallel, so the
+* folding nodes follow the first-stage outputs for the cascodes above and rise with the rppd corner
+* for the degenerated sinks and tracking outputs below. One rppd drop at a fixed current moved VCN by
+* 0.23 V from bcs to wcs, and the cascodes left saturation at fast devices, wcs and 105 C.
+* 8 uA, 6.7 uA of it into the copy
+XP2 FIRSTCOPY TAILP VDDA VDDA sg13_hv_pmos w=24u l=2u
+* Follower and driver of the replica at its current densities, 0.63 and 3.8 uA/um
+XNRF FIRSTCOPY FIRSTCOPY DRIVECOPY VSSA sg13_hv_nmos w=10.7u l=0.5u ng=2
+XNRD DRIVECOPY DRIVECOPY VSSA VSSA sg13_hv_nmos w=1.75u l=0.5u
+* Halves of about 300 kOhm, 150 kOhm in parallel, so XP3 adds about 0.4 V that follows the rppd corner.
+* The split was set at ff_3v0_105c, where the cascodes and the bottom tracking outputs both keep about 120 mV.
+XRCN1 FIRSTCOPY FOLDCOPY VSSA rppd w=1u l=1130u
+XRCN2 FOLDCOPY VSSA VSSA rppd w=1u l=1180u
+* Cascode unit at 1 uA/um, near the cascodes' 1.1 to 2 uA/um
+XP3 VCN TAILP VDDA VDDA sg13_hv_pmos w=8u l=2u
+XNCN VCN VCN FOLDCOPY VSSA sg13_hv_nmos w=2.7u l=0.5u
 
 * N SWITCH REFERENCE
 * A switch unit diode at 8 uA over 0.22 V of rppd, so the switch takes the tail current while the tail
