@@ -87,17 +87,24 @@ model-records: model-run
 
 # Trimmed offset over source common mode, outside CI. The sign-off's trim run leaves each sample's
 # seeded header and netlist, and the sweep trims each sample at VDDA/2 and reads it at nine source
-# common modes from 0 to VDDA. Both always run, and the target fails if either did.
+# common modes from 0 to VDDA. TRIM_RUN may name a sign-off run folder that holds the trim samples
+# already (build/signoff/mintrel after signoff run), which skips the trim run. Both steps always
+# run, and the target fails if either did.
 COMMON_MODE = build/common_mode
 SAMPLES = 30
+JOBS = 2
+TRIM_RUN =
 
 offset-common-mode: layout
 	mkdir -p $(COMMON_MODE)
-	status=0; \
-	signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) -j 2 --out $(COMMON_MODE)/run \
-	  > $(COMMON_MODE)/run.log 2>&1 || status=1; \
-	grep '^row' $(COMMON_MODE)/run.log || echo "no row printed"; \
-	python3 -m mintrel.trim_command sweep --run $(COMMON_MODE)/run --samples $(SAMPLES) --jobs 2 \
+	status=0; run="$(TRIM_RUN)"; \
+	if [ -z "$$run" ]; then \
+	  run=$(COMMON_MODE)/run; \
+	  signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) -j $(JOBS) --out $$run \
+	    > $(COMMON_MODE)/run.log 2>&1 || status=1; \
+	  grep '^row' $(COMMON_MODE)/run.log || echo "no row printed"; \
+	fi; \
+	python3 -m mintrel.trim_command sweep --run $$run --samples $(SAMPLES) --jobs $(JOBS) \
 	  --out $(COMMON_MODE)/offset.txt || status=1; \
 	exit $$status
 

@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import statistics
 import sys
@@ -316,7 +317,8 @@ def _parser(corners, limit, vdd):
     sweeping.add_argument("--samples", type=int, required=True, metavar="N", help="samples 1 to N")
     sweeping.add_argument("--corner", choices=sorted(corners), default="tt")
     sweeping.add_argument("--out", type=Path, required=True, help="text table to write")
-    sweeping.add_argument("--jobs", type=int, choices=(1, 2), default=1, help="samples simulated at once")
+    sweeping.add_argument("--jobs", type=int, choices=range(1, (os.cpu_count() or 1) + 1), default=1,
+                          metavar="N", help="samples simulated at once, one ngspice each")
     return parser
 
 
