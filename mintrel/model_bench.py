@@ -10,7 +10,7 @@ from mintrel import model
 from mintrel.fallback import FALLBACK, REST, FigureError, read_raw, shares
 from mintrel.model import Element
 from mintrel.model_netlist import NetlistError, block, dummy, match, subcircuits
-from mintrel.trim import MACRO_OPTIONS, Session, bench_files, problems, startup_folder, write_deck
+from mintrel.trim import MACRO_OPTIONS, SENSE_CURRENTS, Session, bench_files, problems, startup_folder, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLIES = ("vdda", "0")
@@ -33,10 +33,6 @@ RAIL_STEPS = 15  # DC sweep steps from VDDA/2 to a rail
 RAIL_SATURATION = 0.25  # V of |OUTP-OUTN|
 SWITCH_OFF = 5e-6  # A, the most that the switch away from the rail may carry
 SWITCH_ON_SHARE = 0.5  # of its tail, the least that the switch at the rail must carry
-SWITCHES = {"n switch": "@n.xsense_switch_msn.xm.nsg13_hv_nmos[ids]",
-            "p switch": "@n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]",
-            "n tail": "@n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids]",
-            "p tail": "@n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]"}
 
 FIT_FILE = "model_fit.json"
 FIT_FAILED = "model_fit.failed"
@@ -741,8 +737,8 @@ def rail_reading(session, vdd, share, middle, temperature):
     found = session.sweep([*session.fresh(temperature), f"dc vmid {vdd / 2:.6g} {target:.6g} {step:.6g}"],
                           vectors, RAIL_STEPS + 1, f"model_rail {share:g}")
     # The devices keep the last point's state, so their currents are read as plain values.
-    state = session.values(list(SWITCHES.values()))
-    currents = {name: abs(state[expression]) for name, expression in SWITCHES.items()}
+    state = session.values(list(SENSE_CURRENTS.values()))
+    currents = {name: abs(state[expression]) for name, expression in SENSE_CURRENTS.items()}
     where = f"source common mode {target:.3f} V"
     if abs(found["source"][-1] - target) > 1e-3:
         raise BenchError(f"the sweep toward {where} ended at {found['source'][-1]:.4f} V")

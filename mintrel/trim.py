@@ -344,6 +344,10 @@ REPLICAS = [
     "xsense_pairs_mtn xdut.ncs xdut.tailn 0 0 sense_nmos w=110u l=2u ng=11",
     "xsense_pairs_mtp xdut.pcs xdut.tailp vdda vdda sense_pmos w=330u l=2u ng=11",
 ]
+SENSE_CURRENTS = {"n switch": "@n.xsense_switch_mpd.xm.nsg13_hv_pmos[ids]",
+                  "p switch": "@n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]",
+                  "n tail": "@n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids]",
+                  "p tail": "@n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]"}
 
 
 def source_lines(source_share, guesses):
@@ -414,10 +418,10 @@ _MEASURE = [
     "let trim_supply = v(vdda)",
     "let trim_level = " + " + ".join(f"abs(v(trim{index}) - v(vdda)*(v(trim{index}) gt trim_half))"
                                       for index in range(6)),
-    "let trim_nswitch = @n.xsense_switch_mpd.xm.nsg13_hv_pmos[ids]",
-    "let trim_pswitch = @n.xsense_switch_msp.xm.nsg13_hv_pmos[ids]",
-    "let trim_ntail = @n.xsense_pairs_mtn.xm.nsg13_hv_nmos[ids]",
-    "let trim_ptail = @n.xsense_pairs_mtp.xm.nsg13_hv_pmos[ids]",
+    f"let trim_nswitch = {SENSE_CURRENTS['n switch']}",
+    f"let trim_pswitch = {SENSE_CURRENTS['p switch']}",
+    f"let trim_ntail = {SENSE_CURRENTS['n tail']}",
+    f"let trim_ptail = {SENSE_CURRENTS['p tail']}",
     "print " + " ".join(_FIELDS),
 ]
 

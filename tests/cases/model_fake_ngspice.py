@@ -79,7 +79,7 @@ for line in sys.stdin:
             elif name.startswith("level_"):
                 print(f"{name} = 1.0")
             elif "xsense_" in name:
-                on = "switch_msn" in name if rail == 0.0 else "switch_msp" in name
+                on = "switch_mpd" in name if rail == 0.0 else "switch_msp" in name
                 print(f"{name} = {1.1e-4 if on or 'pairs' in name else 0.0}")
             elif name.startswith("@") and MODE == "missing":
                 continue
