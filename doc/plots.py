@@ -3,12 +3,15 @@ import cmath
 import csv
 import math
 import re
+import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_3v0_105c", "ss_3v0_m40c", "ff_3v6_m40c"]
 SHARES = ["0", "0.5", "1"]
 PLOTS = ["open_loop", "loop_sweep", "settling", "thd", "noise", "offset"]
+ROOT = Path(__file__).resolve().parents[1]
 
 # AGREEMENT WITH THE BENCH'S OWN FIGURES
 UGB_TOLERANCE = 0.01  # relative
@@ -23,6 +26,9 @@ INPUT_EDGE = {"rise": 1.0005e-6, "fall": 2.0005e-6}  # s, midpoint of the settle
 SETTLING_SHARE = 0.001
 FINAL_WINDOW = 20e-9  # s at the end of each cut-out, where the step has settled
 NOISE_FREQUENCY = 100e3
+COMMON_MODE_POINTS = 9  # 0 to VDDA in eighths, as the sweep reads them
+CMRR_TOLERANCE = 2e-3  # relative, on the rail-to-rail offset change
+TABLE_ROUNDING_MV = 2e-4  # two steps of the last digit
 
 
 class PlotDataError(RuntimeError):
@@ -393,6 +399,140 @@ def offset_data(run):
     for sample, value in listed.items():
         _check(f"sample {sample} offset_trimmed_mv", samples[sample]["offset_trimmed_mv"], value, 1e-4, table, True)
     return dict(samples=samples, view=view(folder / "tt_sample_1"))
+
+
+# OFFSET OVER SOURCE COMMON MODE
+# The table of make offset-common-mode, read as the sweep writes it.
+
+COMMON_MODE_TITLE = re.compile(r"^Trimmed offset over source common mode, from the sign-off trim run in (.+?)\s*$")
+COMMON_MODE_COLUMN = re.compile(r"^(\S+)V$")
+COMMON_MODE_COUNT = re.compile(r"^(\d+) samples, (\d+) failed$")
+FAILED_POINT = re.compile(r"^sample \d+.* failed: ")
+
+
+def _whole(text, where):
+    value = _number(text, where)
+    if value != int(value):
+        raise PlotDataError(f"{where}: {text!r} is not a whole number")
+    return int(value)
+
+
+def read_common_mode(path):
+    """Common modes, each sample's code, offsets (mV) and CMRR, and the trim run of one sweep table."""
+    lines = read_text(path).splitlines()
+    title = COMMON_MODE_TITLE.match(lines[0]) if lines else None
+    if title is None:
+        raise PlotDataError(f"{path}: no title line naming the trim run")
+
+    # COLUMN HEADING
+    heading = next((number for number, line in enumerate(lines) if line.split()[:2] == ["sample", "code"]), None)
+    if heading is None:
+        raise PlotDataError(f"{path}: no column heading")
+    columns = lines[heading].split()
+    if columns[-1] != "cmrr_db":
+        raise PlotDataError(f"{path}: no cmrr_db column")
+    common_modes = []
+    for column in columns[2:-1]:
+        match = COMMON_MODE_COLUMN.match(column)
+        if match is None:
+            raise PlotDataError(f"{path}: column {column!r} is not a source common mode in V")
+        common_modes.append(_number(match[1], f"{path} column {column}"))
+    if len(common_modes) != COMMON_MODE_POINTS:
+        raise PlotDataError(f"{path}: {len(common_modes)} source common modes, expected {COMMON_MODE_POINTS}")
+    vdd = common_modes[-1]
+    steps = len(common_modes) - 1
+    if vdd <= 0 or any(abs(point - index * vdd / steps) > 1e-3 for index, point in enumerate(common_modes)):
+        raise PlotDataError(f"{path}: source common modes {common_modes} do not run from 0 to VDDA in even steps")
+
+    # SAMPLE ROWS
+    samples = {}
+    sigma = None
+    body = iter(enumerate(lines[heading + 1:], start=heading + 2))
+    for number, line in body:
+        words = line.split()
+        where = f"{path} line {number}"
+        if not words:
+            continue
+        if words[0] == "sigma":
+            sigma = words[1:]
+            break
+        if len(words) != len(columns):
+            raise PlotDataError(f"{where}: {len(words)} columns, expected {len(columns)}")
+        sample = _whole(words[0], where)
+        if "failed" in words:
+            failed = [columns[index] for index, word in enumerate(words) if word == "failed"]
+            raise PlotDataError(f"{where}: sample {sample} failed ({', '.join(failed)}), so the record is incomplete")
+        if sample in samples:
+            raise PlotDataError(f"{where}: sample {sample} written twice")
+        samples[sample] = dict(code=_whole(words[1], where), offsets=[_number(word, where) for word in words[2:-1]],
+                               cmrr_db=_number(words[-1], where))
+    if sigma is None:
+        raise PlotDataError(f"{path}: no sigma row, so the table is cut short")
+    if len(sigma) != len(common_modes):
+        raise PlotDataError(f"{path}: sigma row of {len(sigma)} values, expected {len(common_modes)}")
+
+    # CLOSING LINES
+    rest = [(number, line.strip()) for number, line in body if line.strip()]
+    count = COMMON_MODE_COUNT.match(rest[-1][1]) if rest else None
+    if count is None:
+        raise PlotDataError(f"{path}: no closing count line, so the sweep did not finish")
+    for number, line in rest[:-1]:
+        if FAILED_POINT.match(line):
+            raise PlotDataError(f"{path} line {number}: {line}")
+        raise PlotDataError(f"{path} line {number}: garbled line {line!r}")
+    if int(count[1]) != len(samples):
+        raise PlotDataError(f"{path}: the closing line counts {count[1]} samples, the table holds {len(samples)}")
+    if int(count[2]):
+        raise PlotDataError(f"{path}: the closing line counts {count[2]} failed, so the record is incomplete")
+    if sorted(samples) != list(range(1, len(samples) + 1)):
+        raise PlotDataError(f"{path}: samples {sorted(samples)} are not numbered 1 to {len(samples)}")
+
+    # TABLE'S OWN FIGURES
+    for sample, entry in samples.items():
+        swing = abs(entry["offsets"][-1] - entry["offsets"][0])
+        printed = vdd / 10 ** (entry["cmrr_db"] / 20) * 1e3
+        if not abs(printed - max(swing, 1e-6)) <= TABLE_ROUNDING_MV + CMRR_TOLERANCE * swing:
+            raise PlotDataError(f"{path}: sample {sample} cmrr_db {entry['cmrr_db']} does not match its offsets at "
+                                f"0 and {vdd:g} V")
+    for index, (point, printed) in enumerate(zip(common_modes, sigma)):
+        values = [entry["offsets"][index] for entry in samples.values()]
+        if len(values) < 2:
+            if printed != "-":
+                raise PlotDataError(f"{path}: sigma {printed!r} at {point:g} V from one sample")
+            continue
+        spread = statistics.stdev(values)
+        if not abs(spread - _number(printed, f"{path} sigma row")) <= TABLE_ROUNDING_MV:
+            raise PlotDataError(f"{path}: sigma at {point:g} V is {spread:.4f} mV from the samples, the table "
+                                f"prints {printed}")
+    return dict(common_modes=common_modes, samples=samples, run=Path(title[1]), vdd=vdd)
+
+
+def spec_limit(path, name):
+    """The max of one [[spec]] row of a sign-off file."""
+    try:
+        rows = tomllib.loads(read_text(path)).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise PlotDataError(f"{path}: {error}") from None
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
+        raise PlotDataError(f"{path}: no single row {name} with a max")
+    return float(found[0]["max"])
+
+
+def offset_common_mode_data(table):
+    data = read_common_mode(table)
+
+    # The table does not name its corner, so it is taken from the sample folders of its trim run.
+    folder = data["run"] / "spec" / "trim"
+    firsts = sorted(folder.glob("*_sample_1"))
+    if len(firsts) != 1:
+        raise PlotDataError(f"{folder}: {len(firsts)} folders of sample 1, so the corner of the sweep is not known")
+    data["corner"] = firsts[0].name.removesuffix("_sample_1")
+    data["view"] = view(firsts[0])
+    data["table"] = Path(table)
+    data["rails_limit"] = spec_limit(ROOT / "signoff" / "mintrel.toml", "offset_trimmed_rails")
+    data["trimmed_limit"] = spec_limit(ROOT / "signoff" / "mintrel.limits.toml", "offset_trimmed")
+    return data
 
 
 # DRAWING

@@ -359,3 +359,118 @@ def test_offset_without_table_or_with_a_gap_fails(tmp_path):
 def test_main_fails_on_a_missing_run(tmp_path):
     assert plots.main([str(tmp_path / "absent"), "settling", "--out", str(tmp_path)]) == 1
     assert plots.main([str(tmp_path), "no_such_plot", "--out", str(tmp_path)]) == 1
+
+
+# OFFSET OVER SOURCE COMMON MODE
+
+COMMON_MODE = (CASES / "plots_common_mode.txt").read_text()
+
+
+def without_column(text, heading):
+    """The table with one column taken out of the heading, every sample row and the sigma row."""
+    lines = text.splitlines()
+    index = lines[4].split().index(heading)
+    for number in range(4, 8):
+        words = lines[number].split()
+        del words[index]
+        lines[number] = " ".join(words)
+    sigma = lines[8].split()
+    if index - 1 < len(sigma):
+        del sigma[index - 1]  # the sigma row has no code column
+    lines[8] = " ".join(sigma)
+    return "\n".join(lines) + "\n"
+
+
+def test_common_mode_table_is_read():
+    data = plots.read_common_mode(CASES / "plots_common_mode.txt")
+    assert data["common_modes"] == [0, 0.412, 0.825, 1.237, 1.65, 2.062, 2.475, 2.887, 3.3]
+    assert data["vdd"] == 3.3
+    assert str(data["run"]) == "/work/wt/trim/build/common_mode/run"
+    samples = data["samples"]
+    assert [samples[sample]["code"] for sample in (1, 2, 3)] == [0, -4, -2]
+    assert samples[1]["offsets"][0] == -1.221
+    assert samples[2]["offsets"][-1] == -0.9321
+    assert samples[3]["offsets"][1] == -0.4694
+    assert samples[1]["offsets"][4] == -0.0242
+    assert [samples[sample]["cmrr_db"] for sample in (1, 2, 3)] == [65.85, 71.8, 81.54]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("plots_common_mode_garbled.txt", "not a number"),
+    ("plots_common_mode_failed.txt", r"sample 2 failed \(2.475V\)"),
+])
+def test_common_mode_case_that_must_fail(name, message):
+    with pytest.raises(plots.PlotDataError, match=message):
+        plots.read_common_mode(CASES / name)
+
+
+FAILED_SAMPLE = "     3  failed" + "    failed" * 9 + "   failed\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (without_column(COMMON_MODE, "cmrr_db"), "no cmrr_db column"),
+    (without_column(COMMON_MODE, "2.062V"), "8 source common modes"),
+    (without_column(COMMON_MODE, "0.000V"), "8 source common modes"),
+    (COMMON_MODE.replace("-0.2516   ", "", 1), "11 columns, expected 12"),
+    (COMMON_MODE.replace("3 samples, 0 failed", "4 samples, 0 failed"), "counts 4 samples"),
+    ("\n".join(line for line in COMMON_MODE.splitlines() if not line.startswith("     3")), "counts 3 samples"),
+    (COMMON_MODE.replace("3 samples, 0 failed\n", ""), "no closing count line"),
+    (COMMON_MODE.split(" sigma")[0], "no sigma row"),
+    (COMMON_MODE.replace("3 samples, 0 failed", "3 samples, 1 failed"), "counts 1 failed"),
+    (COMMON_MODE.replace("3 samples", "sample 3 failed: MissingReading: no reading was printed\n3 samples"),
+     "MissingReading"),
+    (COMMON_MODE.replace("     3    -2", "     2    -2"), "written twice"),
+    ("".join(FAILED_SAMPLE if line.startswith("     3") else line for line in COMMON_MODE.splitlines(True)),
+     "sample 3 failed"),
+    (COMMON_MODE.replace("+0.4625", "-0.4625"), "sample 1 cmrr_db"),
+    (COMMON_MODE.replace("65.85", "71.80").replace("    71.80\n     3", "    65.85\n     3"), "sample 1 cmrr_db"),
+    (COMMON_MODE.replace("0.5879", "0.5979"), "sigma at 0 V"),
+    (COMMON_MODE.replace("Trimmed offset", "Offset", 1), "no title line"),
+    (COMMON_MODE.replace("0.412V", "0.512V"), "even steps"),
+    (COMMON_MODE.replace("3.300V", "3.300VDDA"), "not a source common mode"),
+    ("", "no title line"),
+])
+def test_common_mode_bad_table_fails(tmp_path, text, message):
+    (tmp_path / "offset.txt").write_text(text)
+    with pytest.raises(plots.PlotDataError, match=message):
+        plots.read_common_mode(tmp_path / "offset.txt")
+
+
+def test_common_mode_missing_table_fails(tmp_path):
+    with pytest.raises(plots.PlotDataError, match="absent"):
+        plots.read_common_mode(tmp_path / "absent")
+
+
+def make_common_mode_run(root):
+    sample = root / "run" / "spec" / "trim" / "tt_sample_1"
+    sample.mkdir(parents=True)
+    shutil.copy(CASES / "plots_extracted.spice", sample / "cells.spice")
+    table = root / "offset.txt"
+    table.write_text(COMMON_MODE.replace("/work/wt/trim/build/common_mode/run", str(root / "run")))
+    return table
+
+
+def test_common_mode_data_takes_view_and_corner_from_the_trim_run(tmp_path):
+    data = plots.offset_common_mode_data(make_common_mode_run(tmp_path))
+    assert data["corner"] == "tt"
+    assert data["view"] == "extracted core (2 drawn blocks extracted)"
+    assert data["rails_limit"] > data["trimmed_limit"] > 0
+
+
+def test_common_mode_data_without_its_trim_run_fails(tmp_path):
+    table = make_common_mode_run(tmp_path)
+    shutil.rmtree(tmp_path / "run")
+    with pytest.raises(plots.PlotDataError, match="folders of sample 1"):
+        plots.offset_common_mode_data(table)
+
+
+def test_spec_limit_reads_one_row(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "offset_trimmed"\nmax = 0.6\n\n[[spec]]\nname = "other"\nmax = 2\n')
+    assert plots.spec_limit(path, "offset_trimmed") == 0.6
+    with pytest.raises(plots.PlotDataError, match="no single row"):
+        plots.spec_limit(path, "offset_trimmed_rails")
+    path.write_text('[[spec]]\nname = "offset_trimmed"\nmax = "0.6"\n')
+    with pytest.raises(plots.PlotDataError, match="no single row"):
+        plots.spec_limit(path, "offset_trimmed")
+
