@@ -112,9 +112,11 @@ clean:
 	rm -rf build
 
 # Datasheet plots from one run folder, every plot unless PLOTS names some; doc/datasheet.rst
-# names the run behind each.
+# names the run behind each. The offset over source common mode is drawn from the table that
+# COMMON_MODE_TABLE names (build/common_mode/offset.txt after make offset-common-mode).
 RUN = build/signoff/mintrel
 PLOTS =
+COMMON_MODE_TABLE =
 
 plots:
-	python3 doc/plots.py $(RUN) $(PLOTS)
+	python3 doc/plots.py $(RUN) $(PLOTS) $(if $(COMMON_MODE_TABLE),--common-mode $(COMMON_MODE_TABLE))

@@ -10,7 +10,7 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_3v0_105c", "ss_3v0_m40c", "ff_3v6_m40c"]
 SHARES = ["0", "0.5", "1"]
-PLOTS = ["open_loop", "loop_sweep", "settling", "thd", "noise", "offset"]
+PLOTS = ["open_loop", "loop_sweep", "settling", "thd", "noise", "offset", "offset_common_mode"]
 ROOT = Path(__file__).resolve().parents[1]
 
 # AGREEMENT WITH THE BENCH'S OWN FIGURES
@@ -672,7 +672,32 @@ def draw_offset(data, path):
     _finish(pyplot, figure_handle, data["view"], path)
 
 
-def make(run, name, corner, out):
+def _shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def draw_offset_common_mode(data, path):
+    pyplot = _pyplot()
+    figure_handle, axes = pyplot.subplots(figsize=(6.4, 3.6))
+    for index, entry in enumerate(data["samples"].values()):
+        axes.plot(data["common_modes"], entry["offsets"], color="tab:blue", lw=0.6, alpha=0.7,
+                  label=f"{len(data['samples'])} samples, each trimmed at VDDA/2" if index == 0 else None)
+    for limit, colour, label in ((data["rails_limit"], "tab:red", "offset_trimmed_rails (own row), at 0 and VDDA"),
+                                 (data["trimmed_limit"], "tab:green", "offset_trimmed, at VDDA/2")):
+        axes.axhline(limit, color=colour, ls="--", lw=0.8, label=f"{label}, \u00b1{limit:g} mV")
+        axes.axhline(-limit, color=colour, ls="--", lw=0.8)
+    axes.set_xlim(0, data["vdd"])
+    axes.set_xlabel("source common mode (V)")
+    axes.set_ylabel("input-referred offset after trim (mV)")
+    axes.set_title(f"Trimmed offset over source common mode, {len(data['samples'])} mismatch samples at "
+                   f"{data['corner']}, 27 C")
+    axes.legend(fontsize=6)
+    note = f"{data['view']}, table {_shown(data['table'])} from the trim run in {_shown(data['run'])}"
+    _finish(pyplot, figure_handle, note, path)
+
+
+def make(run, name, corner, out, common_mode=None):
     path = Path(out) / f"plot_{name}.png"
     if name == "open_loop":
         draw_open_loop(open_loop_data(run), path)
@@ -686,6 +711,10 @@ def make(run, name, corner, out):
         draw_noise(noise_data(run, corner), path)
     elif name == "offset":
         draw_offset(offset_data(run), path)
+    elif name == "offset_common_mode":
+        if common_mode is None:
+            raise PlotDataError("needs the table of make offset-common-mode, named by --common-mode FILE")
+        draw_offset_common_mode(offset_common_mode_data(common_mode), path)
     else:
         raise PlotDataError(f"no plot named {name}")
     return path
@@ -694,14 +723,18 @@ def make(run, name, corner, out):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run folder")
     parser.add_argument("run", help="the --out folder of signoff sim, or build/signoff/mintrel")
-    parser.add_argument("plots", nargs="*", default=PLOTS, help=f"some of {' '.join(PLOTS)}")
+    parser.add_argument("plots", nargs="*", help=f"some of {' '.join(PLOTS)}; every plot whose input is named "
+                        "if none")
     parser.add_argument("--corner", default="tt", help="corner of the settling, THD and noise plots")
+    parser.add_argument("--common-mode", metavar="FILE",
+                        help="table of make offset-common-mode, for the offset_common_mode plot")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
     options = parser.parse_args(arguments)
+    names = options.plots or [name for name in PLOTS if name != "offset_common_mode" or options.common_mode]
     failed = 0
-    for name in options.plots:
+    for name in names:
         try:
-            print(f"wrote {make(options.run, name, options.corner, options.out)}")
+            print(f"wrote {make(options.run, name, options.corner, options.out, options.common_mode)}")
         except PlotDataError as error:
             print(f"plots: {name}: {error}", file=sys.stderr)
             failed += 1

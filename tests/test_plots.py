@@ -474,3 +474,9 @@ def test_spec_limit_reads_one_row(tmp_path):
     with pytest.raises(plots.PlotDataError, match="no single row"):
         plots.spec_limit(path, "offset_trimmed")
 
+
+def test_main_fails_on_a_common_mode_plot_without_a_complete_table(tmp_path):
+    assert plots.main([str(tmp_path), "offset_common_mode", "--out", str(tmp_path)]) == 1
+    assert plots.main([str(tmp_path), "offset_common_mode", "--out", str(tmp_path), "--common-mode",
+                       str(CASES / "plots_common_mode_failed.txt")]) == 1
+    assert not list(tmp_path.glob("*.png"))
