@@ -421,3 +421,72 @@ signoff/mintrel.toml model --corner tt -j 1`` on the extracted core (doc/model.r
 sinks carry the whole bottom current, so their mismatch reaches the folding nodes as directly as
 the pairs'. The untrimmed offset stays within the DAC's range with the margin of the
 offset_untrimmed_range row.
+
+Trimmed offset at the rails
+---------------------------
+
+The trim at VDDA/2 left the first network's samples far from zero at the rails. Each side's Rf/Rin
+ratio converts the distance between the source common mode and the output common mode into output
+offset, so a ratio mismatch of the two sides appears at the input as (Vic - Voc) times that
+relative mismatch over 3. With 62 um2 rppd units the model bench gave the network alone 1.44 mV rms
+of the change from VDDA/2 to a rail, on 30 samples at tt (``signoff sim signoff/mintrel.toml model
+--corner tt`` on commit 94aea64, the first network).
+
+The units are now 983 um2 (w=16u, l=61.4u), so the sheet term falls four times and the width term
+stays six times below it. Each summing node gains about 45 fF of the units' ends. The loop bench read
+pm_diff 68.2 deg at tt and 65.0 deg at ff_3v6_m40c, 2 deg less than before, and noise and settling
+at ss_3v0_105c were 23.5 nV/rtHz and 77.1 ns (each ``signoff sim signoff/mintrel.toml BENCH
+--corner C`` on the extracted core), so we kept Cf as it was.
+
+The trim bench now reads the trimmed code at both rails (offset_trimmed_rails). With the larger
+units the model bench's contributions to the change from VDDA/2 to a rail are, in rms over 30
+samples at tt, 0.31 to 0.39 mV from each input pair, 0.25 to 0.36 mV from the tracking outputs and
+their degeneration, and 0.26 mV from the network, 0.65 to 0.67 mV in all. The pairs hand the gm over
+to each other at the rails, and the tracking outputs carry current only there. Two scratch decks
+that read the offset at code 0 at 0, VDDA/2 and VDDA on 30 samples, with the tracking outputs at four
+times their area and then also the pairs at twice theirs, gave standard deviations of 0.58 to
+0.68 mV against 0.66 to 0.78 mV for the committed design in the same deck, within the spread of a
+30-sample estimate. We kept neither, because each also changes a drawn block and the summing-node
+load.
+
+Trim readings at the rails
+--------------------------
+
+The first rail readings took their operating point from the nodesets of the levels transient at
+VDDA/2 and fell back to the transient method at source common mode 0 on two samples. The trim
+session now runs its levels transient at each source common mode it reads. A rail reading also
+needs the n switch's whole tail current, which a copy of the switch read about 4 % low under
+mismatch, near the guard's limit of 1.1 times the tail, so the trim and model benches read the n
+switch through a copy of its PMOS diode, as the rails bench does. The levels transients now take
+200 ns steps, which cut a trim sample from about 130 to 88 s.
+
+Cascode gate at the hot crossing
+--------------------------------
+
+VCN was a diode over 415 um of rppd at a fixed current, so it rose about 0.23 V from bcs to wcs
+resistors while loop 1 held the first-stage outputs at the driver replica, which does not move with
+R. At fast devices, wcs passives and 105 C the NMOS cascodes left saturation (-67.7 and -101.7 mV
+at 3.0 and 3.6 V, dc_gain 60.4 dB). VCN is now a cascode unit over a tap of a copy of loop 1's
+replica level. The copy puts the folding nodes at about half the first-stage level, and the tap's
+current adds about 0.4 V that rises with the rppd corner, which the degenerated bottom stack needs.
+The diode at four times the cascodes' current density is gone.
+
+The crossing configuration's dc_gain now holds, but its saturation margin reads 40.0 and 27.2 mV.
+At that crossing the margins of the NMOS cascodes (at VDDA/2) and the bottom tracking outputs (at
+source common mode 0) add up to 83 to 97 mV at 3.0 V for every VCN tried, the old one included, so
+VCN only moves margin from one to the other (doc/attempts/saturation_margin_crossing_1 to 3). About
+110 mV more room is needed between the first-stage outputs and the bottom stack, in loop 1's replica
+level or in the drawn bottom stack's degeneration. The row stays on signoff/pending.
+
+A model that agreed by construction
+-----------------------------------
+
+The first model bench read each seed's transistor offset and then every device's gm, ids and
+transresistance from that seed's own operating point, so the model's offset was the first-order
+expansion of the very simulation it was compared with, and a wrong netlist would have agreed too.
+The bench now fits the sensitivities once per corner from the nominal macro under a lock file, and
+each seed contributes only its drawn deviations, read from a session that runs no analysis. Two
+things surfaced on the way. The kit's nominal rppd reports nsmm_rsh, nsmm_w and nsmm_l as 1 and
+turns them off with sw_mman, so the bench multiplies them by sw_mman. Short channels lose current
+much faster than 1/L (a relative slope of -2.1 at 0.5 um), which left one sample 0.25 mV off at
+VDDA, so the fit also runs each MOS size once as a single device with W and L moved by 0.5 %.

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the requirements and the plan.
 The table keeps each failing case they showed, its severity, the fix now in the design, and the
-bench or test that covers it. Cases 17 and 18 came from a second reading of the plan, and cases 19 to 27 from a review of the
-first cut's netlists and sign-off logs. A case marked open is on signoff/pending.
+bench or test that covers it. Cases 17 and 18 came from a second reading of the plan, cases 19 to 27 from a review of the
+first cut's netlists and sign-off logs, and cases 28 to 30 from a review of release 1 with held-out runs. A case marked open is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,33 @@ first cut's netlists and sign-off logs. A case marked open is on signoff/pending
      - any shift misses them
      - Open in part. What limits each row is in the design notes and the README's results table.
      - loop and supply benches
+   * - 28
+     - The NMOS cascode gate follows the rppd corner and the first-stage outputs do not. At fast
+       devices, wcs passives and 105 C the cascodes leave saturation.
+     - breaks saturation_margin and dc_gain at a corner the ranges allow
+     - Open in part. VCN is a cascode unit over a tap of a copy of loop 1's replica level, and
+       dc_gain holds there. The saturation margin reads 40.0 and 27.2 mV at 3.0 and 3.6 V after three
+       recorded attempts, because the cascodes and the bottom tracking outputs share too little room
+       (design note on the cascode gate at the hot crossing).
+     - signoff/crossing.toml (function and loop benches, own rows saturation_margin and dc_gain) in
+       CI; make crossings at fourteen crossings
+   * - 29
+     - The model's offset is fitted from each seed's own operating point, so it agrees with the
+       transistors by construction.
+     - false pass of model_offset
+     - Sensitivities fitted once per corner from the nominal macro, applied to each seed's drawn
+       deviations alone. The seed's transistor offset is read apart.
+     - model bench, model_offset and the stretch row model_offset_rails on 30 samples; the test in
+       tests/test_model.py in which a swapped device moves the transistors' offset and not the
+       model's
+   * - 30
+     - The crossings record claimed every row met while only the function bench ran there.
+     - a documented claim stronger than what ran
+     - make crossings runs the function, loop, noise and settle benches and each drawn block's bench
+       at fourteen crossings, and doc/crossings.rst lists what ran and what missed.
+     - doc/crossings.rst and its make target
+
+The same review saw the trimmed offset move by up to 2 mV from VDDA/2 to the rails, through the
+network's ratio mismatch and the input pairs' hand-over. The network's units are now 16 times the
+area, and the own row offset_trimmed_rails holds the trimmed offset at source common mode 0 and VDDA
+on 30 samples at tt (trim bench).

@@ -147,26 +147,25 @@ class Circuit:
     def nets(self):
         return sorted({net for device in self.devices for net in device.nets} - set(SUPPLIES))
 
-    def deviation_expressions(self):
-        """The drawn deviations of every instance, which the netlist fixes before any analysis."""
+    def device_vectors(self, rppd_names, mos_names):
+        """The named parameters of every rppd segment and every MOS instance."""
         found = []
         for device in self.devices:
             if device.kind == "chain":
-                found += [f"{rppd_vector(segment)}[{name}]" for segment in device.segments for name in RPPD_DEVIATIONS]
+                found += [f"{rppd_vector(segment)}[{name}]" for segment in device.segments for name in rppd_names]
             else:
-                found += [f"{mos_vector(device)}[{name}]" for name in MOS_DEVIATIONS]
+                found += [f"{mos_vector(device)}[{name}]" for name in mos_names]
         return found
+
+    def deviation_expressions(self):
+        """The drawn deviations of every instance, which the netlist fixes before any analysis."""
+        return self.device_vectors(RPPD_DEVIATIONS, MOS_DEVIATIONS)
 
     def expressions(self):
         """Everything that an operating point of the fit reads: node voltages, currents, gm and resistances."""
         gates = {net for device in self.devices for net in device.terminals} - set(SUPPLIES) - set(self.nets())
-        found = [f"v({net})" for net in (*self.nets(), *sorted(gates), "vdda")]
-        for device in self.devices:
-            if device.kind == "chain":
-                found += [f"{rppd_vector(segment)}[{name}]" for segment in device.segments for name in RPPD_VALUES]
-            else:
-                found += [f"{mos_vector(device)}[{name}]" for name in MOS_VALUES]
-        return found
+        return [f"v({net})" for net in (*self.nets(), *sorted(gates), "vdda")] + self.device_vectors(RPPD_VALUES,
+                                                                                                   MOS_VALUES)
 
     def check_nominal(self, values):
         """Raises unless every instance of the operating point sits at its drawn, undeviated values."""

@@ -157,15 +157,15 @@ row is met there, the saturation margin by 117.1 mV at least.
 | benches/ | plain ngspice decks, one a bench; block_NAME.sp is a drawn block's own bench, and sense.spice holds the replicas through which benches read devices of the drawn blocks |
 | layout/ | draw.py, the gdstk script that draws the four blocks, pcells.py, which runs the kit's PCells in KLayout, and picture.py, which makes the PNGs in doc/ |
 | mintrel/gmid.py | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos (tt, ss, ff at -40, 27, 105 C) |
-| mintrel/trim.py | the production trim search and the trim bench |
-| mintrel/trim_command.py, mintrel/trim_readings.py | the production trim command (readings from a tester file or from ngspice, a report per part and an exit status per lot) and its reader of the tester file format |
+| mintrel/trim.py | the trim search and the sign-off's trim bench (`python3 -m mintrel.trim`), which also reads the trimmed offset at both rails |
+| mintrel/trim_command.py, mintrel/trim_readings.py | the production trim command (`python3 -m mintrel.trim_command`: readings from a tester file or from ngspice, at VDDA/2 or a given source common mode, a report per part and an exit status per lot, and the sweep over source common mode), and its reader of the tester file format |
 | mintrel/kit.py | the kit paths and the ngspice start-up file that loads its OSDI models, shared by the scripts that run ngspice |
 | mintrel/fallback.py | the post step of every bench, which refuses a run with a fallback operating point |
 | mintrel/model.py | the behavioural model's equations (offset from each matched group's deviations, trim step, closed-loop gain, noise, distortion) |
-| mintrel/model_bench.py, mintrel/model_netlist.py | the model bench, which fits the model from one operating point and a perturbation sweep of each sample on the extracted netlist, and its reader of the netlist's matched groups |
+| mintrel/model_bench.py, mintrel/model_netlist.py, mintrel/model_command.py | the model bench, which fits the model's sensitivities once per corner from the nominal macro and single devices and applies them to each sample's drawn deviations, its reader of the netlist's matched groups, and its command (`python3 -m mintrel.model_command`) |
 | mintrel/model_records.py | the model's records outside CI (`make model-records`) |
-| signoff/ | the sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
-| crossings/ | configurations for the range crossings, run outside CI |
+| signoff/ | the sign-off configurations of the macro, of each drawn block and of the fast and hot crossing, the locked limits and the pending list |
+| crossings/ | the fourteen range crossings and their configurations, run outside CI |
 | tests/ | pytest cases, and tests/faults/ with the planted faults |
 | doc/ | the datasheet with its plots (doc/plots.py draws them from a run folder), the design review table, design notes, recorded attempts, the crossings note, the model note, the production trim note and the layout pictures |
 
@@ -182,14 +182,16 @@ python3 -m pytest -q tests
 tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending. The
 second command runs the tests alone once the first has installed pytest, numpy and gdstk.
 
-Production trim is `python3 -m mintrel.trim readings FILE` on a tester's readings, or
-`python3 -m mintrel.trim simulate --corner tt --seed N` on simulated parts. doc/trim.rst gives the
-procedure, the file format and the exit statuses.
+Production trim is `python3 -m mintrel.trim_command readings FILE` on a tester's readings, or
+`python3 -m mintrel.trim_command simulate --corner tt --seed N` on simulated parts, both at VDDA/2
+unless `--common-mode V` names another source common mode. doc/trim.rst gives the procedure, the
+file format and the exit statuses.
 
 Every bench at the typical corner, with a results table in each run's spec/table.md, is
-`make typical`. `make schematic` runs the main benches on the schematics alone, `make crossings`
-the range crossings, `make model-records` the model's records of doc/model.rst, and `make pictures`
-redraws the layout pictures. `make plots RUN=FOLDER` redraws the datasheet's plots from a sign-off
+`make typical`. `make schematic` runs the main benches on the schematics alone, `make -j 8
+crossings` the range crossings, `make model-records` the model's records of doc/model.rst,
+`make offset-common-mode` the trimmed offset of 30 samples at nine source common modes, and
+`make pictures` redraws the layout pictures. `make plots RUN=FOLDER` redraws the datasheet's plots from a sign-off
 run folder (build/signoff/mintrel after `signoff run`) and needs matplotlib.
 
 The project needs ngspice, KLayout with Python, the IHP SG13G2 kit under $PDK_ROOT, gdstk from PyPI,
