@@ -8,15 +8,16 @@ inside the macro, and drives a 2 pF cap_cmim sampling capacitor on each output w
 at VDDA/2. The source common mode may sit anywhere from VSSA to VDDA. The input offset is trimmed
 in production by a 6-bit sign-magnitude current DAC whose code is a static pin.
 
-- Closed-loop gain 2 at the pins, 1.9995 to 1.9999 over the four sign-off corners.
+- Closed-loop gain 2 at the pins, 1.9994 to 1.9999 over the four sign-off corners.
 - Rail-to-rail source common mode from complementary input pairs with a current switch and 1:3
   mirrors, which hold the unity-gain frequency within 25 % over the whole range.
-- Input offset within 0.115 mV after trim on every one of 30 mismatch samples at tt.
-- 1 V differential output step settled to 0.1 % within 83.2 ns at the slowest corner.
-- Input-referred noise at most 23.7 nV/rtHz at 100 kHz, supply current 1.963 mA at tt.
+- Input offset within 0.114 mV after trim on every one of 30 mismatch samples at tt, and within
+  1.41 mV with the same code at source common mode 0 and VDDA.
+- 1 V differential output step settled to 0.1 % within 77.2 ns at the slowest corner.
+- Input-referred noise at most 23.5 nV/rtHz at 100 kHz, supply current 1.960 mA at tt.
 - No logic, no clock and no power-down. The trim pins are static levels.
 
-The figures in this list come from run C4 on the extracted core (see Electrical characteristics).
+The figures in this list come from run C6 on the extracted core (see Electrical characteristics).
 
 Every figure on this page names its run, and whether it comes from the extracted core, the
 schematic or the model. "Extracted core" means the four drawn blocks (input_pairs,
@@ -127,12 +128,12 @@ The runs behind the figures are:
    * - Run
      - Command
      - View
-   * - C4
-     - ``.ci/run`` on a clean clone of commit acc7791 with an empty HOME, which runs
-       ``signoff run`` on every configuration in signoff/ (the README's run C4)
+   * - C6
+     - ``.ci/run`` on a clean clone of commit 98cbdc6 with an empty HOME, which runs
+       ``signoff run`` on every configuration in signoff/ (the README's run C6)
      - extracted core, and the model in its rows
 
-The table gives the figures of run C4 at the four sign-off corners (tt at 3.3 V and 27 C,
+The table gives the figures of run C6 at the four sign-off corners (tt at 3.3 V and 27 C,
 ss_3v0_105c, ss_3v0_m40c and ff_3v6_m40c). "Least" and "greatest" are taken over those corners
 and "typical" is tt. A figure that a row names at tt alone, or on 30 mismatch samples at tt, stands
 in the typical column. Limits are the specification's, except the rows marked as the project's
@@ -151,183 +152,209 @@ own.
      - Source
    * - Closed-loop gain (V/V)
      - at the pins, source common mode 0, VDDA/2 and VDDA
-     - 1.9995
+     - 1.9994
      - 1.9998
      - 1.9999
      - 1.99 to 2.01
-     - C4, extracted
+     - C6, extracted
    * - Output common-mode error (mV)
      - greatest over those three common modes
      - 7.1
      - 7.2
      - 7.4
      - at most 25
-     - C4, extracted
+     - C6, extracted
    * - Start-up time (us)
      - 10 us VDDA ramp, IREF before and after VDDA
-     - 13.8
-     - 14.0
+     - 13.7
+     - 13.9
      - 14.1
      - at most 20
-     - C4, extracted
+     - C6, extracted
    * - Open-loop gain (dB)
      - least over source common mode, network and loads attached
-     - 81.6
-     - 89.1
-     - 92.1
+     - 80.6
+     - 88.9
+     - 91.9
      - at least 70
-     - C4, extracted
+     - C6, extracted
    * - Unity-gain frequency of A (MHz)
      - least over source common mode in 0.1 V steps
-     - 41.5
-     - 58.3
-     - 79.6
+     - 41.0
+     - 57.5
+     - 78.4
      - at least 30
-     - C4, extracted
+     - C6, extracted
    * - Unity-gain spread (%)
      - over the same sweep
-     - 17.7
-     - 17.9
-     - 23.1
+     - 17.5
+     - 17.8
+     - 22.5
      - at most 25
-     - C4, extracted
+     - C6, extracted
    * - Differential phase margin (deg)
      - gain 2, least over the sweep
-     - 67.3
-     - 70.4
-     - 73.5
+     - 65.0
+     - 68.2
+     - 71.2
      - at least 55
-     - C4, extracted
+     - C6, extracted
    * - Common-mode phase margin (deg)
      - lower of the two loops, least over the sweep
-     - 46.7
-     - 51.5
-     - 55.5
+     - 46.9
+     - 51.8
+     - 55.9
      - at least 45
-     - C4, extracted
+     - C6, extracted
    * - Settling time (ns)
      - 1 V differential output step to 0.1 %, rising and falling, greatest over three common modes
-     - 46.3
-     - 61.2
-     - 83.2
+     - 46.5
+     - 58.0
+     - 77.2
      - at most 200
-     - C4, extracted
+     - C6, extracted
    * - THD (dB)
      - 2 Vpp differential output, 100 kHz, worst of three common modes, tt only
      -
-     - -116.9
+     - -116.6
      -
      - at most -66
-     - C4, extracted
+     - C6, extracted
    * - Input-referred noise (nV/rtHz)
      - 100 kHz, from .noise, greatest over three common modes
-     - 15.4
-     - 19.0
-     - 23.7
+     - 15.0
+     - 18.7
+     - 23.5
      - at most 25
-     - C4, extracted
+     - C6, extracted
    * - Supply current (mA)
      - idle, less the network current, greatest over three common modes, tt only
      -
-     - 1.963
+     - 1.960
      -
      - at most 2
-     - C4, extracted
+     - C6, extracted
    * - Trim step (mV)
      - greatest change between adjacent codes, input-referred
      - 0.194
      - 0.244
-     - 0.309
+     - 0.308
      - at most 0.4
-     - C4, extracted
+     - C6, extracted
    * - Offset before trim (mV)
      - mean - 3 sigma and mean + 3 sigma of 30 samples (the project's own row)
      -
-     - -2.26 to 2.21
+     - -1.68 to 1.86
      -
      - within 5.8
-     - C4, extracted
+     - C6, extracted
    * - Offset after trim (mV)
      - 27 C, inputs shorted at VDDA/2, greatest of 30 samples
      -
-     - 0.115
+     - 0.114
      -
      - at most 0.6
-     - C4, extracted
+     - C6, extracted
    * - Offset after trim at -40 and 105 C (mV)
      - code found at 27 C, greatest of 30 samples
      -
-     - 0.378
+     - 0.269
      -
      - at most 2
-     - C4, extracted
+     - C6, extracted
    * - Offset drift after trim (uV/C)
      - stretch row, greatest of 30 samples
      -
-     - 4.47
+     - 3.00
      -
      - at most 5
-     - C4, extracted
+     - C6, extracted
+   * - Offset after trim at the rails (mV)
+     - code found at VDDA/2, inputs shorted at source common mode 0 and VDDA, 27 C, greatest of
+       30 samples (the project's own row)
+     -
+     - 1.41
+     -
+     - at most 1.5
+     - C6, extracted
+   * - Common-mode rejection (dB)
+     - from the offsets at source common mode 0 and VDDA above, least and median of 30 samples
+     - 62.7
+     - 70.4
+     -
+     - none
+     - C6, extracted
    * - Model pre-trim offset against transistors (mV)
      - each of 30 seeds at tt
-     - 0.004
+     - 0.0005
      -
-     - 0.059
+     - 0.035
      - at most 0.3
-     - C4, model against extracted
+     - C6, model against extracted
+   * - Model offset at the rails against transistors (mV)
+     - stretch row, source common mode 0 and VDDA, code 0, each of 30 seeds at tt
+     - 0.006
+     -
+     - 0.041
+     - at most 0.3
+     - C6, model against extracted
    * - Model THD (dB)
      - stretch row, 2 Vpp, 100 kHz, tt
      -
      - -122.7
      -
      - at most -80
-     - C4, model
+     - C6, model
    * - Saturation margin (mV)
      - least VDS - VDSAT over the folded-cascode stack and drivers (the project's own row)
-     - 120.0
+     - 119.9
      - 156.6
      - 156.6
      - at least 100
-     - C4, extracted
+     - C6, extracted
    * - Switch loop gain 9 x y
      - greatest over 20 mV sweeps both ways (the project's own row)
      - 4.1e-18
      - 2.3e-8
      - 0.0027
      - at most 0.5
-     - C4, extracted
+     - C6, extracted
    * - Common-mode pulse residual (mV)
      - 100 mV pulse at each switch transition (the project's own row)
      - 0
      - 0
      - 0
      - at most 1
-     - C4, extracted
+     - C6, extracted
    * - Output common-mode error at the rails (mV)
      - trim code 0, greatest of 30 samples (the project's own row)
      -
-     - 11.3
+     - 11.9
      -
      - at most 25
-     - C4, extracted
+     - C6, extracted
    * - Driver standing current (uA)
      - source common mode 0 and VDDA, 30 samples (the project's own rows)
      -
-     - 330 to 464
+     - 335 to 453
      -
      - 300 to 500
-     - C4, extracted
+     - C6, extracted
 
-The model rows compare the behavioural model (doc/model.rst) with the transistors. On each of
-the 30 samples the model's pre-trim offset, from each matched group's drawn deviations and the
-operating point, stays within 0.059 mV of the transistors' (worst at sample 11). In a single run
-at tt without mismatch (``signoff sim signoff/mintrel.toml model --corner tt --samples 0``) the
-model's largest trim step is 0.244 mV, as the DAC bench's.
+The model rows compare the behavioural model (doc/model.rst) with the transistors. The model is
+fitted once at tt from the nominal macro and single devices, and each sample adds only its drawn
+deviations. On each of the 30 samples its pre-trim offset stays within 0.035 mV of the
+transistors' (worst at sample 5), and within 0.041 mV at source common mode 0 and VDDA. Its
+largest trim step at tt is 0.244 mV, as the DAC bench's (run C6).
+
+The common-mode rejection is 20 log10(VDDA / |offset at VDDA - offset at 0|), input-referred, from
+the trim bench's two rail readings of each sample. The median over the 30 samples is 70.4 dB and
+the least 62.7 dB (run C6). The curve of the trimmed offset over source common mode is under Trim.
 
 Curves
 ------
 
-Each plot is made by doc/plots.py from the output of run C4, with ``make plots RUN=FOLDER``. The
+Each plot is made by doc/plots.py from the output of run C6, with ``make plots RUN=FOLDER``. The
 script checks every curve against the figures that the same bench printed in that run (unity-gain
 frequency, open-loop gain and phase margin at the plotted step, each settling time, each THD and
 each noise density at 100 kHz) and refuses a run that disagrees. The settling, THD and noise
@@ -336,38 +363,38 @@ plots show the three source common modes (0, VDDA/2 and VDDA) at tt.
 .. figure:: plot_open_loop.png
 
    Open-loop gain A and differential loop gain T at the middle step of the loop bench's source
-   common-mode sweep, at the four corners. Run C4, extracted core.
+   common-mode sweep, at the four corners. Run C6, extracted core.
 
 .. figure:: plot_loop_sweep.png
 
    Unity-gain frequency of A and phase margins over source common mode at the four corners,
-   from the loop bench's step lines. Run C4, extracted core.
+   from the loop bench's step lines. Run C6, extracted core.
 
 .. figure:: plot_settling.png
 
-   Rising steps and the error of both edges against the 0.1 % band at tt. Run C4, extracted
+   Rising steps and the error of both edges against the 0.1 % band at tt. Run C6, extracted
    core.
 
 .. figure:: plot_thd.png
 
-   Harmonics 2 to 9 at 2 Vpp differential output and 100 kHz at tt. Run C4, extracted core.
+   Harmonics 2 to 9 at 2 Vpp differential output and 100 kHz at tt. Run C6, extracted core.
 
 .. figure:: plot_noise.png
 
    Input-referred noise density at tt, the output density of a .noise sweep divided by the gain
-   at the pins at 100 kHz. Run C4, extracted core.
+   at the pins at 100 kHz. Run C6, extracted core.
 
 .. figure:: plot_offset.png
 
    Offset before trim (signed) and after trim (magnitude) on the 30 mismatch samples at tt, from
-   the trim bench's figures of each sample. Run C4, extracted core.
+   the trim bench's figures of each sample. Run C6, extracted core.
 
-The third harmonic sets the THD at every common mode, which is -116.9 dB at source common mode 0,
--123.2 dB at VDDA/2 and -124.6 dB at VDDA (run C4). The record is a transient with 4 ns steps,
+The third harmonic sets the THD at every common mode, which is -116.6 dB at source common mode 0,
+-123.2 dB at VDDA/2 and -124.5 dB at VDDA (run C6). The record is a transient with 4 ns steps,
 so harmonics far below -120 dBc are near the resolution of the simulation.
 
-The noise density doubles in power over its level at 1 MHz below 13 to 32 kHz, depending on the
-common mode, from the flicker noise of the input pairs and the folded cascode (run C4). Above a
+The noise density doubles in power over its level at 1 MHz below about 13 to 25 kHz, depending on
+the common mode, from the flicker noise of the input pairs and the folded cascode (run C6). Above a
 few MHz the closed-loop gain falls, so the output density divided by the 100 kHz gain reads low
 there.
 
@@ -401,10 +428,10 @@ effect are:
      - 0
      - none, as code 0
 
-One step moves the input-referred offset by at most 0.244 mV at tt and 0.309 mV at ss_3v0_105c
-(run C4). With 31 steps the range is about 7.6 mV either way at tt, as the offset_untrimmed_range
-row states, against a pre-trim spread of -2.26 to 2.21 mV (mean - 3 sigma to mean + 3 sigma, run
-C4).
+One step moves the input-referred offset by at most 0.244 mV at tt and 0.308 mV at ss_3v0_105c
+(run C6). With 31 steps the range is about 7.6 mV either way at tt, as the offset_untrimmed_range
+row states, against a pre-trim spread of -1.68 to 1.86 mV (mean - 3 sigma to mean + 3 sigma, run
+C6).
 
 The production trim runs at 27 C with INP and INN shorted at VDDA/2 through the source
 impedance, and reads the offset as (OUTP-OUTN) / 2:
@@ -422,15 +449,30 @@ readings. The search refuses a reading that is stale, repeated, taken at another
 with the output common mode more than 25 mV from VDDA/2 or with a current switch in the wrong
 state, or saturated.
 
-On the 30 mismatch samples of run C4 the search chose codes from -5 to +8 and left at most
-0.115 mV.
+On the 30 mismatch samples of run C6 the search chose codes from -4 to +4 and left at most
+0.114 mV.
+
+The code found at VDDA/2 holds the offset within 0.15 mV rms from about 1.2 to 2.1 V of source
+common mode. Toward either rail one input pair carries the whole gm, and the pairs' mismatch, the
+tracking outputs that carry current only there and each side's Rf/Rin ratio move the offset by
+0.69 mV rms at 0 V and 0.67 mV rms at VDDA. The greatest \|offset\| of the 30 samples at any of
+nine source common modes is 1.41 mV, at 0 V. An application that works at one source common mode
+can trim there with the command's ``--common-mode`` option, since the code is a pin level that the
+microcontroller can rewrite.
+
+.. figure:: plot_offset_common_mode.png
+
+   Trimmed offset of the 30 mismatch samples at nine source common modes from 0 to VDDA, each
+   trimmed at VDDA/2, tt and 27 C, from ``make offset-common-mode`` on the trim samples of run C6
+   (doc/trim.rst). Extracted core.
 
 The production command runs the same search on a tester's readings or on simulated parts:
 
 .. code-block:: sh
 
-   python3 -m mintrel.trim readings lot.csv
-   python3 -m mintrel.trim simulate --corner tt --seed 1 2 3
+   python3 -m mintrel.trim_command readings lot.csv
+   python3 -m mintrel.trim_command simulate --corner tt --seed 1 2 3
+   python3 -m mintrel.trim_command readings lot.csv --common-mode 0.4
 
 It reports, for every part, the code, the residual, the untrimmed offset and a verdict, and its
 exit status is 0 when every part was trimmed, 3 when a part could not be trimmed, 4 when a
@@ -441,7 +483,7 @@ Layout
 
 The four blocks that set matching and most of the parasitics are drawn from the kit's PCells by
 layout/draw.py (``make layout``) and shown below (``make pictures``). Each passes the kit's DRC
-with zero errors and matches its schematic in LVS. The figures are from run C4.
+with zero errors and matches its schematic in LVS. The figures are from run C6.
 
 .. list-table::
    :header-rows: 1
@@ -495,8 +537,11 @@ What was not run
   loads, and the macro has no top-level layout, so no area is given for the whole macro.
 - THD and supply current run at tt alone and the mismatch samples at tt alone, as their rows
   state. The post-trim offset at -40 and 105 C uses the code found at 27 C.
-- The settling, THD and noise plots show tt. Run C4 holds those curves at every corner of their
+- The settling, THD and noise plots show tt. Run C6 holds those curves at every corner of their
   rows, and ``python3 doc/plots.py FOLDER --corner NAME`` draws them there.
-- The range crossings (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against the
-  transistors) run outside CI with ``make crossings``, and doc/crossings.rst keeps their figures.
+- Fourteen range crossings beyond the four sign-off corners run outside CI with ``make -j 8
+  crossings``, and doc/crossings.rst keeps their figures. Two of them, fast devices with slow
+  passives at 105 C, also run in CI with the function and loop benches (signoff/crossing.toml).
+  The saturation margin misses at three crossings with slow passives at 105 C, and at fs_3v0_m40c_rwcs
+  the loop, noise and settle benches print no figure. Both are on signoff/pending.
 - A second gain setting and a power-down mode are left for a later release.

@@ -333,33 +333,35 @@ Schematic and extraction
 ------------------------
 
 The four drawn blocks add 5.1 pF of wiring capacitance in all, 3.3 pF of it in the folded cascode,
-whose source pairs and degeneration are spread in common centroid. At tt the extracted core and
-the schematics give the same gain (1.9998), output common mode (7.2 mV), saturation margin (156.6
-against 156.5 mV), supply current (1.963 against 1.962 mA) and noise (19.0 against 19.1 nV/rtHz),
-and the extracted core settles in 61.2 ns against 62.0 ns. The loop feels the wiring more. The
-unity-gain frequency moves from 58.6 to 58.3 MHz, the differential phase margin from 71.3 to 70.4
-deg, and the common-mode phase margin from 55.0 to 51.5 deg, the largest change between the two
-views. The README's results table gives both views with their runs.
+whose source pairs and degeneration are spread in common centroid. At tt the extracted core (run
+C6) and the schematics (run S3) give the same gain (1.9998), output common mode (7.2 mV),
+saturation margin (156.6 against 156.5 mV), supply current (1.960 against 1.958 mA) and noise (18.7
+against 18.8 nV/rtHz), and the extracted core settles in 58.0 ns against 57.3 ns. The loop feels
+the wiring more. The unity-gain frequency moves from 57.8 to 57.5 MHz, the differential phase
+margin from 69.0 to 68.2 deg, and the common-mode phase margin from 55.2 to 51.8 deg, the largest
+change between the two views. The README's results table gives both views with their runs.
 
 Margins
 -------
 
-We aimed for 10 % of margin at the worst corner. On the extracted core (the README's run C4) the
+We aimed for 10 % of margin at the worst corner. On the extracted core (the README's run C6) the
 rows with the least margin, and what sets each, are:
 
-- supply_current, 1.963 mA against 2 mA at tt (1.9 %). The two drivers take 0.78 to 0.80 mA of it,
+- supply_current, 1.960 mA against 2 mA at tt (2.0 %). The two drivers take 0.78 to 0.80 mA of it,
   held near 390 uA each by loop 1 for the 2 pF loads, and the rest is the pairs' tails, the folded
   cascode and the bias lines. The aim of 1.8 mA is not reached.
-- pm_cm, 46.7 deg against 45 at ff_3v6_m40c (4 %), set by loop 1 at source common mode VDDA. It is
-  also the row that moved most from schematic to extraction at tt (55.1 to 51.5 deg).
-- noise, 23.7 nV/rtHz against 25 at ss_3v0_105c (5 %), set by the folded-cascode sinks and tracking
+- pm_cm, 46.9 deg against 45 at ff_3v6_m40c (4 %), set by loop 1 at source common mode VDDA.
+- noise, 23.5 nV/rtHz against 25 at ss_3v0_105c (6 %), set by the folded-cascode sinks and tracking
   outputs, whose degeneration is bounded by the 3.0 V stack (see the noise note).
-- rails_driver_most, 463.7 uA against 500 on the worst mismatch sample (7 %), set by the range of
+- offset_trimmed_rails, 1.41 mV against 1.5 on the worst of 30 samples (6 %), set by the input
+  pairs' hand-over, the tracking outputs and the network in about equal parts (see the note on the
+  trimmed offset at the rails).
+- rails_driver_most, 453 uA against 500 on the worst mismatch sample (9 %), set by the range of
   loop 1 against the tracking chain's mismatch.
-- ugb_spread, 23.1 % against 25 at ff_3v6_m40c (8 %), from 79.6 MHz at source common mode 0 to
-  97.9 MHz at 2.9 V.
-- saturation_margin, 120.0 mV against 100 at ss_3v0_105c (20 %), set by the PMOS cascodes (XMCPP,
-  XMCPN) of the top stack at 3.0 V and mid common mode.
+- ugb_spread, 22.5 % against 25 at ff_3v6_m40c (10 %).
+- saturation_margin, 119.9 mV against 100 at ss_3v0_105c (20 %), set by the PMOS cascodes (XMCPP,
+  XMCPN) of the top stack at 3.0 V and mid common mode. At the crossings with wcs passives at 105 C
+  the row is missed (doc/crossings.rst).
 
 Folding nodes at the range crossings
 ------------------------------------
@@ -415,11 +417,10 @@ Offset contributors
 -------------------
 
 The model bench splits each sample's pre-trim offset by matched group. Over the 30 samples at tt
-the largest shares (rms) are the top sources' degeneration resistors (0.37 mV), the loop 1 sinks
-(0.34 mV), the n pair (0.31 mV) and the p pair (0.22 mV), from ``signoff sim
-signoff/mintrel.toml model --corner tt -j 1`` on the extracted core (doc/model.rst). The loop 1
-sinks carry the whole bottom current, so their mismatch reaches the folding nodes as directly as
-the pairs'. The untrimmed offset stays within the DAC's range with the margin of the
+of run C6 the largest shares (rms) are the n pair (0.32 mV), the top sources' degeneration
+resistors (0.27 mV), the p pair (0.25 mV) and the loop 1 sinks (0.22 mV), on the extracted core
+(doc/model.rst). The loop 1 sinks carry the whole bottom current, so their mismatch reaches the
+folding nodes as directly as the pairs'. The untrimmed offset stays within the DAC's range with the margin of the
 offset_untrimmed_range row.
 
 Trimmed offset at the rails

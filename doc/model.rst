@@ -273,12 +273,12 @@ Results
        the nominal fit with k_W = 1 and k_L = -1 for every device, never committed
      - extracted
    * - M3
-     - ``signoff sim signoff/mintrel.toml model --corner tt -j 2 --out build/try/m30b``, the bench
-       as committed
+     - ``signoff sim signoff/mintrel.toml model --corner tt -j 2 --out build/try/m30b`` on commit
+       94aea64, with the first feedback network and VCN line
      - extracted
    * - M4
      - ``/usr/bin/time -v signoff sim signoff/mintrel.toml model --corner tt --samples 3 -j 2 --out
-       build/try/m``, the bench as committed
+       build/try/m`` on commit 94aea64
      - extracted
    * - R0
      - ``make model-run``
@@ -310,8 +310,8 @@ Pre-trim offset
 ~~~~~~~~~~~~~~~
 
 model_offset, the specification's 0.3 mV, holds on every sample of M3 with the fit made from the
-nominal runs. M1, like run C4 of the README, fitted each sample on the very operating point it was
-compared with, so its agreement could not fail. The rerun of M1 and M3 read the same transistor
+nominal runs. M1, like the sign-off runs on commit acc7791, fitted each sample on the very
+operating point it was compared with, so its agreement could not fail. The rerun of M1 and M3 read the same transistor
 offsets on the same 30 seeds within 35 nV, although M3 reaches them from the nominal nodesets and
 M1 from a levels transient of each sample.
 
@@ -339,6 +339,10 @@ M1 from a levels transient of each sample.
 
 M2 gave 0.0033 to 0.0555 mV at VDDA/2, so the size coefficients more than halve the error there
 as well.
+
+On the present design, with the feedback network's units at 16 times their first area and the new
+VCN line, run C6 of the README reads model_offset 0.0005 to 0.035 mV (sample 5) and
+model_offset_rails 0.006 to 0.041 mV on the same 30 samples.
 M4 (the fit, three samples and the nominal run) took 71 s of wall time and peaked at 329 MB.
 
 The groups' contributions at VDDA/2, as rms over the 30 samples of M3:
@@ -626,6 +630,5 @@ Open points
   the folding nodes' transresistance of each sample and the DAC's common current. They set most of
   the remaining error, and in the trim transfer they leave the model's steps about 1 % short.
 - The model's THD at 2 Vpp and 100 kHz is fitted at source common mode VDDA/2 alone. There it
-  reads -122.7 dB against -123.2 dB from the thd bench on the transistors (run C4 of the README,
-  after the bench stopped keeping both ends of its two periods), while the thd bench's worst
-  common mode, source common mode 0, reads -116.9 dB.
+  reads -122.7 dB against -123.2 dB from the thd bench on the transistors (run C6 of the README),
+  while the thd bench's worst common mode, source common mode 0, reads -116.6 dB.

@@ -358,6 +358,10 @@ and then ``sweep`` on them:
    signoff sim signoff/mintrel.toml trim --corner tt --samples 30 -j 2 --out build/common_mode/run
    python3 -m mintrel.trim_command sweep --run build/common_mode/run --samples 30 --jobs 2 --out build/common_mode/offset.txt
 
+``TRIM_RUN=FOLDER`` names a sign-off run folder that holds the trim samples already (such as
+build/signoff/mintrel after ``signoff run``), which skips the first step, and ``JOBS=N`` sets how
+many samples run at once.
+
 ``sweep`` trims each sample by the search at VDDA/2 and 27 C, then reads that code at nine source
 common modes from 0 to VDDA in eighths, each after its own levels transient. The table in
 build/common_mode/offset.txt has a line per sample with the code, the signed offset at each source
@@ -366,15 +370,15 @@ a point that fails reads ``failed``, and its error is listed below the table. Ev
 point is written before the command exits with 4 if any failed, and the target fails if the
 sign-off run or the sweep did. ``SAMPLES=N`` limits both to samples 1 to N.
 
-We ran it on three samples (``make offset-common-mode SAMPLES=3`` on commit bdd9db3, extracted
-view, tt, 27 C). The offsets are in mV, and at 0, VDDA/2 and VDDA they equal the trim bench's
-readings of the same run:
+We ran it on the 30 samples of the README's run C6 (``make offset-common-mode
+TRIM_RUN=FOLDER JOBS=8`` with that run's folder, extracted view, tt, 27 C), in 10 minutes of wall
+time, and no sample or point failed. The offsets at 0, VDDA/2 and VDDA equal the trim bench's
+readings of the same run. The sigma of the trimmed offset over the samples is:
 
 .. list-table::
    :header-rows: 1
 
-   * - Sample
-     - Code
+   * - Source common mode
      - 0 V
      - 0.41 V
      - 0.83 V
@@ -384,53 +388,29 @@ readings of the same run:
      - 2.48 V
      - 2.89 V
      - 3.3 V
-     - CMRR
-   * - 1
-     - 0
-     - -1.221
-     - -1.060
-     - -0.744
-     - -0.266
-     - -0.024
-     - 0.101
-     - 0.225
-     - 0.329
-     - 0.463
-     - 65.8 dB
-   * - 2
-     - -4
-     - -0.083
-     - -0.252
-     - -0.138
-     - 0.047
-     - -0.077
-     - -0.284
-     - -0.527
-     - -0.736
-     - -0.932
-     - 71.8 dB
-   * - 3
-     - -2
-     - -0.395
-     - -0.469
-     - -0.241
-     - 0.003
-     - -0.053
-     - -0.136
-     - -0.018
-     - -0.024
-     - -0.118
-     - 81.5 dB
+   * - sigma (mV)
+     - 0.695
+     - 0.651
+     - 0.441
+     - 0.148
+     - 0.066
+     - 0.094
+     - 0.361
+     - 0.626
+     - 0.668
 
-Sample 1 meets offset_trimmed_rails with 0.28 mV to spare, and three samples say little about the
-spread over 30. The offset is not a straight line in the source common mode. On sample 3 the
-greatest \|offset\| (0.469 mV at 0.41 V) lies between the rails, so the two rail readings do not
-bound it on every sample.
+The greatest \|offset\| of any sample at any source common mode is 1.410 mV (sample 18 at 0 V),
+inside offset_trimmed_rails. 17 of the 30 samples exceed 0.6 mV somewhere in the range, mostly
+beyond 0.8 V from mid supply, where one input pair carries the whole gm. The offset is not a
+straight line in the source common mode, and on 8 samples the greatest \|offset\| lies between the
+rails, at most 0.06 mV above the larger rail reading (sample 1), so the two rail readings nearly
+bound it. The CMRR from the rails ranges from 62.7 to 91.3 dB with a median of 70.4 dB. The
+datasheet shows the curve.
 
-A trim bench sample took 140 to 157 s in that run and 129 to 131 s on samples 1 and 2 alone
-(``signoff sim signoff/mintrel.toml trim --corner tt --samples 2 -j 2``), against 83 to 86 s before
-the rail readings, each with two samples at once. The sweep took 203 to 224 s a sample, so the
-whole target on 30 samples needs roughly an hour and a half.
+With its levels transients at 20 ns steps a trim bench sample took 129 to 131 s with the rail
+readings (``signoff sim signoff/mintrel.toml trim --corner tt --samples 2 -j 2``), against 83 to
+86 s without them. At 200 ns steps, as now, a sample takes about 88 s with the rail readings, and
+the sweep took about 2.6 minutes a sample with eight at once.
 
 Tests
 -----

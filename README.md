@@ -49,59 +49,76 @@ Magic extracted with wiring capacitance, and bias, output_stage, cmfb and feedba
 
 | Run | Command | View |
 |---|---|---|
-| C4 | `.ci/run` on a clean clone of commit acc7791 with an empty HOME, which runs `signoff run` on every configuration in signoff/ | extracted |
-| S2 | `make schematic` on commit 2e7ed0f (function, loop, sweep, settle, noise and supply at tt, through `signoff sim --schematic`) | schematic |
+| C6 | `.ci/run` on a clean clone of commit 98cbdc6 with an empty HOME, which runs `signoff run` on every configuration in signoff/ | extracted |
+| S3 | `make schematic` on commit 98cbdc6 (function, loop, sweep, settle, noise and supply at tt, through `signoff sim --schematic`) | schematic |
+| X1 | `make -j 8 crossings` on commit d0c9519, whose circuits and benches are those of 98cbdc6 | extracted |
 
 Every row of the specification holds at every corner it names on the extracted core, and the
-sign-off of every configuration ends in SIGNOFF PASS (run C4). signoff/pending holds one row, the
-tool row on LU.b described under Drawn core.
+macro's sign-off and every drawn block's end in SIGNOFF PASS (run C6). The crossing configuration
+ends in SIGNOFF OPEN on its saturation margin, which stands on signoff/pending after three recorded
+attempts with the crossings record of X1, beside the tool row on LU.b described under Drawn core
+and the parts of release 2 not built yet.
 
 | Row | Limit | tt | ss_3v0_105c | ss_3v0_m40c | ff_3v6_m40c |
 |---|---|---|---|---|---|
-| function_typical, function (gain) | 1.99 to 2.01 | 1.9998 | 1.9995 | 1.9999 | 1.9999 |
+| function_typical, function (gain) | 1.99 to 2.01 | 1.9998 | 1.9994 | 1.9998 | 1.9999 |
 | output_cm | 25 mV | 7.2 mV | 7.4 mV | 7.1 mV | 7.4 mV |
-| startup | 20 us | 14.0 us | 14.1 us | 14.0 us | 13.8 us |
-| dc_gain | 70 dB | 89.1 dB | 81.6 dB | 92.1 dB | 91.4 dB |
-| ugb | 30 MHz | 58.3 MHz | 41.5 MHz | 57.3 MHz | 79.6 MHz |
-| ugb_spread | 25 % | 17.9 % | 17.7 % | 18.2 % | 23.1 % |
-| pm_diff | 55 deg | 70.4 deg | 72.7 deg | 73.5 deg | 67.3 deg |
-| pm_cm | 45 deg | 51.5 deg | 55.5 deg | 53.8 deg | 46.7 deg |
-| settling | 200 ns | 61.2 ns | 83.2 ns | 68.5 ns | 46.3 ns |
-| thd (tt only) | -66 dB | -116.9 dB | | | |
-| noise | 25 nV/rtHz | 19.0 | 23.7 | 16.3 | 15.4 |
-| supply_current (tt only) | 2 mA | 1.963 mA | | | |
-| trim_step | 0.4 mV | 0.244 mV | 0.309 mV | 0.204 mV | 0.194 mV |
-| offset_trimmed (30 samples, tt) | 0.6 mV | 0.115 mV | | | |
-| offset_trimmed_temp (30 samples, tt) | 2 mV | 0.378 mV | | | |
-| offset_drift (stretch, 30 samples, tt) | 5 uV/C | 4.47 uV/C | | | |
-| model_offset (30 samples, tt) | 0.3 mV | 0.059 mV (model against extracted) | | | |
+| startup | 20 us | 13.9 us | 14.1 us | 13.9 us | 13.7 us |
+| dc_gain | 70 dB | 88.9 dB | 80.6 dB | 90.8 dB | 91.9 dB |
+| ugb | 30 MHz | 57.5 MHz | 41.0 MHz | 56.5 MHz | 78.4 MHz |
+| ugb_spread | 25 % | 17.8 % | 17.5 % | 18.1 % | 22.5 % |
+| pm_diff | 55 deg | 68.2 deg | 70.6 deg | 71.2 deg | 65.0 deg |
+| pm_cm | 45 deg | 51.8 deg | 55.9 deg | 54.2 deg | 46.9 deg |
+| settling | 200 ns | 58.0 ns | 77.2 ns | 62.7 ns | 46.5 ns |
+| thd (tt only) | -66 dB | -116.6 dB | | | |
+| noise | 25 nV/rtHz | 18.7 | 23.5 | 16.0 | 15.0 |
+| supply_current (tt only) | 2 mA | 1.960 mA | | | |
+| trim_step | 0.4 mV | 0.244 mV | 0.308 mV | 0.204 mV | 0.194 mV |
+| offset_trimmed (30 samples, tt) | 0.6 mV | 0.114 mV | | | |
+| offset_trimmed_temp (30 samples, tt) | 2 mV | 0.269 mV | | | |
+| offset_drift (stretch, 30 samples, tt) | 5 uV/C | 3.00 uV/C | | | |
+| model_offset (30 samples, tt) | 0.3 mV | 0.035 mV (model against extracted) | | | |
 | model_thd (stretch, tt) | -80 dB | -122.7 dB (model) | | | |
+| offset_trimmed_rails (own row, 30 samples, tt) | 1.5 mV | 1.41 mV | | | |
+| model_offset_rails (own stretch row, 30 samples, tt) | 0.3 mV | 0.041 mV (model against extracted) | | | |
 | transition_pulse (own row) | 1 mV | 0 mV | 0 mV | 0 mV | 0 mV |
-| saturation_margin (own row) | at least 100 mV | 156.6 mV | 120.0 mV | 140.3 mV | 153.2 mV |
+| saturation_margin (own row) | at least 100 mV | 156.6 mV | 119.9 mV | 140.5 mV | 153.2 mV |
 | switch_loop_gain (own row) | 0.5 | 2.3e-8 | 0.0027 | 0.00054 | 4.1e-18 |
-| offset_untrimmed_range (own row, 30 samples, tt) | 5.8 mV, 3 sigma | -2.26 to 2.21 mV | | | |
-| rails_output_cm (own row, 30 samples, tt) | 25 mV | 11.3 mV | | | |
-| rails_driver_least, rails_driver_most (own rows) | 300 to 500 uA | 330 to 464 uA | | | |
+| offset_untrimmed_range (own row, 30 samples, tt) | 5.8 mV, 3 sigma | -1.68 to 1.86 mV | | | |
+| rails_output_cm (own row, 30 samples, tt) | 25 mV | 11.9 mV | | | |
+| rails_driver_least, rails_driver_most (own rows) | 300 to 500 uA | 335 to 453 uA | | | |
 
-The main figures at tt on the schematic (S2) against the extracted core (C4):
+The common-mode rejection from the trim bench's two rail readings, 20 log10(VDDA / |offset at
+VDDA - offset at 0|) input-referred, has a median of 70.4 dB and a least of 62.7 dB over the 30
+samples (C6). It is printed as cmrr_db and bound by no row.
+
+The crossing configuration (signoff/crossing.toml) runs the function and loop benches at fast
+devices with wcs passives and 105 C, at 3.0 and 3.6 V (C6):
+
+| Row | Limit | ff_3v0_105c_rwcs | ff_3v6_105c_rwcs |
+|---|---|---|---|
+| saturation_margin (own row) | at least 100 mV | 40.0 mV, missed | 27.0 mV, missed |
+| dc_gain (own row) | at least 70 dB | 76.1 dB | 77.2 dB |
+
+The main figures at tt on the schematic (S3) against the extracted core (C6):
 
 | Figure | Schematic | Extracted |
 |---|---|---|
 | gain | 1.9998 | 1.9998 |
 | output_cm | 7.2 mV | 7.2 mV |
 | saturation margin | 156.5 mV | 156.6 mV |
-| settling | 62.0 ns | 61.2 ns |
-| noise | 19.1 nV/rtHz | 19.0 nV/rtHz |
-| supply current | 1.962 mA | 1.963 mA |
-| dc_gain, ugb, ugb_spread | 89.0 dB, 58.6 MHz, 18.4 % | 89.1 dB, 58.3 MHz, 17.9 % |
-| pm_diff, pm_cm | 71.3 deg, 55.0 deg | 70.4 deg, 51.5 deg |
+| settling | 57.3 ns | 58.0 ns |
+| noise | 18.8 nV/rtHz | 18.7 nV/rtHz |
+| supply current | 1.958 mA | 1.960 mA |
+| dc_gain, ugb, ugb_spread | 88.9 dB, 57.8 MHz, 18.1 % | 88.9 dB, 57.5 MHz, 17.8 % |
+| pm_diff, pm_cm | 69.0 deg, 55.2 deg | 68.2 deg, 51.8 deg |
 
 ## Drawn core
 
 layout/draw.py places the kit's PCells for the four blocks and writes build/layout/NAME.gds
 (`make layout`). Each block has its own sign-off configuration, which runs the kit's DRC deck,
 LVS with Magic and Netgen, extraction with capacitance, and an own row from a block bench that
-loads the block with its next stage. The figures below are from C4.
+loads the block with its next stage. The figures below are from C6.
 
 | Block | Matching | Area | Wiring | Own row | Worst figure |
 |---|---|---|---|---|---|
@@ -122,10 +139,10 @@ project, each with the check that must catch it:
 | dac_unit_wrong_group.patch | the DAC's LSB unit drawn on the GROUP2 line, in the layout only | LVS (trim_dac) |
 | dac_lsb_in_group2.patch | the DAC's LSB unit tied to GROUP2 in both schematic and layout, so LVS matches | trim_step (mintrel) |
 
-C4 caught all three. The third also moves a figure of the behavioural model. On a patched copy at
-tt without mismatch, the model bench's trim step went from 0.244 to 0.733 mV, and the DAC bench's
-from 0.244 to 0.733 mV (`signoff sim signoff/mintrel.toml model --corner tt --samples 0` and
-`signoff sim signoff/mintrel.toml dac --corner tt`).
+C6 caught all three. The third also moves a figure of the behavioural model. On a patched copy of
+commit 98cbdc6 at tt without mismatch, the model bench's trim step went from 0.244 to 0.733 mV
+(`signoff sim signoff/mintrel.toml model --corner tt --samples 0`), and the DAC bench's from 0.244
+to 0.733 mV (`signoff sim signoff/mintrel.toml dac --corner tt`).
 
 The specification asks for an own script that measures LU.b and the wide-metal spacing rules. The
 sign-off's DRC runs the kit's deck, which holds LU.b and the Metal1 to TopMetal2 wide-spacing
@@ -134,9 +151,13 @@ signoff/pending with a reason that starts with "tool:": the kit's LU.b passes an
 part of it lies within 20 um of a substrate tie, so layout/draw.py also checks every part of each
 N+ area and stops the drawing if one lies farther.
 
-The range crossings (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against the
-transistors) run outside CI with `make crossings`, and doc/crossings.rst keeps their figures. Every
-row is met there, the saturation margin by 117.1 mV at least.
+Fourteen range crossings beyond the sign-off corners (every process against both passive corners
+where a row is decided, doc/crossings.rst gives the choice and what was left out) run outside CI
+with `make -j 8 crossings`, which runs the function, loop, noise and settle benches and each drawn
+block's bench at each (run X1). Every figure is met there except the saturation margin at three
+crossings with wcs passives at 105 C (40.0, 27.0 and 73.9 mV), and at fs_3v0_m40c_rwcs the loop,
+noise and settle benches print no figure because their operating points fall back. Both are on
+signoff/pending. The two fast crossings also run in CI through signoff/crossing.toml.
 
 ## Ports
 
@@ -201,14 +222,11 @@ signoff/pending, which also lists every part not built yet. .ci/run installs pyt
 gdstk from PyPI, draws the layout, runs the tests and every configuration in signoff/, and prints
 signoff/pending.
 
-A whole CI run (C4) on a clean clone with an empty HOME took 24 min 47 s of wall time on this
-machine with 8 cores, 23 min 46 s of it in the tests and sign-off runs. No operating point fell
-back at any corner. Peak resident memory was measured with GNU time around `signoff sim`, whose
-own Python counts too, and is largest for the model bench, at 365 MB (tt, nominal run and two
-samples, on the commit of C4). The noise bench at ss_3v0_m40c peaked at 183 MB, the loop,
-sweep, settle and DAC benches at the same corner at 119 MB and the trim bench on two samples at
-118 MB, all measured on commits before C4.
-
-A later clean-clone run (C5) on commit d92cf25, which moved the trim and model benches' reading
-of the sign-off's run folder into one function, printed the same 271 figures as C4, ended in
-SIGNOFF PASS on every configuration and took 23 min 57 s.
+A whole CI run (C6) on a clean clone with an empty HOME took 27 min 38 s of wall time on this
+machine with 8 cores, 26 min 26 s of it in the tests and sign-off runs. The drawn blocks and the
+crossing configuration run side by side first (about 11 minutes, set by the crossing's loop bench),
+and then the macro's configuration on every core. No operating point fell back at any sign-off
+corner. GNU time around the whole of .ci/run gave a peak resident memory of 440 MB for its largest
+process. The trim bench's levels transients take 200 ns steps, which cut a trim sample from about
+130 to 88 s once each sample also reads the two rails, and the model bench's samples take about
+9 s each after one fit of about 45 s a corner.
