@@ -55,8 +55,8 @@ Magic extracted with wiring capacitance, and bias, output_stage, cmfb and feedba
 
 Every row of the specification holds at every corner it names on the extracted core, and the
 macro's sign-off and every drawn block's end in SIGNOFF PASS (run C6). The crossing configuration
-ends in SIGNOFF OPEN on its saturation margin, which stands on signoff/pending after three recorded
-attempts with the crossings record of X1, beside the tool row on LU.b described under Drawn core
+ends in SIGNOFF OPEN on its saturation margin. signoff/pending holds that row after three recorded
+attempts, the misses of the crossings record X1, the tool row on LU.b described under Drawn core,
 and the parts of release 2 not built yet.
 
 | Row | Limit | tt | ss_3v0_105c | ss_3v0_m40c | ff_3v6_m40c |
