@@ -10,7 +10,8 @@ from mintrel import model
 from mintrel.fallback import FALLBACK, REST, FigureError, read_raw, shares
 from mintrel.model import Element
 from mintrel.model_netlist import NetlistError, block, dummy, match, subcircuits
-from mintrel.trim import MACRO_OPTIONS, SENSE_CURRENTS, Session, bench_files, problems, startup_folder, write_deck
+from mintrel.trim import (COMMON_MODE_LIMIT, MACRO_OPTIONS, SATURATION, SENSE_CURRENTS, STEERED_SHARE, SWITCH_BOTH, Session,
+                          bench_files, problems, startup_folder, write_deck)
 
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLIES = ("vdda", "0")
@@ -25,14 +26,10 @@ THD_FREQUENCY = 100e3
 THD_AMPLITUDE = 1.0  # V peak of OUTP-OUTN, 2 Vpp differential
 DRIVE_MOST = 7e-3  # A into the input pins, near 1.35 V of OUTP-OUTN
 DRIVE_STEPS = 14  # each side of zero
-COMMON_MODE_LIMIT = 0.025  # V from vdd/2
 
 # Source common mode over VDDA at each point of the fit.
 COMMON_MODES = {"middle": 0.5, "low": 0.0, "high": 1.0}
 RAIL_STEPS = 15  # DC sweep steps from VDDA/2 to a rail
-RAIL_SATURATION = 0.25  # V of |OUTP-OUTN|
-SWITCH_OFF = 5e-6  # A, the most that the switch away from the rail may carry
-SWITCH_ON_SHARE = 0.5  # of its tail, the least that the switch at the rail must carry
 
 FIT_FILE = "model_fit.json"
 FIT_FAILED = "model_fit.failed"
@@ -746,10 +743,10 @@ def rail_reading(session, vdd, share, middle, temperature):
                          f"{middle * 1e3:.4f} mV")
     if abs(found["common"][-1] - vdd / 2) > COMMON_MODE_LIMIT:
         raise BenchError(f"output common mode {found['common'][-1]:.4f} V at {where}")
-    if abs(found["half"][-1]) > RAIL_SATURATION / 2:
+    if abs(found["half"][-1]) > SATURATION / 2:
         raise BenchError(f"OUTP-OUTN = {2 * found['half'][-1]:.4f} V at {where}, the amplifier is saturated")
     on, off = ("n", "p") if share < 0.5 else ("p", "n")
-    if currents[f"{on} switch"] < SWITCH_ON_SHARE * currents[f"{on} tail"] or currents[f"{off} switch"] > SWITCH_OFF:
+    if currents[f"{on} switch"] < STEERED_SHARE * currents[f"{on} tail"] or currents[f"{off} switch"] > SWITCH_BOTH:
         raise BenchError(f"at {where} the n and p switches carry {currents['n switch'] * 1e6:.1f} and "
                          f"{currents['p switch'] * 1e6:.1f} uA from tails of {currents['n tail'] * 1e6:.1f} and "
                          f"{currents['p tail'] * 1e6:.1f} uA, not the intended state")
