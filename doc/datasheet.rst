@@ -165,7 +165,7 @@ own.
      - at most 25
      - C6, extracted
    * - Start-up time (us)
-     - 10 us VDDA ramp, IREF before and after VDDA
+     - 10 us VDDA ramp, IREF ramped up in 1 us from 1 us, or from 12 us
      - 13.7
      - 13.9
      - 14.1
@@ -340,6 +340,11 @@ own.
      -
      - 300 to 500
      - C6, extracted
+
+The macro settles only once IREF is present, so with a later reference the start-up time counts
+from IREF reaching 10 uA. In the bench's later case IREF reaches 10 uA at 13 us, and each start-up
+figure above is the greatest over both cases, so in run C6 the outputs settled at most 0.7, 0.9
+and 1.1 us (least, typical and greatest) after IREF reached 10 uA.
 
 The model rows compare the behavioural model (doc/model.rst) with the transistors. The model is
 fitted once at tt from the nominal macro and single devices, and each sample adds only its drawn
